@@ -33,9 +33,9 @@ xbias2 vdd 0 ib2 nbias2 ncas2 pbias2 pcas2 vclamp2 thamax_bias
 xbias3 vdd 0 ib3 nbias3 ncas3 pbias3 pcas3 vclamp3 thamax_bias
 
 * cores under test
-xdut1 vdd 0 ina1 inb1 y1 out1 out1 nbias1 vclamp1 thamax_core
-xdut2 vdd 0 ina2 inb2 out2 y2 out2 nbias2 vclamp2 thamax_core
-xdut3 vdd 0 ina3 inb3 y3 y3 out3 nbias3 vclamp3 thamax_core
+xdut1 vdd 0 ina1 inb1 y1 out1 out1 nbias1 vclamp1 pcas1 thamax_core
+xdut2 vdd 0 ina2 inb2 out2 y2 out2 nbias2 vclamp2 pcas2 thamax_core
+xdut3 vdd 0 ina3 inb3 y3 y3 out3 nbias3 vclamp3 pcas3 thamax_core
 cload1 out1 0 10p
 cload2 out2 0 10p
 cload3 out3 0 10p
