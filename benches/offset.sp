@@ -25,6 +25,13 @@ meas tran outn_low avg v(xdut.outn) from=90u to=100u
 let path_offset_mv = 1000*(out_high - out_low)
 let core_offset_mv = 1000*((out_high - outp_high) - (out_low - outn_low))
 let splitter_offset_mv = 1000*(outp_high - outn_low)
-print path_offset_mv core_offset_mv splitter_offset_mv
+let cm_error = (v(xdut.outp) + v(xdut.outn))/2 - v(vcm)
+meas tran cm_high avg cm_error from=50u to=60u
+meas tran cm_low avg cm_error from=90u to=100u
+let splitter_cm_mv = 1000*cm_high
+if abs(cm_low) > abs(cm_high)
+  let splitter_cm_mv = 1000*cm_low
+end
+print path_offset_mv core_offset_mv splitter_offset_mv splitter_cm_mv
 .endc
 .end

@@ -31,26 +31,19 @@ cload out 0 10p
 
 .options reltol=1e-5 abstol=1e-13 vntol=1e-8
 
-* starting guess, so the operating point does not fall into a false state of the poly resistors
-* Each guess is fitted in vdd through three points, since every corner here has its own vdd.
-* The splitter's and the bias's points are their voltages measured at tt, slow_cold and
-* fast_hot, and the core's are estimates from its own operating points.
-.nodeset v(outp)=1.000 v(outn)=1.000 v(sumin)=1.000 v(sumref)=1.000
-.nodeset v(cmfb)={0.709+0.125*(vdd-1.8)-0.413*(vdd-1.8)*(vdd-1.8)} v(xota.firstp)={0.685-0.261*(vdd-1.8)-0.047*(vdd-1.8)*(vdd-1.8)} v(xota.firstn)={0.685-0.261*(vdd-1.8)-0.047*(vdd-1.8)*(vdd-1.8)} v(xota.foldp)={1.479+0.970*(vdd-1.8)-0.023*(vdd-1.8)*(vdd-1.8)}
-.nodeset v(xota.foldn)={1.479+0.970*(vdd-1.8)-0.023*(vdd-1.8)*(vdd-1.8)} v(xota.tail)={0.427+0.307*(vdd-1.8)+0.119*(vdd-1.8)*(vdd-1.8)} v(xota.sinkp)={0.247-0.015*(vdd-1.8)+0.005*(vdd-1.8)*(vdd-1.8)} v(xota.sinkn)={0.247-0.015*(vdd-1.8)+0.005*(vdd-1.8)*(vdd-1.8)}
-.nodeset v(xota.cmsense)=1.000 v(xota.cmtail)={0.375+0.209*(vdd-1.8)+0.055*(vdd-1.8)*(vdd-1.8)} v(xota.cmdref)={0.772+1.506*(vdd-1.8)+0.265*(vdd-1.8)*(vdd-1.8)} v(xota.cmdsen)={0.772+1.507*(vdd-1.8)+0.264*(vdd-1.8)*(vdd-1.8)}
-.nodeset v(xota.cmnmir)={0.736-0.106*(vdd-1.8)+0.019*(vdd-1.8)*(vdd-1.8)} v(xota.pgate)={0.437+1.347*(vdd-1.8)+0.231*(vdd-1.8)*(vdd-1.8)} v(xota.ngate)={0.800-0.113*(vdd-1.8)+0.001*(vdd-1.8)*(vdd-1.8)} v(xota.cmzero)={0.709+0.125*(vdd-1.8)-0.413*(vdd-1.8)*(vdd-1.8)}
-.nodeset v(xota.millp)={0.685-0.261*(vdd-1.8)-0.047*(vdd-1.8)*(vdd-1.8)} v(xota.milln)={0.685-0.261*(vdd-1.8)-0.047*(vdd-1.8)*(vdd-1.8)} v(xota.foldpmid)={1.720+0.960*(vdd-1.8)-0.009*(vdd-1.8)*(vdd-1.8)} v(xota.foldnmid)={1.720+0.960*(vdd-1.8)-0.009*(vdd-1.8)*(vdd-1.8)}
-.nodeset v(xota.pgatemid)={1.717+0.958*(vdd-1.8)-0.012*(vdd-1.8)*(vdd-1.8)} v(xota.ngatesrc)={1.717+0.956*(vdd-1.8)-0.012*(vdd-1.8)*(vdd-1.8)} v(xota.sinkpmid)={0.069+0.045*(vdd-1.8)-0.001*(vdd-1.8)*(vdd-1.8)} v(xota.sinknmid)={0.069+0.045*(vdd-1.8)-0.001*(vdd-1.8)*(vdd-1.8)}
-.nodeset v(xota.ngatemid)={0.070+0.058*(vdd-1.8)+0.028*(vdd-1.8)*(vdd-1.8)} v(nbias)={0.673-0.242*(vdd-1.8)-0.046*(vdd-1.8)*(vdd-1.8)} v(ncas)={0.981-0.278*(vdd-1.8)-0.494*(vdd-1.8)*(vdd-1.8)} v(pbias)={0.688+1.517*(vdd-1.8)+0.278*(vdd-1.8)*(vdd-1.8)}
-.nodeset v(pcas)={0.382+1.531*(vdd-1.8)+0.725*(vdd-1.8)*(vdd-1.8)} v(vclamp)={0.730+1.417*(vdd-1.8)+0.154*(vdd-1.8)*(vdd-1.8)} v(ibias)={0.673-0.242*(vdd-1.8)-0.046*(vdd-1.8)*(vdd-1.8)} v(out)=1.000
-.nodeset v(xcore.xa.first)={0.870+1.594*(vdd-1.8)-0.216*(vdd-1.8)*(vdd-1.8)} v(xcore.xb.first)={0.870+1.594*(vdd-1.8)-0.216*(vdd-1.8)*(vdd-1.8)} v(xcore.xa.mirror)={0.837+1.564*(vdd-1.8)+0.046*(vdd-1.8)*(vdd-1.8)} v(xcore.xb.mirror)={0.837+1.564*(vdd-1.8)+0.046*(vdd-1.8)*(vdd-1.8)}
-.nodeset v(xcore.xa.tail)={0.390+0.278*(vdd-1.8)+0.309*(vdd-1.8)*(vdd-1.8)} v(xcore.xb.tail)={0.390+0.278*(vdd-1.8)+0.309*(vdd-1.8)*(vdd-1.8)} v(otap)=1.000 v(otan)=1.000
-.nodeset v(cmctl)={0.709+0.125*(vdd-1.8)-0.413*(vdd-1.8)*(vdd-1.8)}
-
 .control
 set num_threads=1
+
+* operating point from an 80 us transient of the circuit itself, all nodes from 0
+* optran's supply ramp stays off, because ngspice does not stop that ramp at its end and the
+* sources would finish at an arbitrary fraction of their value.
+optran 0 0 0 20n 80u 0
 op
+
+* state check
+let splitter_cm_mv = 1000*((v(outp) + v(outn))/2 - v(vcm))
+print splitter_cm_mv
+if abs(splitter_cm_mv) < 10
 ac dec 20 1 1g
 
 alter @vdmp[acmag]=0
@@ -99,5 +92,8 @@ meas ac cm_cross_hz when cm_db=0
 let dm_dc_db = dm_db[0]
 let cm_dc_db = cm_db[0]
 print dm_dc_db cm_dc_db
+else
+  echo "splitter common mode more than 10 mV from vcm, no margins"
+end
 .endc
 .end

@@ -5,52 +5,66 @@
 * The folding sources run at a low gm/ID on a long channel for matching, so they take their
 * gate from a local diode rather than from pbias. Both legs hang off nbias at the tail's length,
 * so folding current, fixed sinks and tail keep their ratio at every corner.
-xnpref pgate nbias vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=4 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ quarter of the tail
-xpprefa pgate pgate pgatemid vdd sky130_fd_pr__pfet_01v8 w=8.5 l=12.5 ad=2.465 as=2.465 pd=17.58 ps=17.58 $ folding density, 1:4.7
-xpprefb pgatemid pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8.5 l=12.5 ad=2.465 as=2.465 pd=17.58 ps=17.58 $ folding density, 1:4.7
-xpnrefa ngatesrc pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8.5 l=12.5 ad=2.465 as=2.465 pd=17.58 ps=17.58 $ copy of the reference leg
-xpnrefb ngate pgate ngatesrc vdd sky130_fd_pr__pfet_01v8 w=8.5 l=12.5 ad=2.465 as=2.465 pd=17.58 ps=17.58 $ copy of the reference leg
-xnnrefa ngate ngate ngatemid vss sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ fixed sinks at 8/4.5 of the leg
-xnnrefb ngatemid ngate vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ fixed sinks at 8/4.5 of the leg
+xnpref pgate nbias vss vss sky130_fd_pr__nfet_01v8 w=7.6 l=4 ad=2.204 as=2.204 pd=15.78 ps=15.78 $ 4.5 uA, same L as the tail
+xpprefa pgate pgate pgatemid1 vdd sky130_fd_pr__pfet_01v8 w=59 l=17 ad=17.11 as=17.11 pd=118.6 ps=118.6 $ 1:1.34 to the folding sources, same L and stack
+xpprefb pgatemid1 pgate pgatemid2 vdd sky130_fd_pr__pfet_01v8 w=59 l=17 ad=17.11 as=17.11 pd=118.6 ps=118.6 $ 1:1.34 to the folding sources, same L and stack
+xpprefc pgatemid2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=59 l=17 ad=17.11 as=17.11 pd=118.6 ps=118.6 $ 1:1.34 to the folding sources, same L and stack
+xpnrefa ngate pgate ngatemid1 vdd sky130_fd_pr__pfet_01v8 w=18.6 l=17 ad=5.394 as=5.394 pd=37.78 ps=37.78 $ 1.45 uA into the sink diode
+xpnrefb ngatemid1 pgate ngatemid2 vdd sky130_fd_pr__pfet_01v8 w=18.6 l=17 ad=5.394 as=5.394 pd=37.78 ps=37.78 $ 1.45 uA into the sink diode
+xpnrefc ngatemid2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=18.6 l=17 ad=5.394 as=5.394 pd=37.78 ps=37.78 $ 1.45 uA into the sink diode
+xnnrefa ngate ngate nsinkmid vss sky130_fd_pr__nfet_01v8 w=13 l=18 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ same device as a fixed sink
+xnnrefb nsinkmid ngate vss vss sky130_fd_pr__nfet_01v8 w=13 l=18 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ same device as a fixed sink
+
+* start-up kick for the folding gates
+* The folding gates carry about 60 pF and follow vdd up during the ramp, so xnpref alone took
+* about 10 us after it to bring the folding sources on at slow_cold, and the CM loop wound up
+* meanwhile. While both folding nodes sit low, the detector pulls kick up and xkick drags pgate
+* down. Once the folding sources conduct, both nodes rise to vdd - 0.3 V, the detector is off
+* and xkickoff holds kick at vss, so nothing flows in normal operation.
+xkickdetp kickmid foldp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ VSG only 0.3 V in operation
+xkickdetn kick foldn kickmid vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ in series, so a one-sided slew never triggers it
+xkickoff kick nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 0.25 uA, far below the detector's pull
+xkick pgate kick vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tens of uA on pgate while kick is high
 
 * input pair
-xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=9.6 l=4 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ 5.5 uA, long for CM rejection at 10 kHz
-xinp1 foldp inp tail vss sky130_fd_pr__nfet_01v8 w=75 l=2.5 ad=21.75 as=21.75 pd=150.58 ps=150.58 $ 375 um2 a side, weak inversion, Cin for 0.7 us
-xinp2 foldp inp tail vss sky130_fd_pr__nfet_01v8 w=75 l=2.5 ad=21.75 as=21.75 pd=150.58 ps=150.58 $ second half
-xinn1 foldn inn tail vss sky130_fd_pr__nfet_01v8 w=75 l=2.5 ad=21.75 as=21.75 pd=150.58 ps=150.58 $ 375 um2 a side, weak inversion, Cin for 0.7 us
-xinn2 foldn inn tail vss sky130_fd_pr__nfet_01v8 w=75 l=2.5 ad=21.75 as=21.75 pd=150.58 ps=150.58 $ second half
+xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=12.2 l=4 ad=3.538 as=3.538 pd=24.98 ps=24.98 $ 7.3 uA, long for CM rejection at 10 kHz
+xinp foldp inp tail vss sky130_fd_pr__nfet_01v8 w=200 l=4 nf=10 ad=29 as=34.8 pd=102.9 ps=123.48 $ 800 um2 for matching, weak inversion
+xinn foldn inn tail vss sky130_fd_pr__nfet_01v8 w=200 l=4 nf=10 ad=29 as=34.8 pd=102.9 ps=123.48 $ 800 um2 for matching, weak inversion
 
 * folding sources and PMOS cascodes
-xfoldpa foldp pgate foldpmid vdd sky130_fd_pr__pfet_01v8 w=40 l=12.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 5 uA, 2 x 500 um2 in series, low gm/ID
-xfoldpb foldpmid pgate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=12.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 5 uA, 2 x 500 um2 in series, low gm/ID
-xfoldna foldn pgate foldnmid vdd sky130_fd_pr__pfet_01v8 w=40 l=12.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 5 uA, 2 x 500 um2 in series, low gm/ID
-xfoldnb foldnmid pgate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=12.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 5 uA, 2 x 500 um2 in series, low gm/ID
+xfoldpa foldp pgate foldpmid1 vdd sky130_fd_pr__pfet_01v8 w=79 l=17 nf=4 ad=11.46 as=17.18 pd=40.66 ps=60.99 $ 6 uA, 4029 um2 in three
+xfoldpb foldpmid1 pgate foldpmid2 vdd sky130_fd_pr__pfet_01v8 w=79 l=17 nf=4 ad=11.46 as=17.18 pd=40.66 ps=60.99 $ 6 uA, 4029 um2 in three
+xfoldpc foldpmid2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=79 l=17 nf=4 ad=11.46 as=17.18 pd=40.66 ps=60.99 $ 6 uA, 4029 um2 in three
+xfoldna foldn pgate foldnmid1 vdd sky130_fd_pr__pfet_01v8 w=79 l=17 nf=4 ad=11.46 as=17.18 pd=40.66 ps=60.99 $ 6 uA, 4029 um2 in three
+xfoldnb foldnmid1 pgate foldnmid2 vdd sky130_fd_pr__pfet_01v8 w=79 l=17 nf=4 ad=11.46 as=17.18 pd=40.66 ps=60.99 $ 6 uA, 4029 um2 in three
+xfoldnc foldnmid2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=79 l=17 nf=4 ad=11.46 as=17.18 pd=40.66 ps=60.99 $ 6 uA, 4029 um2 in three
 xpcasp firstp pcas foldp vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide, so the source gets 0.3 V
 xpcasn firstn pcas foldn vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide, so the source gets 0.3 V
 
 * NMOS cascodes and sinks
-xncasp firstp ncas sinkp vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2.5 uA at the ncas density
-xncasn firstn ncas sinkn vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2.5 uA at the ncas density
-xsinkpa sinkp ngate sinkpmid vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2.1 uA fixed, 2 x 128 um2 in series
-xsinkpb sinkpmid ngate vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2.1 uA fixed, 2 x 128 um2 in series
-xsinkna sinkn ngate sinknmid vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2.1 uA fixed, 2 x 128 um2 in series
-xsinknb sinknmid ngate vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2.1 uA fixed, 2 x 128 um2 in series
-* With vcm and in late, the pair is off and the folding current holds both drivers on.
-* The CMFB output then rails and these sinks, far above their 0.4 uA, pull the first stage down.
-xctlp sinkp cmctl vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.1 to 0.4 uA set by the CMFB
-xctln sinkn cmctl vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.1 to 0.4 uA set by the CMFB
+xncasp firstp ncas sinkp vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the ncas density, 40 mV more for the sinks
+xncasn firstn ncas sinkn vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the ncas density, 40 mV more for the sinks
+xsinkpa sinkp ngate sinkpmid vss sky130_fd_pr__nfet_01v8 w=13 l=18 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ 1.45 uA fixed, 468 um2 in two
+xsinkpb sinkpmid ngate vss vss sky130_fd_pr__nfet_01v8 w=13 l=18 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ 1.45 uA fixed, 468 um2 in two
+xsinkna sinkn ngate sinknmid vss sky130_fd_pr__nfet_01v8 w=13 l=18 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ 1.45 uA fixed, 468 um2 in two
+xsinknb sinknmid ngate vss vss sky130_fd_pr__nfet_01v8 w=13 l=18 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ 1.45 uA fixed, 468 um2 in two
+* The controlled sinks carry about 0.9 uA of the 2.3 uA branch, so the CMFB can take up the
+* folding, tail and reference mismatch with room left. Their gates load the lag-lead resistor of
+* the CM loop, so they are kept at 36 um2 to hold that node's pole well above the crossover.
+xctlp sinkp cmctl vss vss sky130_fd_pr__nfet_01v8 w=2 l=18 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ set by the CMFB, 36 um2
+xctln sinkn cmctl vss vss sky130_fd_pr__nfet_01v8 w=2 l=18 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ set by the CMFB, 36 um2
 
 * output stages
-xdrvp outp firstp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 uA, gm for p2
-xdrvn outn firstn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 uA, gm for p2
-xloadp outp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 8 uA unit
-xloadn outn pbias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 8 uA unit
+xdrvp outp firstp vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 10 uA, gm for p2 against the larger Cf
+xdrvn outn firstn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 10 uA, gm for p2 against the larger Cf
+xloadp outp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 10 uA at the pbias density
+xloadn outn pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 10 uA at the pbias density
 
 * Miller compensation
-xrzp firstp millp vss sky130_fd_pr__res_xhigh_po w=0.69 l=3.8 $ 12 kOhm, zero into the left half plane
-xrzn firstn milln vss sky130_fd_pr__res_xhigh_po w=0.69 l=3.8 $ 12 kOhm, zero into the left half plane
-xccp millp outp sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.97 pF, 56 deg DM margin at fast_hot with the core as load
-xccn milln outn sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.97 pF, 56 deg DM margin at fast_hot with the core as load
+xrzp firstp millp vss sky130_fd_pr__res_xhigh_po w=0.69 l=7.92 $ 25 kOhm, zero near p2
+xrzn firstn milln vss sky130_fd_pr__res_xhigh_po w=0.69 l=7.92 $ 25 kOhm, zero near p2
+xccp millp outp sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.25 pF for the larger pair gm
+xccn milln outn sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.25 pF for the larger pair gm
 
 * CM sense
 xrsp outp cmsense vss sky130_fd_pr__res_xhigh_po w=1.41 l=192 $ 284 kOhm, 271 um2 for balance
@@ -59,21 +73,31 @@ xcsp outp cmsense sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF, keeps the sense
 xcsn outn cmsense sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF, keeps the sense divider flat
 
 * CMFB amplifier, current-mirror OTA
-* Both pair drains sit on diodes and the sink mirror runs at the density of the controlled sinks,
-* so only the PMOS output mirror sees a different VDS and the systematic CM error stays small.
-xcmtail cmtail nbias vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ 0.85 uA
-xcmref cmdref vcm cmtail vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion, gm for the CM loop
-xcmsen cmdsen cmsense cmtail vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion, gm for the CM loop
-xcmpref cmdref cmdref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low VSG for slow_cold headroom
-xcmpsen cmdsen cmdsen vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low VSG for slow_cold headroom
-xcmpout cmfb cmdref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1:1
-xcmpmir cmnmir cmdsen vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1:1
-xcmnmir cmnmir cmnmir vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ controlled-sink density
-xcmnout cmfb cmnmir vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ controlled-sink density
+* Both pair drains sit on PMOS diodes and the sink mirror runs at the density of the controlled
+* sinks, so cmfb settles near its diode's voltage, and the cascodes hold every PMOS load at the
+* same VSD. A five-transistor OTA put the output common mode 1.6 mV off vcm at slow_cold,
+* because its pair drains were 0.3 V apart there.
+xcmtail cmtail nbias vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ 0.9 uA
+xcmref cmdref vcm cmtail vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion, as xcmsen
+xcmsen cmdsen cmsense cmtail vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion, a small gate on the sense divider
+xcmpref cmprefsrc cmdref vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ VSG under 1.15 V at slow_cold
+xcmpsen cmpsensrc cmdsen vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ VSG under 1.15 V at slow_cold
+xcmpout cmpoutsrc cmdref vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 1:1
+xcmpmir cmpmirsrc cmdsen vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 1:1
+xcmcref cmdref pcas cmprefsrc vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pcas density, 0.25 V on the load
+xcmcsen cmdsen pcas cmpsensrc vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pcas density, 0.25 V on the load
+xcmcout cmfb pcas cmpoutsrc vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pcas density, 0.25 V on the load
+xcmcmir cmnmir pcas cmpmirsrc vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pcas density, 0.25 V on the load
+xcmnmir cmnmir cmnmir vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ controlled-sink density at half the tail
+xcmnout cmfb cmnmir vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1:1
 
 * CM loop lag-lead
-xrcz cmfb cmzero vss sky130_fd_pr__res_xhigh_po w=0.69 l=31.7 $ 100 kOhm, sets the CM crossover
-xccz cmzero vss sky130_fd_pr__cap_mim_m3_1 w=72 l=72 $ 10.4 pF, zero near 150 kHz, a quarter of the crossover
+xrcz cmfb cmzero vss sky130_fd_pr__res_xhigh_po w=0.69 l=25.4 $ 80 kOhm, sets the CM crossover
+* The lag capacitor is split between vss and vdd, so the supply ramp leaves cmzero near vdd/2,
+* close to its working level. From vss alone, cmfb has to slew 0.8 V at 30 mV/us at slow_cold
+* after the ramp.
+xcczl cmzero vss sky130_fd_pr__cap_mim_m3_1 w=76 l=76 $ 12 pF, half of the lag capacitor
+xcczh cmzero vdd sky130_fd_pr__cap_mim_m3_1 w=76 l=76 $ 12 pF, half of the lag capacitor
 
 * wire estimates
 cw_firstp firstp vss 5f $ wire estimate
