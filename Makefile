@@ -4,8 +4,9 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RECTIFY_RUN := build/signoff/thamax.sim.rectify/spec/rectify/tt
+CORE_GDS := build/gds/thamax_core.gds
 
-.PHONY: all setup rectify test pytest signoff clean
+.PHONY: all setup layout layout-png rectify test pytest signoff clean
 
 all: rectify
 
@@ -16,7 +17,15 @@ $(VENV)/.done: requirements.txt
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 	touch $@
 
-rectify: setup
+layout: $(CORE_GDS)
+
+$(CORE_GDS): layout/thamax_core.py spice/thamax_core.sp $(VENV)/.done
+	$(PYTHON) layout/thamax_core.py
+
+layout-png: $(CORE_GDS)
+	$(PYTHON) layout/render.py $(CORE_GDS) doc/thamax_core_layout.png
+
+rectify: setup layout
 	signoff sim signoff/thamax.toml rectify --corner tt
 	$(PYTHON) -m thamax.plot $(RECTIFY_RUN) build/rectify_tt.png
 	@echo "plot: build/rectify_tt.png"
@@ -26,7 +35,7 @@ test: signoff pytest
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
+signoff: setup layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run -j $$(nproc) $$config || exit 1; done
 
 clean:

@@ -72,6 +72,122 @@ Each netlist carries the reason for every size beside the device. The main choic
 
 The figures in this table come from the development runs of each block at tt (the operating-point benches of the bias, splitter and core, with the other blocks' bias made by bench devices).
 
+Layout of the core
+------------------
+
+The core is drawn by ``layout/thamax_core.py`` in klayout.db, and ``make layout`` writes ``build/gds/thamax_core.gds``. The script reads every W, L, nf, resistor w and l and MIM w and l from ``spice/thamax_core.sp``, so a resize needs no edit of it. A change of topology does, because the rows name their devices.
+
+Devices sit in rows. Above each row is a met2 channel where the gate heads are strapped in met1 to one track per net, and below it is a second channel for the source, drain and tap columns. A net that reaches more than one channel gets a met3 trunk in the spine at the left, and so does every port. The labels sit on the trunks, the ports on the met3 pin purpose and the inner nets as met3 text, so that a bench can still probe ``xa_first`` and its kin under a layout fault. From the top the rows are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Contents
+   * - Cc
+     - the two cap_mim_m3_1, with the top plate on met4 through a via3 array
+   * - mirror
+     - xload_diode and xload_out of both followers in units of two fingers, in repeated ABCDDCBA blocks, with a dummy at each end
+   * - output
+     - xsense of a, xdrive of a and b, xsense of b, sharing the vdd and out columns
+   * - cascodes
+     - xcasc_diode, xcasc_out and xclamp_ref of both followers
+   * - pair (two rows)
+     - xpair_in and xpair_fb of both followers, ABCD above DCBA, with a dummy at each end of each row
+   * - sink and clamps
+     - the tails, xsink, the clamp and steering devices, then the two zero resistors
+
+The second pair row is the first turned through 180 degrees, so every pair device and the a-to-b difference have their centroid at the array centre in both directions. A unit of two fingers shares its middle (drain) column. A device with an odd finger count is drawn as single fingers, and inside an array as twice as many fingers of half the width, so that each array row holds the same number of units of each device. LVS merges the parallel fingers. Every MOS row has a tap at each end and a tap strip along its foot, which keeps all diffusion within the 15 um of Magic's latch-up rules. The resistor has the kit's 2.08 um contact heads with 0.19 by 2.0 um slots. Magic extracts it as res_xhigh_po_1p41 with l = 2, which the combined models map onto res_xhigh_po at w = 1.41.
+
+.. image:: thamax_core_layout.png
+   :width: 60%
+
+``signoff run signoff/thamax_core.toml`` gives the figures below (SIGNOFF OPEN, with only the core_alone row pending). The core's schematic no longer carries its wire estimates, since LVS refuses ideal elements.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Result
+   * - size
+     - 107.0 by 135.9 um (14,548 um2)
+   * - drc
+     - no violation in the KLayout deck or Magic's full rules
+   * - lvs
+     - match
+   * - pex
+     - 1214 fF of wiring
+   * - planted fault (input_finger)
+     - caught by lvs
+
+The main nets carry the following extracted capacitance (to all other nets). About 95 fF of each zero net's figure is the top plate's met4 over the bottom plate's met3, which Magic counts beside the MIM itself, so Cc reads about 4 % larger than drawn. We kept the plate as the kit's generator draws it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - follower a
+     - follower b
+   * - first
+     - 74 fF
+     - 73 fF
+   * - mirror
+     - 90 fF
+     - 84 fF
+   * - tail
+     - 56 fF
+     - 51 fF
+   * - zero
+     - 125 fF
+     - 125 fF
+   * - out
+     - 314 fF
+     -
+
+With the layout key on the core's [[cell]] in ``signoff/thamax.toml``, the development runs below compare the extracted core with the schematic at the sizes of the same commit (``signoff sim``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, schematic
+     - tt, extracted
+     - slow_cold, extracted
+     - fast_hot, schematic
+     - fast_hot, extracted
+   * - core_loops win_a / win_b (deg)
+     - 60.85 / 60.85
+     - 59.93 / 60.17
+     - 62.94 / 63.17
+     -
+     - 57.63 / 57.86
+   * - core_loops cross_a / cross_b (deg)
+     - 59.59 / 59.59
+     - 58.85 / 58.89
+     - 62.42 / 62.49
+     -
+     - 56.92 / 56.97
+   * - rectify error_pct, A = 100 mV
+     - -0.186
+     - -0.235
+     - -0.415
+     - 0.829
+     - 0.781
+   * - rectify error_pct, A = 300 mV
+     - -0.165
+     - -0.181
+     - -0.166
+     -
+     - -0.086
+   * - rectify error_pct, A = 10 mV, 1 kHz
+     - 5.30
+     - 5.26
+     - 2.54
+     - 18.93
+     - 19.12
+
+The layout costs about 1 degree of margin and moves the 100 mV error by about -0.05 %. The 10 mV stretch row is missed on the schematic as well, so that miss belongs to the follower and not to the layout. The startup bench at tt gives 21.0 us with the extracted core. splitter_loops at tt finds no operating point with the extracted core (its dm loop reads -37 dB at dc, and gmin and source stepping fail), while on the schematic its dm margin reads 58.0 deg and its cm margin is not found either. The nodesets of that bench still describe the former core, which had no first_src or mirror_src nodes.
+
 Design failures
 ---------------
 
@@ -131,6 +247,18 @@ Splitter CMFB out of range under mismatch at slow_cold
 
 Follower mirror too small for the offset budget
     The mirror and clamp-steering devices of the core are near 2 um2, chosen for headroom, so path_offset is 6.7 mV sigma at tt against 1.5 mV, almost all of it the core's share (sign-off run). This is still open and goes with the headroom work at slow_cold.
+
+Off-grid cuts in the first layout
+    KLayout's deck flagged 13,536 mcon vertices and 284 met1 vertices off the 5 nm grid, because rows of cuts were centred by halving odd spans. Every centre is now snapped to the grid.
+
+Diffusion too far from a tap
+    With taps only at the ends of rows up to 86 um long, Magic's full rules reported LU.2 and LU.3 (diffusion more than 15 um from a tap). Each row now has a tap strip along its foot, joined in li to the end taps.
+
+Tap strip contacts and li at the end taps
+    The strip's first licons sat 0.06 um from the end taps' contacts (licon.2), and its li began at the tap column's centre, which left a 0.09 um sliver (li.1). The strip's licons now start one licon pitch inside, and its li spans from the column's outer edge.
+
+URPM too narrow for a narrow resistor
+    A resize test with w = 0.69 gave urpm.1a, because URPM drawn 0.2 um around the poly is narrower than 1.27 um. The marker is now at least 1.27 um wide.
 
 Numerical convergence
 ---------------------

@@ -39,11 +39,6 @@ xclamp_ref clampref vclamp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as
 xclamp_diode clampref clampref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; takes the reference left over
 xclamp first clampref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 4 x the diode, so the clamp turns fully on within a factor 2 in current
 
-* wire loads
-cw_first first vss 10f ; wire estimate
-cw_mirror mirror vss 10f ; wire estimate
-cw_tail tail vss 5f ; wire estimate
-
 .ends thamax_follower
 
 .subckt thamax_core vdd vss ina inb fba fbb out nbias vclamp pcas
@@ -54,8 +49,5 @@ xb vdd vss inb fbb out nbias vclamp pcas thamax_follower
 
 * shared sink
 xsink out nbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 ; 40 uA at 1.25 uA/um, gm of xdrive for p2
-
-* wire loads
-cw_out out vss 30f ; wire estimate
 
 .ends thamax_core

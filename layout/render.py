@@ -1,0 +1,30 @@
+#!/usr/bin/env python3
+"""PNG of a GDS in the kit's layer colours: render.py IN.gds OUT.png."""
+
+import os
+import sys
+
+import klayout.lay as lay
+
+SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (66, 13), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (79, 20), (89, 44)}
+
+
+def render(gds, png, pixels=1200):
+    view = lay.LayoutView()
+    view.load_layout(gds, False)
+    view.load_layer_props(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+    layer = view.begin_layers()
+    while not layer.at_end():
+        props = layer.current()
+        props.visible = (props.source_layer, props.source_datatype) in SHOWN
+        view.set_layer_properties(layer, props)
+        layer.next()
+    view.max_hier()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.zoom_fit()
+    view.save_image(png, pixels, pixels)
+
+
+if __name__ == "__main__":
+    render(*sys.argv[1:3])

@@ -12,7 +12,7 @@ thamax is a diode-less full-wave precision rectifier for the EMG envelope channe
  ibias 5 uA --> thamax_bias --> nbias, ncas, pbias, pcas, vclamp to every block
 ```
 
-The first cut is built at transistor level. At 100 mV it rectifies within its error limit at every corner. Full scale at slow_cold and the mismatch row are still open, and the model, the core's layout and the planted faults are not built yet (see the pending list below).
+The first cut is built at transistor level. At 100 mV it rectifies within its error limit at every corner. Full scale at slow_cold and the mismatch row are still open. The core's layout is drawn and checked (see doc/design_notes.rst), and the model and two of the three planted faults are not built yet (see the pending list below).
 
 ## Results
 
@@ -80,11 +80,14 @@ While designing, one bench at one corner is run with `signoff sim signoff/thamax
 | spice/thamax_splitter.sp | the splitter, OTA and network with the CMFB tie |
 | spice/thamax_core.sp | the follower and the core: two followers, their current-steering clamps, the shared sink and dummies |
 | spice/thamax.sp | the top level |
+| layout/thamax_core.py | the core's layout in klayout.db, drawn from the sizes in spice/thamax_core.sp (`make layout`) |
+| layout/render.py | the PNG of a GDS (`make layout-png` writes doc/thamax_core_layout.png) |
+| tests/faults/ | the planted faults, as patches |
 | benches/ | the sign-off decks (rectify, offset, splitter_loops, core_loops, startup) and `op_table.py`, which writes the operating-point table |
 | thamax/measure.py | the rectify bench's figures from its waveforms |
 | thamax/plot.py | the PNG of a rectify run |
 | tests/ | pytest tests of the measurement, on cases written by `tests/cases/make_cases.py` |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the configurations (thamax.toml for the whole circuit, thamax_core.toml for the drawn core), the locked limits and the pending list |
 | doc/design_notes.rst | the operating-point table, sizing and design failures |
 | doc/design_review.rst | the plan's review findings and what covers each |
 
