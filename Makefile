@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RECTIFY_RUN := build/signoff/thamax.sim.rectify/spec/rectify/tt
 CORE_GDS := build/gds/thamax_core.gds
 
-.PHONY: all setup layout layout-png rectify test pytest signoff clean
+.PHONY: all setup layout layout-png rectify test pytest signoff crossings clean
 
 all: rectify
 
@@ -37,6 +37,12 @@ pytest: setup
 
 signoff: setup layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run -j $$(nproc) $$config || exit 1; done
+
+# Corners outside the locked set, run once by hand and recorded in the design notes
+CROSSINGS := fast_hot_low,fast_passives_high,slow_passives_low
+crossings: setup layout
+	signoff sim -j $$(nproc) --out build/crossings/thamax crossings/thamax.toml splitter_loops startup rectify --corner $(CROSSINGS)
+	signoff sim -j $$(nproc) --out build/crossings/thamax_core crossings/thamax_core.toml core_alone --corner $(CROSSINGS)
 
 clean:
 	rm -rf build

@@ -1,13 +1,13 @@
 thamax splitter_loops, splitter loop gains, differential and common mode, Tian's method
 .param vdd=1.8
 
-vsup vdd 0 {vdd}
+vsup vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 vref vcm 0 1.0
 vsrc src 0 1.0
 rsrc src in 10k
 
 * bias
-ibias vdd ibias 5u
+ibias vdd ibias dc 5u pwl(0 0 10u 5u)
 xbias vdd 0 ibias nbias ncas pbias pcas vclamp thamax_bias
 
 xota vdd 0 sumin sumref otap otan vcm cmfb cmctl nbias ncas pbias pcas thamax_splitter_ota
@@ -34,10 +34,15 @@ cload out 0 10p
 .control
 set num_threads=1
 
-* operating point from an 80 us transient of the circuit itself, all nodes from 0
-* optran's supply ramp stays off, because ngspice does not stop that ramp at its end and the
-* sources would finish at an arbitrary fraction of their value.
-optran 0 0 0 20n 80u 0
+* operating point from a transient
+* A plain op falls into false states of the poly resistors, so the deck settles from a
+* supply ramp and sources a copy of itself whose nodesets are the settled voltages.
+save all
+tran 50n 60u 59.9u 50n uic
+set filetype=ascii
+write settled.raw
+shell python3 $ROOT/benches/nodesets.py run.sp settled.raw 60e-6 settled.sp
+source settled.sp
 op
 
 * state check

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn. Each finding below was worked as a concrete case by hand, and the plan was changed where it failed. A second review added the last two rows. The right-hand column names the bench, row or run that watches each fix today. Where that part is not built yet, it says so, and the item is on the pending list (``signoff/pending``).
+The plan was reviewed before any circuit was drawn. Each finding below was worked as a concrete case by hand, and the plan was changed where it failed. A second review added the two rows on start-up with vcm late and on the model's refit. The revision after the first cut had a review of its own, whose findings form the second table. The right-hand column names the bench, row or run that watches each fix today. Where that part is not built yet, it says so, and the item is on the pending list (``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ The plan was reviewed before any circuit was drawn. Each finding below was worke
    * - The start-up figure could not see a latched CMFB. With the sense polarity swapped, out parks at a wrong level and settles to it in about 15 us.
      - serious
      - settle_us is measured against vcm + 50 mV and a splitter common mode within 10 mV of vcm, and a run that never gets there prints its length.
-     - startup at every corner. The planted CMFB-polarity fault is not built yet (pending).
+     - startup at every corner, and the planted fault ``tests/faults/cmfb_polarity.patch``, which must fail startup.
    * - The crossover margin cannot be read at fba alone. At equal inputs the return ratio at fba with loop b closed stays below 0 dB, so no crossing exists and a failed meas would keep an old value.
      - serious
      - One probe drives fba and fbb together, at sink shares 3:1, 1:1 and 1:3. A failed margin search prints nothing. A series resistor with each Cc keeps the zero at or above 10 GBW at half current.
@@ -51,3 +51,50 @@ The plan was reviewed before any circuit was drawn. Each finding below was worke
      - serious
      - The fitted constants of each corner are committed with the model, the model bench simulates those committed constants without refitting, and the fit is a separate generator command.
      - Not built yet: this rule stands in the model's pending row.
+
+Second round
+------------
+
+The first cut showed the follower out of headroom at slow_cold full scale and a path-offset sigma of 6.7 mV. The levels, the offset budget, the CMFB range, the loop benches and the planted faults were redone, and the revision was reviewed by hand in the same way. The findings and what covers each today are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - At ss, -20 C and 1.62 V with x = 300 mV, pfet VSG near 1.1 V puts the pair's drains at 0.54 V against a common source of 0.53 V, so out stops at 1.24 V (function_corners read -11.3 %).
+     - serious
+     - Output device at L = 0.15, the mirror in weak inversion at L = 0.5 with a large W, and wide-swing cascodes on pcas that hold the mirror's two VDS equal.
+     - function_corners at every corner, and the full-scale node levels in the design notes.
+   * - A short output device against a longer mirror gives a common offset, because the mirror's output device sees the first-stage node on its drain (+1.6 % at tt and +6.4 % at fast_hot in a trial at 100 mV).
+     - serious
+     - Cascodes on both mirror branches, and the mirror's VSG set equal to the output device's at tt, so both pair drains sit at the same level there.
+     - mean_error at every corner and small_signal_error at tt.
+   * - The splitter's first-cut sizes cannot meet its offset share (Pelgrom alone gives 0.245 mV for a 375 um2 pair against 0.22 mV).
+     - serious
+     - Input pair of 800 um2 a side, folding sources of about 4000 um2, sinks and sense resistors sized for their shares, Cf for the larger input capacitance.
+     - path_offset at tt and slow_cold, with the splitter's share printed by the offset bench.
+   * - The CMFB could not hold the common mode under mismatch at slow_cold, so path_offset read 160 mV there.
+     - serious
+     - Controlled sinks carry over a third of the NMOS branch, the CMFB is a current-mirror OTA with both pair drains on diodes, and a start-up kick releases the folding sources. The slow start-up turned out to be the larger cause.
+     - path_offset at slow_cold (every sample's common mode is printed as splitter_cm_mv), splitter_cm_phase and startup at every corner.
+   * - A model-moving fault planted in the core's netlist never reaches the benches once the core is simulated extracted.
+     - serious
+     - The fault that must move a model figure goes into the splitter's Rf, which stays schematic.
+     - Not built yet: it comes with the model (pending).
+   * - A fixed input cannot hold a crossover share, because 3:1 to 1:3 spans well under 1 mV of x.
+     - moderate
+     - core_loops sweeps x through the splitter on its crossover copy, takes each share from the sweep, and runs the ac at that sweep point from the nodesets of its exact dc solution. No margin is printed unless out tracks the larger splitter output within 2 mV and each splitter's common mode is within 10 mV of vcm.
+     - the four follower rows at every corner, with the real splitter in front.
+   * - The crossover line of the mean-error budget used a slow_cold travel and a typical GBW.
+     - moderate
+     - Budgeted at fast_hot, with the loser's own node capacitance included.
+     - mean_error at every corner on the extracted core.
+   * - A mirror at L = 0.25 in weak inversion sits 64 mV below the short output device.
+     - moderate
+     - The mirror is at L = 0.5 and the cascodes hold the load pair's VDS equal.
+     - mean_error at every corner.
+
