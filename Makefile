@@ -41,8 +41,10 @@ signoff: setup layout
 # Corners outside the locked set, run once by hand and recorded in the design notes
 CROSSINGS := fast_hot_low,fast_passives_high,slow_passives_low
 crossings: setup layout
-	signoff sim -j $$(nproc) --out build/crossings/thamax crossings/thamax.toml splitter_loops startup rectify --corner $(CROSSINGS)
-	signoff sim -j $$(nproc) --out build/crossings/thamax_core crossings/thamax_core.toml core_alone --corner $(CROSSINGS)
+	status=0; \
+	signoff sim -j $$(nproc) --out build/crossings/thamax crossings/thamax.toml splitter_loops startup rectify --corner $(CROSSINGS) || status=1; \
+	signoff sim -j $$(nproc) --out build/crossings/thamax_core crossings/thamax_core.toml core_alone --corner $(CROSSINGS) || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -63,8 +63,8 @@ xloadn outn pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.5
 * Miller compensation
 xrzp firstp millp vss sky130_fd_pr__res_xhigh_po w=0.69 l=7.92 $ 25 kOhm, zero near p2
 xrzn firstn milln vss sky130_fd_pr__res_xhigh_po w=0.69 l=7.92 $ 25 kOhm, zero near p2
-xccp millp outp sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.25 pF for the larger pair gm
-xccn milln outn sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.25 pF for the larger pair gm
+xccp millp outp sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.46 pF, 50 deg DM margin at ss, -20 C, 1.62 V with the passives low
+xccn milln outn sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.46 pF, as xccp
 
 * CM sense
 xrsp outp cmsense vss sky130_fd_pr__res_xhigh_po w=1.41 l=192 $ 284 kOhm, 271 um2 for balance
