@@ -4,8 +4,8 @@ xrin in sumin vss sky130_fd_pr__res_xhigh_po w=0.69 l=142.65 $ 450 kOhm, 460 kOh
 xrref vcm sumref vss sky130_fd_pr__res_xhigh_po w=0.69 l=145.82 $ 460 kOhm, matches Rin plus source
 xrfn sumin outn vss sky130_fd_pr__res_xhigh_po w=0.69 l=291.64 $ 920 kOhm, gain of one a side
 xrfp sumref outp vss sky130_fd_pr__res_xhigh_po w=0.69 l=291.64 $ 920 kOhm, gain of one a side
-xcfn sumin outn sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6 $ 1.67 pF, Rf Cf = (Rin + 10 kOhm) Cin
-xcfp sumref outp sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6 $ 1.67 pF, Rf Cf = (Rin + 10 kOhm) Cin
+xcfn sumin outn sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5 $ 0.78 pF, signal pole at 220 kHz, beta zero still below the DM crossover
+xcfp sumref outp sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5 $ 0.78 pF, as xcfn
 
 * wire estimates
 cw_sumin sumin vss 10f $ wire estimate
