@@ -3,7 +3,7 @@
 .subckt thamax_follower vdd vss in fb out nbias vclamp pcas
 
 * tail and input pair
-xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; 1.5 uA at 1.25 uA/um, GBW held down against the mirror pole
+xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2.5 uA at 1.25 uA/um, GBW for the crossover loss
 xpair_in first in tail vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 ; 320 um2 for matching, weak inversion for gm
 xpair_fb mirror fb tail vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 ; as xpair_in
 
@@ -12,19 +12,18 @@ xpair_fb mirror fb tail vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=4 ad=5.8 as=8.7 
 * VSG. The cascodes on pcas hold both mirror devices at the same VSD, because the output
 * side's drain would otherwise follow the first-stage node and give a common offset.
 * The pair's two drains still sit at vdd less the mirror's VSG and vdd less the output
-* device's VSG, and the pair's gm/gds of about 270 turns their difference into offset,
-* so the mirror's VSG is set equal to the output device's at tt. The two do not track
-* over process (the short output device moves twice as far), which leaves about
-* -0.2 mV at slow_cold and +0.7 mV at fast_hot near vcm.
-xload_diode mirror_src mirror vdd vdd sky130_fd_pr__pfet_01v8 w=800 l=0.5 nf=80 ad=116 as=118.9 pd=823.2 ps=843.78 ; 400 um2 for the offset share, L = 0.5 for the VSG of xdrive at tt
-xload_out first_src mirror vdd vdd sky130_fd_pr__pfet_01v8 w=800 l=0.5 nf=80 ad=116 as=118.9 pd=823.2 ps=843.78 ; as xload_diode
+* device's VSG, and the pair turns their difference into a common offset of about 4 uV
+* per mV. The two do not track over process (the short output device moves twice as
+* far), which leaves about 0, +0.3 and +0.9 mV at slow_cold, tt and fast_hot near vcm.
+xload_diode mirror_src mirror vdd vdd sky130_fd_pr__pfet_01v8 w=560 l=0.5 nf=56 ad=81.2 as=84.1 pd=576.24 ps=596.82 ; 280 um2 for the offset share, pole near 2.5 GBW
+xload_out first_src mirror vdd vdd sky130_fd_pr__pfet_01v8 w=560 l=0.5 nf=56 ad=81.2 as=84.1 pd=576.24 ps=596.82 ; as xload_diode
 xcasc_diode mirror pcas mirror_src vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; denser than the pcas diode, so the mirror sits at 0.2 V VSD and xcasc_out keeps 0.15 V at fast_hot
 xcasc_out first pcas first_src vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as xcasc_diode
 
 * output device and compensation
 xdrive out first vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=30 ad=17.4 as=18.56 pd=128.7 ps=137.28 ; shortest L, 0.88 V of VSG at slow_cold full scale
-xzero first zero vss sky130_fd_pr__res_xhigh_po w=1.41 l=4.3 ; 6.3 kOhm, zero at 10 GBW at slow_cold with res high
-xcomp zero out sky130_fd_pr__cap_mim_m3_1 w=33 l=33 ; 2.2 pF, 0.22 CL
+xzero first zero vss sky130_fd_pr__res_xhigh_po w=1.41 l=6.55 ; 9.5 kOhm, left-half-plane zero near 6 GBW for phase lead
+xcomp zero out sky130_fd_pr__cap_mim_m3_1 w=36.5 l=36.5 ; 2.7 pF, scaled with the tails to keep GBW and lift the mirror pole
 
 * first-stage clamp
 * A PMOS clamp from the first-stage node cannot conduct here, because that node sits
@@ -34,10 +33,10 @@ xcomp zero out sky130_fd_pr__cap_mim_m3_1 w=33 l=33 ; 2.2 pF, 0.22 CL
 * nothing while the output device conducts.
 xsense sense first vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1/30 replica of xdrive
 xsense_diode sense sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit for the steering ratio
-xsteer clampref sense vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 8 x the diode, holds the loser's xdrive near 2.4 uA
+xsteer clampref sense vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; 2.5 x the diode, releases the loser near 8 uA at tt, under the 1:3 share of the sink
 xclamp_ref clampref vclamp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; 1.25 uA at 0.5 uA/um
 xclamp_diode clampref clampref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; takes the reference left over
-xclamp first clampref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 4 x the diode, so the clamp turns fully on within a factor 2 in current
+xclamp first clampref vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 ; 7.5 x the diode, holds the loser at about 0.7 of its release current
 
 .ends thamax_follower
 
