@@ -75,34 +75,36 @@ The figures in this table come from the development runs of each block at tt (th
 Layout of the core
 ------------------
 
-The core is drawn by ``layout/thamax_core.py`` in klayout.db, and ``make layout`` writes ``build/gds/thamax_core.gds``. The script reads every W, L, nf, resistor w and l and MIM w and l from ``spice/thamax_core.sp``, so a resize needs no edit of it. A change of topology does, because the rows name their devices.
+The core is drawn by ``layout/thamax_core.py`` in klayout.db, and ``make layout`` writes ``build/gds/thamax_core.gds``. The script reads every W, L, nf, resistor w and l and MIM w and l from ``spice/thamax_core.sp``, so a resize needs no edit of it. A change of topology does, because the floorplan names its devices.
 
-Devices sit in rows. Above each row is a met2 channel where the gate heads are strapped in met1 to one track per net, and below it is a second channel for the source, drain and tap columns. A net that reaches more than one channel gets a met3 trunk in the spine at the left, and so does every port. The labels sit on the trunks, the ports on the met3 pin purpose and the inner nets as met3 text, so that a bench can still probe ``xa_first`` and its kin under a layout fault. From the top the rows are:
+The cell is a stack of levels with a routing channel between each two. From the top:
 
 .. list-table::
    :header-rows: 1
 
-   * - Row
+   * - Level
      - Contents
-   * - Cc
-     - the two cap_mim_m3_1, with the top plate on met4 through a via3 array
    * - mirror
-     - xload_diode and xload_out of both followers in units of two fingers, in repeated ABCDDCBA blocks, with a dummy at each end
-   * - output
-     - xsense of a, xdrive of a and b, xsense of b, sharing the vdd and out columns
-   * - cascodes
-     - xcasc_diode, xcasc_out and xclamp_ref of both followers
-   * - pair (two rows)
-     - xpair_in and xpair_fb of both followers, ABCD above DCBA, with a dummy at each end of each row
-   * - sink and clamps
-     - the tails, xsink, the clamp and steering devices, then the two zero resistors
+     - xload_diode and xload_out of both followers in units of two fingers, in ABCDDCBA blocks split into rows of at most 130 um (two rows of 80 units today), with a dummy at each end of each row. The cascodes stand at the right-hand end of the last two rows, xcasc_diode of both followers above their xcasc_out.
+   * - first pair row and output
+     - xpair_in and xpair_fb of both followers (ABCD), then the output row: xclamp_ref, xsense and xdrive of b, then of a
+   * - second pair row, clamps and resistors
+     - the pair row turned through 180 degrees (DCBA), then the clamp devices of b, xtail of b, xsink, xtail of a and the clamp devices of a, then the two zero resistors
+   * - capacitors
+     - the two cap_mim_m3_1, under the clamps and the resistors
 
-The second pair row is the first turned through 180 degrees, so every pair device and the a-to-b difference have their centroid at the array centre in both directions. A unit of two fingers shares its middle (drain) column. A device with an odd finger count is drawn as single fingers, and inside an array as twice as many fingers of half the width, so that each array row holds the same number of units of each device. LVS merges the parallel fingers. Every MOS row has a tap at each end and a tap strip along its foot, which keeps all diffusion within the 15 um of Magic's latch-up rules. The resistor has the kit's 2.08 um contact heads with 0.19 by 2.0 um slots. Magic extracts it as res_xhigh_po_1p41 with l = 2, which the combined models map onto res_xhigh_po at w = 1.41.
+The rows of an array face alternately up and down, so that two rows share one channel. The two mirror rows put their drains into one channel, which holds the four cascode sources (first_src and mirror_src of each follower) at half the length that one long row needed, and the two pair rows share the channel of first, mirror and tail. Rows that face each other must put the same net on a column, or a strap from above would meet one from below. The mirror is therefore split into whole blocks, so that its rows are alike (the script takes the nearest row count that allows it), and the second pair row is shifted in x, in 0.1 um steps, until the straps can be ordered. The shift moves every pair device alike, so the centroids still coincide. Where an array cannot be split into whole blocks, the script checks that every device's centroid stays at the array's centre.
+
+In each channel a net gets a met2 track for each group of its terminals, and the tracks are put on levels so that no strap from above meets one from below. The tracks of a net are joined by vertical met3 trunks where they overlap, chosen as a minimum spanning tree in which a micron of met2 counts three of met3. There is no spine of trunks at the edge any more. A port carries its met3 pin on one of its trunks, and every inner net is labelled on a met2 track, so that a bench can still probe ``xa_first`` and its kin under a layout fault.
+
+Several details keep the coupling inside the rows down. The columns of the mirror, the pair rows and the output devices carry met1 at their foot only (two mcons). Their finger currents are at most a few microamps, which li carries with no measurable drop, and met1 along every finger ran beside the neighbouring column. Neighbouring gate heads of one net are joined by a met1 bar and share one strap. Dummy gates are tied in li to their own rail column, and the pair rows' dummy columns reach the tap strip in li, so no rail track runs beside the signal tracks. The output row's drains are level with the pair row's, so its drain and source straps are short and only its gate straps, one net for each follower, are long.
+
+Both MIMs bring both plates out at their right-hand corner, so the zero nets and out meet the resistors and the output devices in the channel above. About 94 fF of each zero net's figure is the top plate's met4 over the bottom plate's met3, which Magic counts beside the MIM itself, so Cc reads about 4 % larger than drawn. We kept the plate as the kit's generator draws it.
 
 .. image:: thamax_core_layout.png
    :width: 60%
 
-``signoff run signoff/thamax_core.toml`` gives the figures below (SIGNOFF OPEN, with only the core_alone row pending). The core's schematic no longer carries its wire estimates, since LVS refuses ideal elements.
+``signoff run signoff/thamax_core.toml --only drc,lvs,pex,faults`` gives the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -110,83 +112,81 @@ The second pair row is the first turned through 180 degrees, so every pair devic
    * - Item
      - Result
    * - size
-     - 107.0 by 135.9 um (14,548 um2)
+     - 138.3 by 107.6 um (14,881 um2), against 274.6 by 135.9 um (37,324 um2) for the first drawing of these sizes
    * - drc
      - no violation in the KLayout deck or Magic's full rules
    * - lvs
      - match
    * - pex
-     - 1214 fF of wiring
+     - 1531 fF of wiring (2612 fF before)
    * - planted fault (input_finger)
-     - caught by lvs
+     - caught by lvs (16 nfet_01v8 in the layout against 15 in the schematic)
 
-The main nets carry the following extracted capacitance (to all other nets). About 95 fF of each zero net's figure is the top plate's met4 over the bottom plate's met3, which Magic counts beside the MIM itself, so Cc reads about 4 % larger than drawn. We kept the plate as the kit's generator draws it.
+The main nets carry the following extracted capacitance to all other nets, from ``signoff extract signoff/thamax_core.toml thamax_core``, for follower a and follower b.
 
 .. list-table::
    :header-rows: 1
 
    * - Net
-     - follower a
-     - follower b
+     - first drawing
+     - this drawing
    * - first
-     - 74 fF
-     - 73 fF
+     - 74.6 / 73.5 fF
+     - 39.2 / 36.8 fF
    * - mirror
-     - 90 fF
-     - 84 fF
+     - 261.4 / 244.7 fF
+     - 167.3 / 165.7 fF
+   * - first_src
+     - 197.2 / 197.8 fF
+     - 116.0 / 110.9 fF
+   * - mirror_src
+     - 195.6 / 182.2 fF
+     - 116.6 / 115.4 fF
    * - tail
-     - 56 fF
-     - 51 fF
+     - 55.5 / 50.9 fF
+     - 27.4 / 25.0 fF
    * - zero
-     - 125 fF
-     - 125 fF
+     - 124.9 / 123.0 fF
+     - 101.2 / 100.9 fF
    * - out
-     - 314 fF
-     -
+     - 314.9 fF
+     - 279.8 fF
 
-With the layout key on the core's [[cell]] in ``signoff/thamax.toml``, the development runs below compare the extracted core with the schematic at the sizes of the same commit (``signoff sim``).
+Most of what is left on the mirror and the cascode sources sits inside the rows: the gate poly and the li of the neighbouring columns along each finger. Two trials did not pay and were not kept. A track pitch of 1.2 um instead of 0.8 um moved every net by less than 7 fF, and the cascode sources up rather than down, because the straps grow as the tracks part. Feeding the mirror's sources through the tap strip's li, without a vdd track, saved 12 to 22 fF on the cascode sources, but 1.5 uA along 127 um of li drops about 1.7 mV at the row's middle.
+
+The script was also run on resized netlists: the mirror at 400/0.35 with nf = 40, 840/0.5 with nf = 84, 900/0.5 with nf = 90 and 1000/0.5 with nf = 100 (two, three, three and five rows), the tails at 2/2 with nf = 2 and at 0.8/4, the sink at 48/1 with nf = 6 and at 30/1.5 with nf = 3, Rz at 1.41/9.1 and at 0.69/2.5, and Cc at 28/28 with the pair at nf = 6 (three pair rows). Each came out clean in both DRC decks, matched in LVS and passed pex with no edit of the script.
+
+With the layout key on the core's [[cell]] in ``signoff/thamax.toml``, the development runs below (``signoff sim``) compare the schematic, the first drawing and this drawing at the sizes of the same commit.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - tt, schematic
-     - tt, extracted
-     - slow_cold, extracted
-     - fast_hot, schematic
-     - fast_hot, extracted
-   * - core_loops win_a / win_b (deg)
-     - 60.85 / 60.85
-     - 59.93 / 60.17
-     - 62.94 / 63.17
-     -
-     - 57.63 / 57.86
-   * - core_loops cross_a / cross_b (deg)
-     - 59.59 / 59.59
-     - 58.85 / 58.89
-     - 62.42 / 62.49
-     -
-     - 56.92 / 56.97
-   * - rectify error_pct, A = 100 mV
-     - -0.186
-     - -0.235
-     - -0.415
-     - 0.829
-     - 0.781
-   * - rectify error_pct, A = 300 mV
-     - -0.165
-     - -0.181
-     - -0.166
-     -
-     - -0.086
-   * - rectify error_pct, A = 10 mV, 1 kHz
-     - 5.30
-     - 5.26
-     - 2.54
-     - 18.93
-     - 19.12
+     - schematic
+     - first drawing
+     - this drawing
+   * - core_loops at fast_hot, win_a / win_b (deg)
+     - 52.74 / 52.73
+     - 50.46 / 50.86
+     - 51.72 / 51.66
+   * - core_loops at fast_hot, cross_a / cross_b (deg)
+     - 53.65 / 53.64
+     - 51.74 / 51.90
+     - 52.65 / 52.64
+   * - rectify at slow_cold, error_pct at A = 100 mV
+     - -1.908
+     - -1.999
+     - -1.981
+   * - rectify at slow_cold, error_pct at A = 300 mV
+     - -1.098
+     - -1.132
+     - -1.126
+   * - rectify at slow_cold, error_pct at A = 10 mV, 1 kHz
+     - -3.385
+     - -3.535
+     - -3.518
 
-The layout costs about 1 degree of margin and moves the 100 mV error by about -0.05 %. The 10 mV stretch row is missed on the schematic as well, so that miss belongs to the follower and not to the layout. The startup bench at tt gives 21.0 us with the extracted core. splitter_loops at tt finds no operating point with the extracted core (its dm loop reads -37 dB at dc, and gmin and source stepping fail), while on the schematic its dm margin reads 58.0 deg and its cm margin is not found either. The nodesets of that bench still describe the former core, which had no first_src or mirror_src nodes.
+The drawing now costs about 1 degree of follower margin at fast_hot instead of about 2, and 0.07 % of mean error at slow_cold instead of 0.09 %. The mean error at slow_cold is almost all the circuit's own (-1.91 % on the schematic), so the 0.02 % left to the limit must come from the circuit and not from the layout. With the first drawing of the earlier sizes, splitter_loops at tt found no operating point with the extracted core, because its nodesets still describe the former core. That was not rerun with this drawing.
 
 Design failures
 ---------------

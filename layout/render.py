@@ -9,9 +9,12 @@ import klayout.lay as lay
 SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (66, 13), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (79, 20), (89, 44)}
 
 
-def render(gds, png, pixels=1200):
+def render(gds, png, pixels=1000):
     view = lay.LayoutView()
     view.load_layout(gds, False)
+    box = view.cellview(0).layout().top_cell().dbbox()
+    width, height = (pixels, round(pixels * box.height() / box.width())) if box.width() >= box.height() \
+        else (round(pixels * box.width() / box.height()), pixels)
     view.load_layer_props(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
     layer = view.begin_layers()
     while not layer.at_end():
@@ -23,7 +26,7 @@ def render(gds, png, pixels=1200):
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.zoom_fit()
-    view.save_image(png, pixels, pixels)
+    view.save_image(png, width, height)
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Layout of thamax_core in klayout.db, drawn from the sizes in spice/thamax_core.sp."""
 
+import math
 import re
 import sys
 from dataclasses import dataclass, field
@@ -18,7 +19,7 @@ LAYERS = {
     "polyres": (66, 13), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44),
     "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
     "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "urpm": (79, 20),
-    "met3_pin": (70, 16), "met3_label": (70, 5),
+    "met2_label": (69, 5), "met3_pin": (70, 16), "met3_label": (70, 5),
 }
 
 # sizes and spacings in nm
@@ -35,6 +36,7 @@ HEAD_MIN = LICON + 2 * 50
 MCON = 170
 MCON_PITCH = 360
 STRAP = 260
+STRAP_SPACE = 400
 VIA = 150
 VIA2 = 200
 VIA3 = 200
@@ -44,14 +46,24 @@ TAP_GAP = 400
 STRIP = 410
 IMPLANT = 125
 NWELL_MARGIN = 1000
+NWELL_SPACE = 1400
 TRACK = 300
-TRACK_PITCH = 500
+TRACK_PITCH = 800
+TRACK_SPACE = 400
+TRACK_END = 250
 CHANNEL_MARGIN = 550
 ROW_GAP = 600
 TRUNK = 400
 TRUNK_PITCH = 700
-SPINE_GAP = 2500
+TRUNK_STEP = 100
+PIN = 600
 GROUP_GAP = 1200
+SEGMENT_GAP = 2500
+LONGEST_ROW = 130000
+CLUSTER_GAP = 20000
+SHIFTS = 40
+SHIFT_STEP = 100
+FOOT_CUTS = 2
 
 # gate head above the diffusion top (y = 0)
 HEAD_POLY = (220, 550)
@@ -74,6 +86,7 @@ MIM_CUT_INSET = 300
 MIM_TOP_INSET = 150
 MIM_CLEAR = 2000
 MIM_STRAP = 600
+MIM_STRAP_SPACE = 400
 MIM_SPACE = 2500
 
 
@@ -167,13 +180,20 @@ class Piece:
         box = db.Box()
         for layer, shape in self.shapes:
             if not layers or layer in layers:
-                box += shape
+                box += shape.bbox()
         return box
 
     def moved(self, dx, dy):
         other = Piece()
         other.shapes = [(layer, box.moved(dx, dy)) for layer, box in self.shapes]
         other.terminals = [Terminal(t.net, t.x + dx, t.y + dy, t.side, t.metal) for t in self.terminals]
+        return other
+
+    def flipped(self):
+        """Mirrored about y = 0, so that a row's gate side faces down."""
+        other = Piece()
+        other.shapes = [(layer, db.Box(box.left, -box.top, box.right, -box.bottom)) for layer, box in self.shapes]
+        other.terminals = [Terminal(t.net, t.x, -t.y, "down" if t.side == "up" else "up", t.metal) for t in self.terminals]
         return other
 
     def merge(self, other):
@@ -192,14 +212,20 @@ def square(piece, layer, x, y, size):
     piece.add(layer, x - size // 2, y - size // 2, x + size // 2, y + size // 2)
 
 
-def contact_column(piece, x, bottom, top, net, enclose=DIFF_ENCLOSE):
-    """licons, li, mcons and met1 over a diffusion column, with a terminal at its foot."""
+def contact_column(piece, x, bottom, top, net, enclose=DIFF_ENCLOSE, metal=True, tie=None, foot_only=False):
+    """licons and li over a diffusion column, then either mcons and met1 with a terminal at
+    its foot (with foot_only, met1 at the foot alone), or (without metal) li down to the tap
+    strip's li at y = tie."""
     licons = centres(bottom + enclose, top - enclose, LICON, LICON_PITCH)
     for y in licons:
         square(piece, "licon", x, y, LICON)
     li_bottom, li_top = licons[0] - LICON // 2 - 80, licons[-1] + LICON // 2 + 80
-    piece.add("li", x - LICON // 2, li_bottom, x + LICON // 2, li_top)
+    piece.add("li", x - LICON // 2, li_bottom if tie is None else min(li_bottom, tie), x + LICON // 2, li_top)
+    if not metal:
+        return
     mcons = centres(li_bottom, min(li_top, top - 100), MCON, MCON_PITCH)
+    if foot_only:
+        mcons = mcons[:FOOT_CUTS]
     for y in mcons:
         square(piece, "mcon", x, y, MCON)
     foot = mcons[0] - MCON // 2 - 60
@@ -231,7 +257,7 @@ def mos_units(device, even=False):
     """Split a MOS into units of two fingers around a shared drain, or of one finger.
 
     With even, the unit count is made even, so that an array row holds the same number of
-    units of each device.
+    units of each device, and a device can be split between two places.
     """
     drain, gate, source, _ = device.nets
     fingers = int(device.params.get("nf", 1))
@@ -271,10 +297,19 @@ def islands_of(units):
     return islands
 
 
-def draw_island(piece, units, x):
-    """One diffusion with its gates, contacts and heads from x; returns its right edge and heads."""
+def draw_island(piece, units, x, rail, rail_metal, tie, foot_only):
+    """One diffusion with its gates, contacts and heads from x; returns its right edge and heads.
+
+    Each head comes with the x of the column on its unit's left, where a dummy's gate is tied.
+    """
     width, heads, left = units[0].width, [], x
-    contact_column(piece, x + DIFF_ENCLOSE + LICON // 2, -width, 0, units[0].columns[0])
+
+    def column(cx, net):
+        metal = rail_metal or net != rail
+        contact_column(piece, cx, -width, 0, net, metal=metal, tie=None if metal else tie, foot_only=foot_only)
+        return cx
+
+    before = column(x + DIFF_ENCLOSE + LICON // 2, units[0].columns[0])
     x += END
     for n, unit in enumerate(units):
         first = x
@@ -282,35 +317,50 @@ def draw_island(piece, units, x):
             piece.add("poly", x, -width - POLY_ENDCAP, x + unit.length, HEAD_POLY[0])
             x += unit.length
             if finger + 1 < unit.fingers:
-                contact_column(piece, x + GAP // 2, -width, 0, unit.columns[finger + 1])
+                column(x + GAP // 2, unit.columns[finger + 1])
                 x += GAP
-        heads.append((snap((first + x) / 2), max(x - first, HEAD_MIN), unit.gate))
+        heads.append((snap((first + x) / 2), max(x - first, HEAD_MIN), unit.gate, before if unit.columns[0] == rail else None))
         if n + 1 < len(units):
             gap = max(GAP, POLY_SPACE + unit.overhang() + units[n + 1].overhang())
             gap += gap % 10
-            contact_column(piece, x + gap // 2, -width, 0, unit.columns[-1])
+            before = column(x + gap // 2, unit.columns[-1])
             x += gap
-    contact_column(piece, x + LICON_GATE + LICON // 2, -width, 0, units[-1].columns[-1])
+    column(x + LICON_GATE + LICON // 2, units[-1].columns[-1])
     x += END
     piece.add("diff", left, -width, x, 0)
     return x, heads
 
 
-def draw_head(piece, centre, span, gate):
+def draw_head(piece, centre, span, gate, metal=True, terminal=True):
     piece.add("poly", centre - span // 2, HEAD_POLY[0], centre + span // 2, HEAD_POLY[1])
     middle = (HEAD_CUT[0] + HEAD_CUT[1]) // 2
     square(piece, "licon", centre, middle, LICON)
     piece.add("li", centre - LICON // 2, HEAD_LI[0], centre + LICON // 2, HEAD_LI[1])
+    if not metal:
+        return
     square(piece, "mcon", centre, middle, MCON)
     piece.add("met1", centre - STRAP // 2, HEAD_METAL, centre + STRAP // 2, middle + MCON // 2 + 60)
-    piece.terminals.append(Terminal(gate, centre, middle + MCON // 2 + 60, "up"))
+    if terminal:
+        piece.terminals.append(Terminal(gate, centre, middle + MCON // 2 + 60, "up"))
 
 
-def draw_tap(piece, x, bottom, kind, rail):
+def draw_bar(piece, left, right):
+    """met1 along neighbouring heads of one gate, so that they share a single strap."""
+    middle = (HEAD_CUT[0] + HEAD_CUT[1]) // 2
+    piece.add("met1", left - STRAP // 2, HEAD_METAL, right + STRAP // 2, middle + MCON // 2 + 60)
+
+
+def tie_head(piece, centre, column):
+    """A dummy's gate tied in li to the rail column on its left, so it needs no rail track."""
+    piece.add("li", column - LICON // 2, -100, column + LICON // 2, HEAD_LI[1])
+    piece.add("li", column - LICON // 2, HEAD_LI[0], centre + LICON // 2, HEAD_LI[1])
+
+
+def draw_tap(piece, x, bottom, kind, rail, metal=True):
     piece.add("tap", x, bottom, x + TAP_WIDTH, 0)
     implant = "psdm" if kind == "n" else "nsdm"
     piece.add(implant, x - IMPLANT, bottom - IMPLANT, x + TAP_WIDTH + IMPLANT, IMPLANT)
-    contact_column(piece, x + TAP_WIDTH // 2, bottom, 0, rail, enclose=TAP_ENCLOSE)
+    contact_column(piece, x + TAP_WIDTH // 2, bottom, 0, rail, enclose=TAP_ENCLOSE, metal=metal)
     return x + TAP_WIDTH
 
 
@@ -326,29 +376,46 @@ def draw_strip(piece, left, right, top, kind):
     piece.add("li", left + DIFF_ENCLOSE, middle - LICON // 2, right - DIFF_ENCLOSE, middle + LICON // 2)
 
 
-def mos_row(units, kind, rail, groups=()):
-    """A row of MOS units with its top at y = 0, a tap at each end, and then any extra groups."""
+def mos_row(units, kind, rail, rail_metal=True, taps=("left", "right"), foot_only=False):
+    """A row of MOS units with its diffusion top at y = 0 and a tap at each end.
+
+    Without rail_metal, columns on the rail (dummies) reach the tap strip in li and get no
+    met1; taps names the end taps that get met1. With foot_only, the columns carry met1 at their
+    foot alone, which keeps met1 from running beside the neighbouring column along the finger.
+    """
     piece = Piece()
     height = max(unit.width for unit in units)
     foot = -height - TAP_GAP - STRIP
-    x = draw_tap(piece, 0, foot, kind, rail) + TAP_GAP
+    tie = foot + STRIP // 2 - LICON // 2
+    x = draw_tap(piece, 0, foot, kind, rail, "left" in taps) + TAP_GAP
     start, heads = x, []
     for island in islands_of(units):
-        x, more = draw_island(piece, island, x)
+        x, more = draw_island(piece, island, x, rail, rail_metal, tie, foot_only)
         heads += more
         x += DIFF_SPACE
     end = x - DIFF_SPACE
-    for centre, span, gate in heads:
-        draw_head(piece, centre, span, gate)
-    piece.add("npc", min(c - s // 2 for c, s, _ in heads) - 100, HEAD_NPC[0], max(c + s // 2 for c, s, _ in heads) + 100, HEAD_NPC[1])
+    groups = []
+    for head in heads:
+        tied = head[2] == rail and head[3] is not None
+        if tied:
+            draw_head(piece, head[0], head[1], head[2], metal=False)
+            tie_head(piece, head[0], head[3])
+            groups.append([])
+        elif groups and groups[-1] and groups[-1][-1][2] == head[2]:
+            groups[-1].append(head)
+        else:
+            groups.append([head])
+    for group in filter(None, groups):
+        middle = group[len(group) // 2]
+        for centre, span, gate, _ in group:
+            draw_head(piece, centre, span, gate, terminal=centre == middle[0])
+        if len(group) > 1:
+            draw_bar(piece, group[0][0], group[-1][0])
+    piece.add("npc", min(c - s // 2 for c, s, _, _ in heads) - 100, HEAD_NPC[0], max(c + s // 2 for c, s, _, _ in heads) + 100, HEAD_NPC[1])
     implant = "nsdm" if kind == "n" else "psdm"
     piece.add(implant, start - IMPLANT, -height - IMPLANT, end + IMPLANT, IMPLANT)
-    x = draw_tap(piece, end + TAP_GAP, foot, kind, rail)
+    x = draw_tap(piece, end + TAP_GAP, foot, kind, rail, "right" in taps)
     draw_strip(piece, 0, x, foot + STRIP, kind)
-    for group in groups:
-        x += GROUP_GAP
-        piece.merge(group.moved(x - group.extent().left, 0))
-        x = piece.extent().right
     return piece
 
 
@@ -385,7 +452,8 @@ def resistor(device):
 
 
 def capacitor(device):
-    """cap_mim_m3_1 with w along x and l along y, its top edge at y = 0; both plates reach down."""
+    """cap_mim_m3_1 with w along x and l along y, its top edge at y = 0; both plates leave
+    downwards at the right-hand corner."""
     top_net, bottom_net = device.nets[:2]
     width, length = nm(device.size("w")), nm(device.size("l"))
     piece = Piece()
@@ -395,131 +463,405 @@ def capacitor(device):
         for y in centres(-length + MIM_CUT_INSET, -MIM_CUT_INSET, VIA3, MIM_CUT_PITCH):
             square(piece, "via3", x, y, VIA3)
     piece.add("met4", MIM_TOP_INSET, -length + MIM_TOP_INSET, width - MIM_TOP_INSET, -MIM_TOP_INSET)
-    piece.terminals.append(Terminal(top_net, MIM_TOP_INSET + MIM_STRAP // 2, -length + MIM_TOP_INSET, "down", "met4"))
-    piece.terminals.append(Terminal(bottom_net, width - MIM_STRAP, -length - MIM_PLATE, "down", "met3"))
-    # the plates' clearance to unrelated met3 below, kept as part of the row
+    top_x = width - MIM_TOP_INSET - MIM_STRAP // 2
+    piece.terminals.append(Terminal(top_net, top_x, -length + MIM_TOP_INSET, "down", "met4"))
+    piece.terminals.append(Terminal(bottom_net, top_x - MIM_STRAP - MIM_STRAP_SPACE, -length - MIM_PLATE, "down", "met3"))
+    # the plates' clearance to unrelated met3, kept as part of the piece
     piece.add("clear", 0, -length - MIM_CLEAR, width, 0)
     return piece
 
 
-def side_by_side(pieces, gap):
-    row, x = Piece(), 0
-    for piece in pieces:
-        row.merge(piece.moved(x - piece.extent().left, 0))
-        x = row.extent().right + gap
-    return row
+# floorplan
+
+@dataclass
+class Segment:
+    piece: Piece
+    kind: str
+    shiftable: bool = False
+
+
+def centred(lines):
+    """True when every device of an array has its centroid at the array's centre."""
+    sums = {}
+    for row, line in enumerate(lines):
+        for position, device in enumerate(line):
+            x, y, count = sums.get(device, (0.0, 0.0, 0))
+            sums[device] = (x + position - (len(line) - 1) / 2, y + row - (len(lines) - 1) / 2, count + 1)
+    return all(abs(x / count) < 1e-9 and abs(y / count) < 1e-9 for x, y, count in sums.values())
+
+
+def array_lines(order, width):
+    """Split an array of ABCDDCBA blocks into rows of at most LONGEST_ROW with common centroids.
+
+    Rows of whole blocks are all alike, so that two rows facing each other put the same net
+    on each column; other splits are kept only if no such row count is near.
+    """
+    least = max(2, math.ceil(width / LONGEST_ROW))
+    blocks = len(order) // 8
+    for count in range(least, 2 * least + 1):
+        if blocks % count == 0:
+            return [order[:len(order) // count]] * count
+    for count in range(least, len(order) + 1):
+        if len(order) % count == 0:
+            lines = [order[n * len(order) // count:(n + 1) * len(order) // count] for n in range(count)]
+            if centred(lines):
+                return lines
+    raise SystemExit("thamax_core.py: no common-centroid split of the array")
+
+
+def floorplan(devices):
+    """The levels from top to bottom, each a list of segments side by side.
+
+    Rows of an array face alternately up and down, ending with a row that faces down, so that
+    neighbouring rows share one channel for their gates or for their drains. Mirror rows that
+    are not alike all face up instead, because their drains could not be ordered in a shared
+    channel; pair rows are shifted apart in x until they can.
+    """
+    a, b = "xa_", "xb_"
+
+    def units(name, even=False):
+        return mos_units(devices[name], even)
+
+    def array(names, kind, rail, rail_metal):
+        sets = [units(name, even=True) for name in names]
+        if len({len(s) for s in sets}) != 1:
+            raise SystemExit(f"thamax_core.py: {', '.join(names)} must split into equal numbers of units")
+        order = [0, 1, 2, 3, 3, 2, 1, 0] * (len(sets[0]) // 2)
+        width = mos_row([sets[index][0] for index in order], kind, rail).extent().width()
+        lines = array_lines(order, width)
+        rows = []
+        for line in lines:
+            drawn = [sets[index][0] for index in line]
+            drawn = [dummy_of(drawn[0], rail)] + drawn + [dummy_of(drawn[-1], rail)]
+            rows.append(mos_row(drawn, kind, rail, rail_metal, taps=("right",) if not rail_metal else ("left", "right"), foot_only=True))
+        alike = all(line == lines[0] for line in lines)
+        return rows, alike
+
+    def place(pieces, gap=SEGMENT_GAP):
+        x, placed = 0, []
+        for piece in pieces:
+            placed.append(piece.moved(x - piece.extent().left, 0))
+            x = placed[-1].extent().right + gap
+        return placed
+
+    def facing(count, row, alike=True):
+        return alike and (count - 1 - row) % 2 == 0
+
+    levels = []
+
+    # mirror rows, with the cascodes of both followers at the right-hand end of the last two
+    mirror, alike = array([a + "xload_diode", a + "xload_out", b + "xload_diode", b + "xload_out"], "p", "vdd", True)
+    cascodes = {len(mirror) - 2: [b + "xcasc_diode", a + "xcasc_diode"], len(mirror) - 1: [b + "xcasc_out", a + "xcasc_out"]}
+    for number, row in enumerate(mirror):
+        pieces = [row]
+        if number in cascodes:
+            pieces.append(mos_row(units(cascodes[number][0]) + units(cascodes[number][1]), "p", "vdd"))
+        down = facing(len(mirror), number, alike)
+        levels.append([Segment(piece.flipped() if down else piece, "p") for piece in place(pieces, GROUP_GAP)])
+
+    # output devices beside the first pair row, clamps, tails, sink and zero resistors beside the last
+    pair, alike = array([a + "xpair_in", a + "xpair_fb", b + "xpair_in", b + "xpair_fb"], "n", "vss", False)
+    output = units(b + "xclamp_ref") + units(b + "xsense") + units(b + "xdrive") \
+        + units(a + "xdrive") + units(a + "xsense") + units(a + "xclamp_ref")
+    sink = units("xsink", even=True)
+    clamps = {}
+    for side in (a, b):
+        clamps[side] = units(side + "xsense_diode") + units(side + "xclamp_diode") + units(side + "xsteer") + units(side + "xclamp")
+    sinks = clamps[b][::-1] + units(b + "xtail") + sink + units(a + "xtail") + clamps[a]
+    for number, row in enumerate(pair):
+        down = facing(len(pair), number)
+        first, last = number == 0, number == len(pair) - 1
+        pieces = [row]
+        if first:
+            pieces.append(mos_row(output, "p", "vdd", foot_only=True))
+        if last:
+            pieces.append(mos_row(sinks, "n", "vss", taps=("left", "right")))
+        pieces = place(pieces)
+        segments = [Segment(piece.flipped() if down else piece, kind, shiftable=not first)
+                    for piece, kind in zip(pieces, ["n"] + (["p"] if first else []) + (["n"] if last else []))]
+        if first:
+            # drains level with the pair row's, so they meet the channel below at once
+            drive, pairs = segments[1].piece, segments[0].piece
+            edge = pairs.extent().top - drive.extent().top if down else pairs.extent().bottom - drive.extent().bottom
+            segments[1].piece = drive.moved(0, edge)
+        if last:
+            # The resistors stand with their first-stage heads towards the drains above.
+            top = max(segment.piece.extent().top for segment in segments)
+            x = segments[-1].piece.extent().right + GROUP_GAP
+            for side in (b, a):
+                zero = resistor(devices[side + "xzero"])
+                segments.append(Segment(zero.moved(x, top - zero.extent().top), "r", shiftable=True))
+                x = segments[-1].piece.extent().right + GROUP_GAP
+        levels.append(segments)
+
+    # compensation capacitors, terminals up, under the clamps and resistors at the right
+    caps = place([capacitor(devices[b + "xcomp"]).flipped(), capacitor(devices[a + "xcomp"]).flipped()], MIM_SPACE)
+    right = max(s.piece.extent().right for level in levels for s in level)
+    levels.append([Segment(piece.moved(right - caps[-1].extent().right, 0), "c") for piece in caps])
+    return levels
 
 
 # routing
 
+@dataclass
+class Track:
+    net: str
+    channel: int
+    low: int
+    high: int
+    level: int = 0
+    y: int = 0
+
+
+@dataclass
+class Trunk:
+    net: str
+    x: int
+    upper: Track
+    lower: Track
+    pin: bool = False
+
+
+class Channel:
+    """The band between two levels: tracks for the terminals that face it from above and below."""
+
+    def __init__(self, index, above, below):
+        self.index, self.above, self.below = index, above, below
+        self.tracks, self.owner = [], {}
+        for net in sorted({t.net for t in above + below}):
+            xs = sorted(t.x for t in above + below if t.net == net)
+            groups = [[xs[0]]]
+            for x in xs[1:]:
+                if x - groups[-1][-1] > CLUSTER_GAP:
+                    groups.append([])
+                groups[-1].append(x)
+            for group in groups:
+                self.tracks.append(Track(net, index, group[0], group[-1]))
+        for t in above + below:
+            self.owner[id(t)] = next(k for k in self.tracks if k.net == t.net and k.low <= t.x <= k.high)
+
+    def order(self):
+        """Edges (upper, lower): a strap from above and one from below at the same place need
+        the upper one's track above the lower one's, or their met1 would touch."""
+        edges = set()
+        for upper in self.above:
+            for lower in self.below:
+                if upper.metal == lower.metal == "met1" and upper.net != lower.net and abs(upper.x - lower.x) < STRAP_SPACE:
+                    edges.add((id(self.owner[id(upper)]), id(self.owner[id(lower)])))
+        return edges
+
+    def levels(self):
+        """Give every track a level (0 nearest the level above), packing tracks that do not overlap.
+        Returns False if the straps cannot be ordered."""
+        edges = self.order()
+        before = {id(k): set() for k in self.tracks}
+        for upper, lower in edges:
+            before[lower].add(upper)
+        upper_nets = {t.net for t in self.above}
+        lower_nets = {t.net for t in self.below}
+        rank = {id(k): ((k.net not in upper_nets) - (k.net not in lower_nets), k.low - k.high, k.net) for k in self.tracks}
+        done, used = {}, []
+        while len(done) < len(self.tracks):
+            ready = [k for k in self.tracks if id(k) not in done and before[id(k)] <= set(done)]
+            if not ready:
+                return False
+            track = min(ready, key=lambda k: rank[id(k)])
+            level = max([done[other] + 1 for other in before[id(track)]], default=0)
+            while any(other.level == level and other.low - TRACK_END - TRACK_SPACE < track.high + TRACK_END
+                      and track.low - TRACK_END - TRACK_SPACE < other.high + TRACK_END for other in used):
+                level += 1
+            track.level = done[id(track)] = level
+            used.append(track)
+        return True
+
+    def height(self):
+        if not self.tracks:
+            return ROW_GAP
+        return 2 * CHANNEL_MARGIN + TRACK + max(k.level for k in self.tracks) * TRACK_PITCH
+
+
+def spanning(tracks, depth):
+    """Pairs of a net's tracks to join by trunks: a minimum spanning tree in which a micron of
+    met2 costs three of met3, because a track runs beside its neighbours."""
+    def cost(one, two):
+        gap = max(0, one.low - two.high, two.low - one.high)
+        return abs(depth[one.channel] - depth[two.channel]) + 3 * gap
+
+    edges = sorted((cost(one, two), n, m) for n, one in enumerate(tracks) for m, two in enumerate(tracks) if n < m)
+    group = list(range(len(tracks)))
+
+    def root(n):
+        while group[n] != n:
+            n = group[n]
+        return n
+
+    chosen = []
+    for _, n, m in edges:
+        if root(n) != root(m):
+            group[root(n)] = root(m)
+            chosen.append((tracks[n], tracks[m]))
+    return chosen
+
+
 class Router:
-    def __init__(self):
-        self.piece = Piece()
-        self.tracks = {}
+    def __init__(self, ports, left, right):
+        self.ports, self.left, self.right = ports, left, right
+        self.trunks, self.blocked = [], []
 
-    def channel(self, terminals, y_edge, side):
-        """Tracks for terminals that leave a row edge at y_edge; returns the far edge of the channel."""
-        nets = sorted({t.net for t in terminals})
-        sign = 1 if side == "up" else -1
-        ys = {net: y_edge + sign * (CHANNEL_MARGIN + TRACK // 2 + n * TRACK_PITCH) for n, net in enumerate(nets)}
-        for net in nets:
-            xs = [t.x for t in terminals if t.net == net]
-            self.tracks.setdefault(net, []).append([ys[net], min(xs), max(xs)])
-        for t in terminals:
-            self.strap(t, ys[t.net], sign)
-        return y_edge + sign * (CHANNEL_MARGIN + len(nets) * TRACK_PITCH)
+    def free(self, x, first, last):
+        if x < self.left + TRUNK or x > self.right - TRUNK:
+            return False
+        for trunk in self.trunks:
+            if abs(trunk.x - x) < TRUNK_PITCH and not (trunk.lower.channel < first or trunk.upper.channel > last):
+                return False
+        return not any(low - TRUNK // 2 - 300 < x < high + TRUNK // 2 + 300 and channel <= last
+                       for channel, low, high in self.blocked)
 
-    def strap(self, t, y, sign):
-        add = self.piece.add
-        if t.metal == "met1":
-            add("met1", t.x - STRAP // 2, t.y, t.x + STRAP // 2, y + sign * (VIA // 2 + 85))
-            square(self.piece, "via", t.x, y, VIA)
-        elif t.metal == "met3":
-            add("met3", t.x - MIM_STRAP // 2, t.y, t.x + MIM_STRAP // 2, y + sign * (VIA2 // 2 + 100))
-            square(self.piece, "via2", t.x, y, VIA2)
+    def place(self, net, upper, lower, pin=False):
+        """A trunk between two tracks, as near the middle of their common span as is free."""
+        low, high = max(upper.low, lower.low), min(upper.high, lower.high)
+        if low > high:
+            low, high = high, low
+        middle = snap((low + high) / 2)
+        reach = (self.right - self.left) // TRUNK_STEP
+        places = [middle + step * TRUNK_STEP for step in range(-reach, reach + 1)]
+        for x in sorted(places, key=lambda x: (max(0, low - x, x - high), abs(x - middle))):
+            if self.free(x, upper.channel, lower.channel):
+                for track in (upper, lower):
+                    track.low, track.high = min(track.low, x), max(track.high, x)
+                self.trunks.append(Trunk(net, x, upper, lower, pin))
+                return
+        raise SystemExit(f"thamax_core.py: no room for a trunk of {net}")
+
+    def connect(self, tracks, depth):
+        by_net = {}
+        for track in tracks:
+            by_net.setdefault(track.net, []).append(track)
+        # inner nets first, so that their trunks get the places nearest their tracks
+        for net in sorted(by_net, key=lambda n: (n in self.ports, n)):
+            pairs = spanning(by_net[net], depth)
+            for upper, lower in pairs:
+                if upper.channel > lower.channel or (upper.channel == lower.channel and upper.level > lower.level):
+                    upper, lower = lower, upper
+                self.place(net, upper, lower)
+            if net in self.ports:
+                if pairs:
+                    next(t for t in self.trunks if t.net == net).pin = True
+                else:
+                    self.place(net, by_net[net][0], by_net[net][0], pin=True)
+
+
+def strap(piece, t, y, via=True):
+    """From a terminal to its track at y, with the via onto the track."""
+    sign = 1 if y > t.y else -1
+    if t.metal == "met1":
+        piece.add("met1", t.x - STRAP // 2, t.y, t.x + STRAP // 2, y + sign * (VIA // 2 + 85))
+        if via:
+            square(piece, "via", t.x, y, VIA)
+    elif t.metal == "met3":
+        piece.add("met3", t.x - MIM_STRAP // 2, t.y, t.x + MIM_STRAP // 2, y + sign * (VIA2 // 2 + 100))
+        square(piece, "via2", t.x, y, VIA2)
+    else:
+        # The top plate comes out on met4 and drops through a met3 pad onto its track.
+        piece.add("met4", t.x - MIM_STRAP // 2, t.y, t.x + MIM_STRAP // 2, y - sign * 250)
+        piece.add("met3", t.x - MIM_STRAP // 2, y - sign * 750, t.x + MIM_STRAP // 2, y + sign * 250)
+        square(piece, "via3", t.x, y - sign * 450, VIA3)
+        square(piece, "via2", t.x, y, VIA2)
+
+
+def resolve(levels):
+    """Shift the movable segments of each level until the straps of every channel can be ordered."""
+    for number in range(1, len(levels)):
+        above = [t for s in levels[number - 1] for t in s.piece.terminals if t.side == "down"]
+        for step in range(2 * SHIFTS + 1):
+            shift = (step + 1) // 2 * SHIFT_STEP * (1 if step % 2 else -1)
+            moved = [Segment(s.piece.moved(shift, 0), s.kind, s.shiftable) if s.shiftable else s for s in levels[number]]
+            below = [t for s in moved for t in s.piece.terminals if t.side == "up"]
+            if Channel(number, above, below).levels():
+                levels[number] = moved
+                break
         else:
-            # The top plate comes down on met4 and drops through a met3 pad onto its track.
-            add("met4", t.x - MIM_STRAP // 2, t.y, t.x + MIM_STRAP // 2, y - sign * 250)
-            add("met3", t.x - MIM_STRAP // 2, y - sign * 750, t.x + MIM_STRAP // 2, y + sign * 250)
-            square(self.piece, "via3", t.x, y - sign * 450, VIA3)
-            square(self.piece, "via2", t.x, y, VIA2)
-
-    def finish(self, ports):
-        """Trunks at the left for ports and for nets on more than one channel; returns the labels."""
-        trunked = list(ports) + sorted(net for net in self.tracks if net not in ports and len(self.tracks[net]) > 1)
-        left = -SPINE_GAP - len(trunked) * TRUNK_PITCH
-        x_of = {net: left + TRUNK // 2 + n * TRUNK_PITCH for n, net in enumerate(trunked)}
-        for net, tracks in self.tracks.items():
-            for y, low, high in tracks:
-                if net in x_of:
-                    low = x_of[net]
-                    square(self.piece, "via2", low, y, VIA2)
-                self.piece.add("met2", low - 250, y - TRACK // 2, high + 250, y + TRACK // 2)
-        labels = []
-        for net, x in x_of.items():
-            ys = [y for y, _, _ in self.tracks.get(net, [])]
-            if not ys:
-                raise SystemExit(f"thamax_core.py: the port {net} reaches no device")
-            top = max(ys) + 600
-            self.piece.add("met3", x - TRUNK // 2, min(ys) - 300, x + TRUNK // 2, top)
-            labels.append((net, x, top - 300, net in ports))
-        return labels
-
-
-# floorplan
-
-def rows_of(devices):
-    """The rows from top to bottom, as (kind, piece)."""
-    def units(name, even=False):
-        return mos_units(devices[name], even)
-
-    def array(names, rail, count):
-        """count common-centroid rows of four devices, with a dummy at each end of each row."""
-        sets = [units(name, even=True) for name in names]
-        if len({len(s) for s in sets}) != 1:
-            raise SystemExit(f"thamax_core.py: {', '.join(names)} must split into equal numbers of units")
-        order = (list(range(4)) + list(range(4))[::-1]) * (len(sets[0]) // 2)
-        # A second row is the first turned through 180 degrees.
-        lines = [order] if count == 1 else [order[:len(order) // 2], order[:len(order) // 2][::-1]]
-        drawn = [[sets[index][0] for index in line] for line in lines]
-        return [[dummy_of(line[0], rail)] + line + [dummy_of(line[-1], rail)] for line in drawn]
-
-    a, b = "xa_", "xb_"
-    rows = [("mim", side_by_side([capacitor(devices[a + "xcomp"]), capacitor(devices[b + "xcomp"])], MIM_SPACE))]
-    for line in array([a + "xload_diode", a + "xload_out", b + "xload_diode", b + "xload_out"], "vdd", 1):
-        rows.append(("p", mos_row(line, "p", "vdd")))
-    drive = units(a + "xsense") + units(a + "xdrive") + units(b + "xdrive") + units(b + "xsense")
-    rows.append(("p", mos_row(drive, "p", "vdd")))
-    cascodes = units(a + "xcasc_diode") + units(a + "xcasc_out") + units(a + "xclamp_ref") \
-        + units(b + "xclamp_ref") + units(b + "xcasc_out") + units(b + "xcasc_diode")
-    rows.append(("p", mos_row(cascodes, "p", "vdd")))
-    for line in array([a + "xpair_in", a + "xpair_fb", b + "xpair_in", b + "xpair_fb"], "vss", 2):
-        rows.append(("n", mos_row(line, "n", "vss")))
-    clamps = []
-    for side in (a, b):
-        clamps += units(side + "xsense_diode") + units(side + "xclamp_diode") + units(side + "xsteer") + units(side + "xclamp")
-    sinks = units(a + "xtail") + units("xsink") + units(b + "xtail")
-    resistors = side_by_side([resistor(devices[a + "xzero"]), resistor(devices[b + "xzero"])], GROUP_GAP)
-    rows.append(("n", mos_row(sinks + clamps, "n", "vss", [resistors])))
-    return rows
+            raise SystemExit(f"thamax_core.py: the straps between levels {number - 1} and {number} cannot be ordered")
 
 
 def build():
     ports, devices = flatten(read_schematic(SCHEMATIC))
-    router, placed, well, y = Router(), Piece(), db.Box(), 0
-    for kind, row in rows_of(devices):
-        up = [t for t in row.terminals if t.side == "up"]
-        channel = CHANNEL_MARGIN + len({t.net for t in up}) * TRACK_PITCH if up else 0
-        row = row.moved(0, y - channel - row.extent().top)
-        if up:
-            router.channel([t for t in row.terminals if t.side == "up"], row.extent().top, "up")
-        y = router.channel([t for t in row.terminals if t.side == "down"], row.extent().bottom, "down") - ROW_GAP
-        placed.shapes += [(layer, box) for layer, box in row.shapes if layer != "clear"]
-        if kind == "p":
-            well += row.extent("diff", "tap")
-    placed.shapes.append(("nwell", well.enlarged(NWELL_MARGIN, NWELL_MARGIN)))
-    labels = router.finish(ports)
-    placed.merge(router.piece)
+    levels = floorplan(devices)
+    resolve(levels)
+
+    # channels, then trunks at estimated depths, then the tracks' levels with the trunks' spans
+    channels = []
+    for number in range(len(levels) + 1):
+        above = [t for s in levels[number - 1] for t in s.piece.terminals if t.side == "down"] if number else []
+        below = [t for s in levels[number] for t in s.piece.terminals if t.side == "up"] if number < len(levels) else []
+        channels.append(Channel(number, above, below))
+    depth, y = [], 0
+    for number, channel in enumerate(channels):
+        channel.levels()
+        depth.append(y + channel.height() // 2)
+        y += channel.height()
+        if number < len(levels):
+            y += max(s.piece.extent().height() for s in levels[number])
+    left = min(s.piece.extent().left for level in levels for s in level)
+    right = max(s.piece.extent().right for level in levels for s in level)
+    router = Router(ports, left, right)
+    for channel in channels:
+        for t in channel.above + channel.below:
+            if t.metal != "met1":
+                router.blocked.append((channel.index, t.x - MIM_STRAP // 2, t.x + MIM_STRAP // 2))
+    router.connect([k for channel in channels for k in channel.tracks], depth)
+    for channel in channels:
+        channel.levels()
+
+    # stack levels and channels from the top down
+    placed, y, lift = Piece(), 0, []
+    wells = db.Region()
+    for number, channel in enumerate(channels):
+        for track in channel.tracks:
+            track.y = y - CHANNEL_MARGIN - TRACK // 2 - track.level * TRACK_PITCH
+        y -= channel.height()
+        if number == len(levels):
+            break
+        level = levels[number]
+        top = max(s.piece.extent().top for s in level)
+        lift.append(y - top)
+        for segment in level:
+            segment.piece = segment.piece.moved(0, y - top)
+            placed.shapes += [(layer, box) for layer, box in segment.piece.shapes if layer != "clear"]
+            if segment.kind == "p":
+                wells.insert(segment.piece.extent("diff", "tap").enlarged(NWELL_MARGIN, NWELL_MARGIN))
+        y = min(s.piece.extent().bottom for s in level)
+    wells = wells.merged().sized(NWELL_SPACE // 2).sized(-(NWELL_SPACE // 2))
+    placed.shapes += [("nwell", polygon) for polygon in wells.each()]
+
+    # tracks, straps, trunks, pins and labels
+    labels = []
+    for channel in channels:
+        for track in channel.tracks:
+            placed.add("met2", track.low - TRACK_END, track.y - TRACK // 2, track.high + TRACK_END, track.y + TRACK // 2)
+        for t in channel.above:
+            strap(placed, Terminal(t.net, t.x, t.y + lift[channel.index - 1], t.side, t.metal), channel.owner[id(t)].y)
+        for t in channel.below:
+            y = channel.owner[id(t)].y
+            # A strap of the same net from above lands close by: bridge the two and keep one via.
+            near = [u.x for u in channel.above if u.net == t.net and u.metal == t.metal == "met1" and 0 < abs(u.x - t.x) < STRAP_SPACE]
+            for x in near:
+                placed.add("met1", min(x, t.x) - STRAP // 2, y - VIA // 2 - 85, max(x, t.x) + STRAP // 2, y + VIA // 2 + 85)
+            strap(placed, Terminal(t.net, t.x, t.y + lift[channel.index], t.side, t.metal), y, via=not near)
+    for trunk in router.trunks:
+        top = trunk.upper.y + 300 + (PIN if trunk.pin else 0)
+        top = max(trunk.upper.y, trunk.lower.y) + 300 + (PIN if trunk.pin else 0)
+        placed.add("met3", trunk.x - TRUNK // 2, min(trunk.upper.y, trunk.lower.y) - 300, trunk.x + TRUNK // 2, top)
+        for track in {id(trunk.upper): trunk.upper, id(trunk.lower): trunk.lower}.values():
+            square(placed, "via2", trunk.x, track.y, VIA2)
+        if trunk.pin:
+            labels.append((trunk.net, trunk.x, top - PIN // 2, True))
+    named = {trunk.net for trunk in router.trunks if trunk.pin}
+    for channel in channels:
+        for track in channel.tracks:
+            if track.net not in named and track.net not in ports:
+                labels.append((track.net, snap((track.low + track.high) / 2), track.y, False))
+                named.add(track.net)
     return placed, labels
 
 
@@ -528,16 +870,16 @@ def write(placed, labels, path):
     layout.dbu = 0.001
     cell = layout.create_cell(TOP)
     origin = placed.extent()
-    for layer, box in placed.shapes:
-        cell.shapes(layout.layer(*LAYERS[layer])).insert(box.moved(-origin.left, -origin.bottom))
+    for layer, shape in placed.shapes:
+        cell.shapes(layout.layer(*LAYERS[layer])).insert(shape.moved(-origin.left, -origin.bottom))
     for net, x, y, port in labels:
         x, y = x - origin.left, y - origin.bottom
         if port:
             pin = layout.layer(*LAYERS["met3_pin"])
-            cell.shapes(pin).insert(db.Box(x - TRUNK // 2, y - 300, x + TRUNK // 2, y + 300))
+            cell.shapes(pin).insert(db.Box(x - TRUNK // 2, y - PIN // 2, x + TRUNK // 2, y + PIN // 2))
             cell.shapes(pin).insert(db.Text(net, db.Trans(x, y)))
         else:
-            cell.shapes(layout.layer(*LAYERS["met3_label"])).insert(db.Text(net, db.Trans(x, y)))
+            cell.shapes(layout.layer(*LAYERS["met2_label"])).insert(db.Text(net, db.Trans(x, y)))
     path.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(path))
     size = cell.bbox()
