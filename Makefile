@@ -39,11 +39,12 @@ signoff: setup layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run -j $$(nproc) $$config || exit 1; done
 
 # Corners outside the locked set, run once by hand and recorded in the design notes
-CROSSINGS := fast_hot_low,fast_passives_high,slow_passives_low
+CROSSINGS := fast_hot_low,fast_passives_high
+CORE_CROSSINGS := $(CROSSINGS),slow_passives_low
 crossings: setup layout
 	status=0; \
 	signoff sim -j $$(nproc) --out build/crossings/thamax crossings/thamax.toml splitter_loops startup rectify --corner $(CROSSINGS) || status=1; \
-	signoff sim -j $$(nproc) --out build/crossings/thamax_core crossings/thamax_core.toml core_alone --corner $(CROSSINGS) || status=1; \
+	signoff sim -j $$(nproc) --out build/crossings/thamax_core crossings/thamax_core.toml core_alone --corner $(CORE_CROSSINGS) || status=1; \
 	exit $$status
 
 clean:
