@@ -3,11 +3,11 @@ thamax core_alone, follower loops of the core winning alone, driven through the 
 .include $ROOT/spice/thamax_bias.sp
 
 * Closed-loop output impedance of one splitter output
-* Measured at tt by injecting current into outp with the splitter's loops closed and x = 50 mV:
-* 0.66 ohm at dc, rising with the falling loop gain to 4.9 kOhm at 1 MHz (phase +40 deg) and
-* 6.9 kOhm at 10 MHz. R0 in series with Rhf || L is within 20 % of it from 300 kHz to 10 MHz,
-* around the follower's crossover, and larger than measured outside that band.
-.param zout_r0=0.66 zout_rhf=7k zout_l=1.32m
+* Measured at tt by bench splitter_zout: 0.66 ohm at dc, rising with the falling loop gain
+* to 5.6 kOhm at 1 MHz (phase +39 deg) and 6.5 kOhm at 10 MHz. R0 in series with Rhf || L
+* is within 11 % of it from 300 kHz to 10 MHz, around the follower's crossover, and larger
+* than measured outside that band.
+.param zout_r0=0.66 zout_rhf=7.2k zout_l=1.42m
 
 vsup vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 ibias1 vdd ib1 dc 5u pwl(0 0 10u 5u)

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-These notes hold the sizing data behind the first-cut circuit and every design failure we met on the way, each with its cause and fix. Figures quoted here name the bench and corner that made them. Runs made with ``signoff sim`` are development runs of one bench at one corner. The sign-off figures are in the README.
+These notes hold the sizing data behind the circuit and every design failure we met on the way, each with its cause and fix. Figures quoted here name the bench and corner that made them. Runs made with ``signoff sim`` are development runs of one bench at one corner. The sign-off figures are in the README.
 
 Operating-point table
 ---------------------
@@ -15,12 +15,21 @@ Two facts from the table shaped the whole design. The pfet_01v8 VSG is 1.0 to 1.
 Levels at the lowest supply
 ---------------------------
 
-At slow_cold and 1.62 V the winning follower's gates reach 1.3 V at full scale. Its first-stage node sits at vdd - VSG of the output device and its mirror's diode node at vdd - VSG of the mirror, and both must stay about 0.1 V above the pair's common source (1.3 V - VGS of the pair). With the VSG above, the plan's rule (VSG of the mirror less VGS of the pair under about 0.2 V) cannot be met by a plain mirror at a useful length. The first cut uses pfet L = 0.5 for the mirror and the output device, which keeps VSG near 0.96 V at tt. At slow_cold the winning pair still drops into triode at x = +300 mV (its source at 0.53 V, its drain at 0.54 V), so out reaches only 1.24 V for 1.3 V in. The full-scale row at slow_cold is therefore open. The candidates for the next step are a shorter mirror and output device (about 0.1 V less VSG at L = 0.25, at some 9 dB of gain), a level-shifted or folded first stage, and a pair at higher VGS.
+At slow_cold and 1.62 V the winning follower's gates reach 1.3 V at full scale. With the pair in weak inversion at L = 8, its common source sits near 0.61 V there, so both pair drains (the first-stage node and the mirror node) must stay at or above about 0.70 V. That leaves at most 0.92 V of VSG for the output device and for the mirror. The first cut had both at L = 0.5 near 1.1 V, so the pair went into triode above about 1.15 V and out stopped at 1.24 V.
 
-First-cut sizes
----------------
+The follower keeps its form, and each device is placed where the levels allow:
 
-Each netlist carries the reason for every size beside the device. The main choices are below.
+- The output device is at L = 0.15, which needs about 0.88 V of VSG at slow_cold full scale. Its mismatch is divided by the first stage's gain, so the short channel costs no offset.
+- The mirror runs in deep weak inversion (560/0.5, 1.25 uA a device at tt), which puts it below the output device in VSG and gives it the area that matching needs.
+- Wide-swing cascodes (2/2 on pcas) hold both mirror devices at about 0.2 V of VSD, so the mirror's output device does not see the first-stage node on its drain.
+- The mirror's VSG is set near the output device's at tt, so that the pair's two drains sit at the same level there. The two do not track over process (the short output device moves about twice as far), which leaves a common offset of about +0.3 mV at tt and +0.9 mV at fast_hot. That offset is what the stretch row at 10 mV reads.
+
+At slow_cold and x = +300 mV, with the first cut of this arrangement, the first-stage node sat at 0.738 V and the mirror node at 0.814 V, and function_corners read within 1 % at every corner (sign-off run in the README).
+
+Sizes
+-----
+
+Each netlist carries the reason for every size beside the device. The main choices are below, with operating points at tt from development runs (``signoff sim``) of the whole circuit.
 
 .. list-table::
    :header-rows: 1
@@ -32,45 +41,76 @@ Each netlist carries the reason for every size beside the device. The main choic
    * - bias
      - reference diode
      - nfet 4/1 with a 72 kOhm drain resistor
-     - 5 uA, VGS 0.673 V, VDS 0.31 V
+     - 5 uA, VGS 0.673 V
    * - splitter
      - input pair
-     - 2 x nfet 75/2.5 per side
-     - 2.75 uA per side, gm/ID 25
+     - nfet 200/4, nf = 10, a side (800 um2)
+     - 3.65 uA a side, gm 88.7 uS
    * - splitter
      - folding sources
-     - pfet 40, two L = 12.5 in series
-     - 5.2 uA, gm/ID 8.3
+     - three pfet 79/17 in series a side (4029 um2)
+     - 6.0 uA
    * - splitter
-     - drivers and loads
-     - nfet 4/0.5, pfet 16/1
-     - 7.7 uA
+     - fixed and controlled sinks
+     - two nfet 13/18 in series (468 um2), and nfet 2/18
+     - 1.42 uA, and 0.81 to 0.92 uA (over a third of the branch)
+   * - splitter
+     - drivers, loads, Miller
+     - nfet 5/0.5, pfet 20/1, 1.46 pF with 25 kOhm
+     - 10 uA
    * - splitter
      - Rin, Rref, Rf, Cf
      - 450, 460, 920 kOhm at w = 0.69, 0.78 pF
-     -
+     - signal pole at 220 kHz
+   * - splitter
+     - CMFB
+     - current-mirror OTA, pair 8/4, PMOS 12/3 with cascodes, lag-lead 80 kOhm with 2 x 12 pF
+     - 0.9 uA tail
    * - core
      - follower pair
-     - nfet 40/8 each (320 um2)
-     - 0.94 uA, gm/ID 23
+     - nfet 40/8, nf = 4 (320 um2)
+     - 1.25 uA a side, gm/ID near 23
    * - core
-     - mirror
-     - pfet 4/0.5
-     - VSG 0.963 V
+     - mirror and cascodes
+     - pfet 560/0.5, nf = 56 (280 um2), cascodes 2/2
+     - pole near 2.5 GBW
    * - core
      - output device
-     - pfet 30 fingers of 4/0.5
-     - 30 uA winning, gm/ID 16.5
+     - pfet 120/0.15, nf = 30
+     - 0.88 V of VSG at slow_cold full scale
    * - core
      - Cc, zero resistor
-     - 2.2 pF MIM, 3 kOhm
-     -
+     - 2.7 pF MIM, 9.5 kOhm
+     - GBW 1.23 MHz, zero near 6 GBW
+   * - core
+     - clamp
+     - sense 4/0.15, steering 2.5/1, clamp 7.5/1
+     - loser held near 0.7 of its release current
    * - core
      - shared sink
-     - nfet 24/1
-     - 32 uA
+     - nfet 32/1
+     - 40 uA
 
-The figures in this table come from the development runs of each block at tt (the operating-point benches of the bias, splitter and core, with the other blocks' bias made by bench devices).
+The follower's zero resistor puts its zero near 6 GBW at tt rather than the 10 GBW that the plan asked for. The zero is in the left half-plane and gives phase lead, and the crossover margins read 57 deg or more on the extracted core at every corner.
+
+Path offset budget
+------------------
+
+The offset bench prints the shares of the splitter and of the core. With the splitter's pair at 800 um2 and the core's mirror at 280 um2, the development run (``signoff sim ... offset --samples 30``) read a core share of 0.743 mV at tt and 0.682 mV at slow_cold, and a splitter share of 0.57 mV, for a path sigma under 1 mV. The splitter's design estimate is 0.195 mV input-referred: pair 0.168, folding sources 0.067, fixed sinks 0.036, controlled sinks 0.059 and sense resistors 0.027 mV.
+
+Crossover loss
+--------------
+
+The loss at each crossing turned out to be set by how the new winner's output device current grows, and not by the clamp's travel in volts. The output device is in weak inversion, so its current grows exponentially, and the loss scales with the logarithm of the ratio of half the sink current to the loser's held current, over GBW. The tails went to 2.5 uA with Cc at 2.7 pF, which keeps GBW near 1.23 MHz but lifts the mirror pole relative to it, and the steering and clamp devices release the loser near 8 uA at tt. Split from the saved waveforms of development runs, the crossover loss at 100 mV fell from about -1.5 % to about -0.75 % at every corner.
+
+Loop benches and their operating point
+--------------------------------------
+
+A plain operating point of any bench with the splitter in it either falls back to a transient or lands in a false state of the poly resistors. The first cut got around it with nodesets fitted per corner, which hold neither under mismatch nor with the extracted core. The loop benches (splitter_loops, core_loops, core_alone and splitter_zout) now make their own operating point. Each deck first runs a transient from all nodes at 0 with a 10 us supply ramp, writes its last point to an ASCII raw file, and calls ``benches/nodesets.py``, which writes a copy of the deck without its control section and with a ``.nodeset`` for every node voltage of that point. The deck sources the copy, and its op and ac runs start from the state the circuit really settles into.
+
+core_loops holds three copies of the whole circuit (bias, splitter and core), so each follower is driven by the splitter's own output impedance at every frequency. Copy 1 has a winning and is broken at fba, copy 2 has b winning and is broken at fbb, and copy 3 is broken at fba and fbb together by one probe. Copy 3's input is swept in dc from 0.997 to 1.003 V in 20 uV steps, and the sink share of each output device is read from bench copies of the output devices at the same gate and drain voltages. For the 3:1, 1:1 and 1:3 shares, the deck takes the sweep point nearest to the share and sources a copy whose nodesets are that exact dc solution, because Newton does not find a crossover state from nodesets even 1 mV of x away. No margin is printed unless out tracks the larger splitter output within 2 mV and each splitter's common mode is within 10 mV of vcm.
+
+core_alone drives the core with its bias from bench sources, each through R0 + (Rhf || L), which follows the splitter's measured closed-loop output impedance (bench splitter_zout, run with ``signoff sim`` because no row reads it) within 11 % from 300 kHz to 10 MHz. At 1 MHz, near the follower's crossover, that impedance is 5.6 kOhm at +39 deg at tt.
 
 Layout of the core
 ------------------
@@ -85,7 +125,7 @@ The cell is a stack of levels with a routing channel between each two. From the 
    * - Level
      - Contents
    * - mirror
-     - xload_diode and xload_out of both followers in units of two fingers, in ABCDDCBA blocks split into rows of at most 130 um (two rows of 80 units today), with a dummy at each end of each row. The cascodes stand at the right-hand end of the last two rows, xcasc_diode of both followers above their xcasc_out.
+     - xload_diode and xload_out of both followers in units of two fingers, in ABCDDCBA blocks split into rows of at most 130 um (two rows at today's sizes), with a dummy at each end of each row. The cascodes stand at the right-hand end of the last two rows, xcasc_diode of both followers above their xcasc_out.
    * - first pair row and output
      - xpair_in and xpair_fb of both followers (ABCD), then the output row: xclamp_ref, xsense and xdrive of b, then of a
    * - second pair row, clamps and resistors
@@ -104,7 +144,7 @@ Both MIMs bring both plates out at their right-hand corner, so the zero nets and
 .. image:: thamax_core_layout.png
    :width: 60%
 
-``signoff run signoff/thamax_core.toml --only drc,lvs,pex,faults`` gives the figures below.
+The sign-off run of ``signoff/thamax_core.toml`` in the README passes DRC, LVS, extraction and the planted fault with today's sizes, on a cell of 123.5 by 111.1 um (13,720 um2). The figures below were taken with ``signoff run signoff/thamax_core.toml --only drc,lvs,pex,faults`` when the script was redrawn, at the sizes of the previous revision (mirror 800/0.5, tails 1.5 uA, Cc 2.2 pF).
 
 .. list-table::
    :header-rows: 1
@@ -112,7 +152,7 @@ Both MIMs bring both plates out at their right-hand corner, so the zero nets and
    * - Item
      - Result
    * - size
-     - 138.3 by 107.6 um (14,881 um2), against 274.6 by 135.9 um (37,324 um2) for the first drawing of these sizes
+     - 138.3 by 107.6 um (14,881 um2), against 274.6 by 135.9 um (37,324 um2) for the first drawing of those sizes
    * - drc
      - no violation in the KLayout deck or Magic's full rules
    * - lvs
@@ -122,7 +162,7 @@ Both MIMs bring both plates out at their right-hand corner, so the zero nets and
    * - planted fault (input_finger)
      - caught by lvs (16 nfet_01v8 in the layout against 15 in the schematic)
 
-The main nets carry the following extracted capacitance to all other nets, from ``signoff extract signoff/thamax_core.toml thamax_core``, for follower a and follower b.
+The main nets carried the following extracted capacitance to all other nets at those sizes, from ``signoff extract signoff/thamax_core.toml thamax_core``, for follower a and follower b.
 
 .. list-table::
    :header-rows: 1
@@ -156,7 +196,7 @@ Most of what is left on the mirror and the cascode sources sits inside the rows:
 
 The script was also run on resized netlists: the mirror at 400/0.35 with nf = 40, 840/0.5 with nf = 84, 900/0.5 with nf = 90 and 1000/0.5 with nf = 100 (two, three, three and five rows), the tails at 2/2 with nf = 2 and at 0.8/4, the sink at 48/1 with nf = 6 and at 30/1.5 with nf = 3, Rz at 1.41/9.1 and at 0.69/2.5, and Cc at 28/28 with the pair at nf = 6 (three pair rows). Each came out clean in both DRC decks, matched in LVS and passed pex with no edit of the script.
 
-With the layout key on the core's [[cell]] in ``signoff/thamax.toml``, the development runs below (``signoff sim``) compare the schematic, the first drawing and this drawing at the sizes of the same commit.
+With the layout key on the core's [[cell]] in ``signoff/thamax.toml``, the development runs below (``signoff sim``) compare the schematic, the first drawing and this drawing, all at the sizes of the previous revision.
 
 .. list-table::
    :header-rows: 1
@@ -186,7 +226,7 @@ With the layout key on the core's [[cell]] in ``signoff/thamax.toml``, the devel
      - -3.535
      - -3.518
 
-The drawing now costs about 1 degree of follower margin at fast_hot instead of about 2, and 0.07 % of mean error at slow_cold instead of 0.09 %. The mean error at slow_cold is almost all the circuit's own (-1.91 % on the schematic), so the 0.02 % left to the limit must come from the circuit and not from the layout. With the first drawing of the earlier sizes, splitter_loops at tt found no operating point with the extracted core, because its nodesets still describe the former core. That was not rerun with this drawing.
+The drawing costs about 1 degree of follower margin at fast_hot instead of about 2, and 0.07 % of mean error at slow_cold instead of 0.09 %. The mean error at slow_cold of those sizes was almost all the circuit's own (-1.91 % on the schematic). It was brought to -0.40 % (sign-off run) by the splitter's smaller Cf and the core's faster crossover, described under the sizes and the design failures.
 
 Design failures
 ---------------
@@ -231,7 +271,7 @@ False operating points of the poly resistors
     A plain operating point of the whole circuit either fell back to a transient operating point or reached a state with hundreds of volts across Rin. The rectify, offset and start-up benches therefore start from all nodes at 0 with a 10 us supply ramp, and splitter_loops gives the operating point a full set of nodesets.
 
 Core loop bench with the whole splitter in front
-    With the splitter in front of each core copy the operating point failed for every input difference except zero, even from close nodesets, and the run took 7.7 minutes. The core_loops bench now drives the inputs from bench sources through 3 kOhm, a stand-in for the splitter's output impedance. That stand-in is listed as open.
+    With the splitter in front of each core copy the first cut's operating point failed for every input difference except zero, even from close nodesets, and the run took 7.7 minutes. The bench then drove the inputs through a 3 kOhm stand-in. It now has the real splitter in front, with its operating point made as described under the loop benches.
 
 Recovery figure that read the tracking lag
     The first recovery definition compared the tracking error against its median over a quarter period. The error also follows the slope of abs(x), so it drifted by more than the 1 % band and recovery read 9.5 us where the dip lasted about 2 us. The level is now the error's median an eighth of a period after each crossing.
@@ -243,10 +283,10 @@ Nodesets that held only at tt
     splitter_loops converged directly at tt, but at slow_cold it fell back to a transient operating point and the CM margin search found no crossing. Each nodeset is now a quadratic in vdd (every corner has its own vdd) through the node's voltage at the three corners, measured for the splitter and the bias and estimated for the core, and all three corners converge without fallback.
 
 Splitter CMFB out of range under mismatch at slow_cold
-    In the offset bench at slow_cold, some of the 30 mismatch samples give a splitter share of hundreds of mV, so path_offset reads 160 mV there (sign-off run). The controlled sinks of the CMFB have only about 0.1 uA of range left at slow_cold, and a mismatch draw pushes the common mode past it. This is still open: the control range must be widened before the mismatch row can be closed.
+    In the offset bench at slow_cold, some of the 30 mismatch samples gave a splitter share of hundreds of mV, so path_offset read 160 mV there (first cut's sign-off run). The controlled sinks had only about 0.1 uA of range left at slow_cold. They now carry over a third of the branch, and the slow start-up that turned out to be the larger cause is described below.
 
 Follower mirror too small for the offset budget
-    The mirror and clamp-steering devices of the core are near 2 um2, chosen for headroom, so path_offset is 6.7 mV sigma at tt against 1.5 mV, almost all of it the core's share (sign-off run). This is still open and goes with the headroom work at slow_cold.
+    The mirror and clamp-steering devices of the first cut were near 2 um2, chosen for headroom, so path_offset read 6.7 mV sigma at tt against 1.5 mV, almost all of it the core's share (first cut's sign-off run). The mirror is now a weak-inversion device of 280 um2 with cascodes.
 
 Off-grid cuts in the first layout
     KLayout's deck flagged 13,536 mcon vertices and 284 met1 vertices off the 5 nm grid, because rows of cuts were centred by halving odd spans. Every centre is now snapped to the grid.
@@ -260,7 +300,99 @@ Tap strip contacts and li at the end taps
 URPM too narrow for a narrow resistor
     A resize test with w = 0.69 gave urpm.1a, because URPM drawn 0.2 um around the poly is narrower than 1.27 um. The marker is now at least 1.27 um wide.
 
+Common offset from unequal pair drains
+    With the cascoded mirror at 200/0.35 the offset bench read a mean of +0.44 mV a follower and small_signal_error read +5.3 % at tt, because the pair's drains (vdd less the mirror's VSG, and vdd less the output device's VSG) differed by 49 mV at tt and 175 mV at fast_hot, and the pair's gm/gds is near 270. The mirror's VSG is now set equal to the output device's at tt (800/0.5). The two do not track over process, so about -0.2 mV remains at slow_cold and +0.7 mV at fast_hot.
+
+A longer follower pair did not raise its gm/gds
+    At L = 16 the pair's gm/gds was 306 against 277 at L = 8, while gm/ID fell from 23 to 21 and the gate capacitance doubled. The pair stayed at L = 8.
+
+Output cascode in triode at fast_hot
+    With 4/1 cascodes the output-side cascode had 0.07 V of VSD at fast_hot, because the first-stage node sits at vdd - 0.33 V there. Cascodes of 2/2, denser than the pcas diode, hold the mirror at about 0.2 V and leave the cascode 0.155 V.
+
+Mirror area against the follower margin
+    Going from 70 to 196 um2 at L = 0.35 cost about 5 deg of margin, and 308 um2 left fast_hot at 50.9 deg, because the mirror pole falls with its area at fixed gm/ID. L = 0.5, tails of 1.5 uA, Rz at the 10 GBW limit and a 40 uA sink brought fast_hot back to 53.9 deg at 400 um2 on the schematic.
+
+Offset share above the Pelgrom estimate on the judged seeds
+    A run with the mirror made four times larger showed a share of 0.34 mV a follower from the devices other than the mirror, against 0.28 mV predicted, so the mirror needed 400 um2 rather than about 260.
+
+Tail-node pole of the follower
+    The pair's gate capacitance is 1.18 pF a device even in weak inversion, which puts the tail node near 3.5 MHz and turns part of the mirror doublet into a full pole (about 2.6 deg).
+
+Five-transistor CMFB left a systematic common-mode error
+    The output common mode read -1.64 mV off vcm at slow_cold and +0.90 mV at fast_hot, about 2.6 % of mean error at 100 mV, because the CMFB pair's drains sat 0.3 V apart and its weak-inversion L = 4 devices shift about 4.5 mV per volt of drain voltage. The CMFB is now a current-mirror OTA with PMOS cascodes and both pair drains on diodes, which leaves 0.003 to 0.022 mV.
+
+Splitter controlled sinks nearly empty at first sizing
+    The controlled sinks carried only 0.12 uA, because the nbias-fed L = 4 legs do not scale with W as assumed (the folding sources gave 4.86 uA instead of 5.5 uA). The ratios are now set from measured currents.
+
+Splitter DM margin after the larger Cf
+    The differential margin read 43.5 deg at tt once Cf doubled (0.6 pF more output load) with the folding branch at 1.2 uA, which put the folding-node pole near 13 MHz. The branch went back to 2.3 uA, the pair was fingered, Rz went from 12 to 25 kOhm and the drivers to 10 uA.
+
+Offset samples hundreds of mV off at slow_cold
+    22 of 30 samples were far off in the first window of the offset bench and fine in the second, and startup read 49.5 us. The cause was a slow start-up rather than the CMFB's range. The folding gates (24 to 60 pF) were pulled down only by a 1.6 uA leg, so the folding sources came on 10 to 12 us after the ramp while the CM loop wound up. The lag capacitor is now split between vss and vdd, so it starts at vdd/2, and a start-up kick pulls the folding gates down only while both folding nodes are low. Every sample now settles, and startup reads 22 to 26 us.
+
+Mismatch draws move with every netlist change
+    Three nearly identical splitters read 0.643, 0.748 and 0.682 mV over the same 30 seeds, because every added device takes its own draw and reshuffles the samples. Sizes are judged against the design estimate, with margin below the limit.
+
+optran's supply ramp does not stop
+    A loop bench built on ``optran 0 0 0 20n 60u 10u`` read a false state at every corner, with the splitter's outputs near 0.6 V and the bias reference at a few mV, because ngspice keeps the ramp going past its end and the sources finish at an arbitrary fraction of their value. splitter_loops runs optran without a ramp, and the follower benches settle from a transient of their own.
+
+Nodesets from a transient fail at crossover
+    core_loops first took the nodesets for each crossover share from a transient ramp of x. Newton failed from them, because a crossover state moves too far within a millivolt of x, and the op fell back into a false state with the splitters 0.3 to 0.4 V off. The bench now sweeps x in dc and takes the nodesets of each share from the exact dc solution at that sweep point.
+
+A dc sweep that fails under HSPICE compatibility
+    In the sourced copy with its nodesets, the op converged, but the dc sweep that follows failed at its first point under ngspice's HSPICE compatibility (set by signoff's start-up file), and converged without it. The copy is therefore read after ``unset ngbehavior``. Its operating point agrees with the compatible one within a microvolt at tt.
+
+Splitter DM margin at ss, -20 C, 1.62 V with the passives low
+    The corner crossing outside the locked set read a DM margin of 49.8 deg there (res low lowers the zero resistor, cap low the Miller capacitor). The Miller capacitors went from 1.25 to 1.46 pF, which gives 54.7 deg there and more at every other corner, and that corner is now kept in the whole-circuit configuration.
+
+Splitter summing-node pole out of its budget
+    With Cf at the full compensation value (1.67 pF for the 800 um2 pair), Rf Cf was 1.54 us and the signal pole at 103 kHz cost -0.47 % of mean error at 10 kHz against a -0.1 % budget line, and mean_error read -2.0 % at slow_cold. Cf is now 0.78 pF. The feedback factor then has its pole below its zero (125 and 220 kHz), and the small lag between them sits a decade below the DM crossover, so the DM margin rose (61 to 73 deg at tt).
+
+Loser released too early by the steering ratio alone
+    With the steering device cut from 8 to 4, the loser still released at about 4.9 uA at tt, where the ratios predicted 9.4 uA, and the crossover loss fell only 18 %. The 4/0.15 sense copy carries about twice its share, because its drain sits near 0.5 V while out is near 1.0 V. The steering device is now 2.5/1 and the clamp 7.5/1, with the 1:3 share checked by core_loops at every corner.
+
+Higher GBW cost follower margin
+    Raising the tails to 2 uA alone took 2.4 deg off core_alone at fast_hot. Cc was raised with the tails (2.7 pF at 2.5 uA), which keeps GBW and lifts the mirror pole relative to it.
+
+No model for a wide pfet finger at L = 0.25
+    ngspice reported no valid model name for pfet_01v8 at l = 0.25 with 10 um fingers. Wide mirror fingers use l = 0.3 or longer.
+
+Corner crossings
+----------------
+
+The locked corners pair slow with cold and low supply, and fast with hot and high supply. The shortest benches were also run once outside CI, at the crossings that the ranges allow, with ``make crossings`` on the netlists of this revision. ss at -20 C and 1.62 V is the locked slow_cold corner. The whole-circuit figures below are with the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff, 85 C, 1.62 V, passives low
+     - ff, 85 C, 1.98 V, passives high
+     - ss, -20 C, 1.62 V, passives low
+   * - splitter_loops dm / cm margin (deg)
+     - 59.8 / 56.2
+     - 83.5 / 63.5
+     - 58.6 / 54.7 (sign-off corner)
+   * - core_alone margin (deg)
+     - 60.6
+     - 70.7
+     - 58.5
+   * - startup settle_us
+     - 22.2
+     - 27.6
+     - 29.2 (sign-off corner)
+   * - rectify error_pct at 100 mV / 300 mV
+     - +0.25 / -0.16 %
+     - +1.26 / +0.34 %
+     - -0.64 / -0.46 % (sign-off corner)
+   * - rectify error_pct at 10 mV, 1 kHz (a row at tt only)
+     - +9.9 %
+     - +18.9 %
+     - not run
+
+The first pass, on the previous sizes, found the splitter's DM margin at 49.8 deg at ss, -20 C, 1.62 V with the passives low. It was mended (see the design failures), and that corner is kept in ``signoff/thamax.toml`` as slow_passives_low, so every row is held there in CI. The 10 mV figures at the fast corners show the follower's common offset of about +0.6 to +1.2 mV there. The specification sets that stretch row at tt only.
+
 Numerical convergence
 ---------------------
 
-The rectify bench was run once at tt and A = 100 mV with half its time step (period / 4000) and half its reltol (5e-6), by editing a copy of the deck. error_pct moved from -0.48627 % (the sign-off run) to -0.48599 %, a change of 0.0003 %, well inside the 0.05 % that the numerics budget allows. lobe_mismatch_pct moved from 0.0214 % to 0.0214 %.
+The rectify bench was run once at tt and A = 100 mV with half its time step (period / 4000) and half its reltol (5e-6), by editing a copy of the sign-off run's deck and running ``thamax/measure.py`` on it. error_pct moved from -0.02352 % (the sign-off run in the README) to -0.02338 %, a change of 0.00014 %, well inside the 0.05 % that the numerics budget allows. lobe_mismatch_pct moved from 0.04802 % to 0.04804 %. The first cut's same check moved error_pct by 0.0003 %.
