@@ -20,11 +20,11 @@ At slow_cold and 1.62 V the winning follower's gates reach 1.3 V at full scale. 
 The follower keeps its form, and each device is placed where the levels allow:
 
 - The output device is at L = 0.15, which needs about 0.88 V of VSG at slow_cold full scale. Its mismatch is divided by the first stage's gain, so the short channel costs no offset.
-- The mirror runs in deep weak inversion (560/0.5, 1.25 uA a device at tt), which puts it below the output device in VSG and gives it the area that matching needs.
+- The mirror runs in deep weak inversion (560/0.5, 1 uA a device at tt), which puts it below the output device in VSG and gives it the area that matching needs.
 - Wide-swing cascodes (2/2 on pcas) hold both mirror devices at about 0.2 V of VSD, so the mirror's output device does not see the first-stage node on its drain.
 - The mirror's VSG is set near the output device's at tt, so that the pair's two drains sit at the same level there. The two do not track over process (the short output device moves about twice as far), which leaves a common offset of about +0.3 mV at tt and +0.9 mV at fast_hot. That offset is what the stretch row at 10 mV reads.
 
-At slow_cold and x = +300 mV, with the first cut of this arrangement, the first-stage node sat at 0.738 V and the mirror node at 0.814 V, and function_corners read within 1 % at every corner (sign-off run in the README).
+At slow_cold and x = +300 mV, with the 400 um2 mirror of an earlier sizing, development runs read the first-stage node at 0.738 V and the mirror node at 0.814 V. function_corners reads within 0.5 % at every corner (sign-off run in the README).
 
 Sizes
 -----
@@ -69,29 +69,29 @@ Each netlist carries the reason for every size beside the device. The main choic
    * - core
      - follower pair
      - nfet 40/8, nf = 4 (320 um2)
-     - 1.25 uA a side, gm/ID near 23
+     - 1 uA a side, gm/ID near 23
    * - core
      - mirror and cascodes
      - pfet 560/0.5, nf = 56 (280 um2), cascodes 2/2
-     - pole near 2.5 GBW
+     - pole near 2 GBW
    * - core
      - output device
      - pfet 120/0.15, nf = 30
      - 0.88 V of VSG at slow_cold full scale
    * - core
      - Cc, zero resistor
-     - 2.7 pF MIM, 9.5 kOhm
-     - GBW 1.23 MHz, zero near 6 GBW
+     - 2.2 pF MIM (0.22 CL), 6.3 kOhm
+     - GBW near 1.2 MHz, zero at 10 GBW or above
    * - core
      - clamp
      - sense 4/0.15, steering 2.5/1, clamp 7.5/1
      - loser held near 0.7 of its release current
    * - core
      - shared sink
-     - nfet 32/1
-     - 40 uA
+     - nfet 38.4/1, nf = 4
+     - 48 uA, gm of the output device for p2
 
-The follower's zero resistor puts its zero near 6 GBW at tt rather than the 10 GBW that the plan asked for. The zero is in the left half-plane and gives phase lead, and the crossover margins read 57 deg or more on the extracted core at every corner.
+Cc is 0.22 CL and the zero sits at or above 10 GBW, as the specification gives them. A sizing with Cc at 2.7 pF and the zero at 6 GBW in the left half-plane had about 6 deg more margin (see the design failures), and was not kept.
 
 Path offset budget
 ------------------
@@ -101,7 +101,7 @@ The offset bench prints the shares of the splitter and of the core. With the spl
 Crossover loss
 --------------
 
-The loss at each crossing turned out to be set by how the new winner's output device current grows, and not by the clamp's travel in volts. The output device is in weak inversion, so its current grows exponentially, and the loss scales with the logarithm of the ratio of half the sink current to the loser's held current, over GBW. The tails went to 2.5 uA with Cc at 2.7 pF, which keeps GBW near 1.23 MHz but lifts the mirror pole relative to it, and the steering and clamp devices release the loser near 8 uA at tt. Split from the saved waveforms of development runs, the crossover loss at 100 mV fell from about -1.5 % to about -0.75 % at every corner.
+The loss at each crossing turned out to be set by how the new winner's output device current grows, and not by the clamp's travel in volts. The output device is in weak inversion, so its current grows exponentially, and the loss scales with the logarithm of the ratio of half the sink current to the loser's held current, over GBW. The tails went from 1.5 to 2 uA, which raises GBW, and the steering and clamp devices release the loser near 8 uA at tt. Split from the saved waveforms of development runs (with 2.5 uA tails and 2.7 pF), the crossover loss at 100 mV fell from about -1.5 % to about -0.75 % at every corner.
 
 Loop benches and their operating point
 --------------------------------------
@@ -396,3 +396,7 @@ Numerical convergence
 ---------------------
 
 The rectify bench was run once at tt and A = 100 mV with half its time step (period / 4000) and half its reltol (5e-6), by editing a copy of the sign-off run's deck and running ``thamax/measure.py`` on it. error_pct moved from -0.02352 % (the sign-off run in the README) to -0.02338 %, a change of 0.00014 %, well inside the 0.05 % that the numerics budget allows. lobe_mismatch_pct moved from 0.04802 % to 0.04804 %. The first cut's same check moved error_pct by 0.0003 %.
+
+Cc and zero outside the specification's values
+    A second sizing reached 57 to 60 deg of follower margin with 2.5 uA tails, Cc at 2.7 pF (0.27 CL) and a 9.5 kOhm zero resistor, which puts a left-half-plane zero near 6 GBW. The specification gives Cc = 0.22 CL and a zero at or above ten times GBW, so Cc went back to 2.2 pF with 2 uA tails (the same GBW), and the resistor to 6.3 kOhm. That cost about 6 deg (52.0 deg winning at fast_hot in a development run). The sink went from 40 to 48 uA, which raises the output device's gm and p2 and gave back about 1.7 deg.
+

@@ -3,7 +3,7 @@
 .subckt thamax_follower vdd vss in fb out nbias vclamp pcas
 
 * tail and input pair
-xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2.5 uA at 1.25 uA/um, GBW for the crossover loss
+xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 ; 2 uA at 1.25 uA/um, GBW for the crossover loss with Cc at 0.22 CL
 xpair_in first in tail vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 ; 320 um2 for matching, weak inversion for gm
 xpair_fb mirror fb tail vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 ; as xpair_in
 
@@ -15,15 +15,15 @@ xpair_fb mirror fb tail vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=4 ad=5.8 as=8.7 
 * device's VSG, and the pair turns their difference into a common offset of about 4 uV
 * per mV. The two do not track over process (the short output device moves twice as
 * far), which leaves about 0, +0.3 and +0.9 mV at slow_cold, tt and fast_hot near vcm.
-xload_diode mirror_src mirror vdd vdd sky130_fd_pr__pfet_01v8 w=560 l=0.5 nf=56 ad=81.2 as=84.1 pd=576.24 ps=596.82 ; 280 um2 for the offset share, pole near 2.5 GBW
+xload_diode mirror_src mirror vdd vdd sky130_fd_pr__pfet_01v8 w=560 l=0.5 nf=56 ad=81.2 as=84.1 pd=576.24 ps=596.82 ; 280 um2 for the offset share, pole near 2 GBW
 xload_out first_src mirror vdd vdd sky130_fd_pr__pfet_01v8 w=560 l=0.5 nf=56 ad=81.2 as=84.1 pd=576.24 ps=596.82 ; as xload_diode
 xcasc_diode mirror pcas mirror_src vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; denser than the pcas diode, so the mirror sits at 0.2 V VSD and xcasc_out keeps 0.15 V at fast_hot
 xcasc_out first pcas first_src vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as xcasc_diode
 
 * output device and compensation
 xdrive out first vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=30 ad=17.4 as=18.56 pd=128.7 ps=137.28 ; shortest L, 0.88 V of VSG at slow_cold full scale
-xzero first zero vss sky130_fd_pr__res_xhigh_po w=1.41 l=6.55 ; 9.5 kOhm, left-half-plane zero near 6 GBW for phase lead
-xcomp zero out sky130_fd_pr__cap_mim_m3_1 w=36.5 l=36.5 ; 2.7 pF, scaled with the tails to keep GBW and lift the mirror pole
+xzero first zero vss sky130_fd_pr__res_xhigh_po w=1.41 l=4.3 ; 6.3 kOhm, zero at 10 GBW at slow_cold with res high
+xcomp zero out sky130_fd_pr__cap_mim_m3_1 w=33 l=33 ; 2.2 pF, 0.22 CL
 
 * first-stage clamp
 * A PMOS clamp from the first-stage node cannot conduct here, because that node sits
@@ -47,6 +47,6 @@ xa vdd vss ina fba out nbias vclamp pcas thamax_follower
 xb vdd vss inb fbb out nbias vclamp pcas thamax_follower
 
 * shared sink
-xsink out nbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 ; 40 uA at 1.25 uA/um, gm of xdrive for p2
+xsink out nbias vss vss sky130_fd_pr__nfet_01v8 w=38.4 l=1 nf=4 ad=5.568 as=8.352 pd=39.56 ps=59.34 ; 48 uA at 1.25 uA/um, gm of xdrive for p2
 
 .ends thamax_core
