@@ -96,7 +96,7 @@ Cc is 0.22 CL and the zero sits at or above 10 GBW, as the specification gives t
 Path offset budget
 ------------------
 
-The offset bench prints the shares of the splitter and of the core. With the splitter's pair at 800 um2 and the core's mirror at 280 um2, the development run (``signoff sim ... offset --samples 30``) read a core share of 0.743 mV at tt and 0.682 mV at slow_cold, and a splitter share of 0.57 mV, for a path sigma under 1 mV. The splitter's design estimate is 0.195 mV input-referred: pair 0.168, folding sources 0.067, fixed sinks 0.036, controlled sinks 0.059 and sense resistors 0.027 mV.
+The offset bench prints the shares of the splitter and of the core. With the splitter's pair at 800 um2 and the core's mirror at 280 um2, the sign-off run in the README reads a path sigma of 0.92 mV at tt and 0.85 mV at slow_cold over 30 samples, of which the core's share is 0.72 and 0.64 mV and the splitter's 0.60 and 0.59 mV. Every sample's splitter common mode stays within 4.8 mV of vcm. The splitter's design estimate is 0.195 mV input-referred: pair 0.168, folding sources 0.067, fixed sinks 0.036, controlled sinks 0.059 and sense resistors 0.027 mV.
 
 Crossover loss
 --------------
@@ -144,7 +144,7 @@ Both MIMs bring both plates out at their right-hand corner, so the zero nets and
 .. image:: thamax_core_layout.png
    :width: 60%
 
-The sign-off run of ``signoff/thamax_core.toml`` in the README passes DRC, LVS, extraction and the planted fault with today's sizes, on a cell of 123.5 by 111.1 um (13,720 um2). The figures below were taken with ``signoff run signoff/thamax_core.toml --only drc,lvs,pex,faults`` when the script was redrawn, at the sizes of the previous revision (mirror 800/0.5, tails 1.5 uA, Cc 2.2 pF).
+The sign-off run of ``signoff/thamax_core.toml`` in the README passes DRC, LVS, extraction and the planted fault with today's sizes, on a cell of 123.5 by 107.6 um (13,288 um2). The figures below were taken with ``signoff run signoff/thamax_core.toml --only drc,lvs,pex,faults`` when the script was redrawn, at the sizes of the previous revision (mirror 800/0.5, tails 1.5 uA, Cc 2.2 pF).
 
 .. list-table::
    :header-rows: 1
@@ -371,32 +371,32 @@ The locked corners pair slow with cold and low supply, and fast with hot and hig
      - ss, -20 C, 1.62 V, passives low
    * - splitter_loops dm / cm margin (deg)
      - 59.8 / 56.2
-     - 83.5 / 63.5
-     - 58.6 / 54.7 (sign-off corner)
+     - 83.5 / 63.4
+     - 58.7 / 54.7 (sign-off corner)
    * - core_alone margin (deg)
-     - 60.6
-     - 70.7
-     - 58.5
+     - 55.2
+     - 64.1
+     - 52.5
    * - startup settle_us
-     - 22.2
-     - 27.6
+     - 22.3
+     - 27.7
      - 29.2 (sign-off corner)
    * - rectify error_pct at 100 mV / 300 mV
-     - +0.25 / -0.16 %
-     - +1.26 / +0.34 %
-     - -0.64 / -0.46 % (sign-off corner)
+     - +0.06 / -0.23 %
+     - +0.98 / +0.25 %
+     - -0.85 / -0.55 % (sign-off corner)
+   * - rectify power_uw at 100 mV (a row at tt only)
+     - 195
+     - 248
+     - 193 (sign-off corner)
    * - rectify error_pct at 10 mV, 1 kHz (a row at tt only)
-     - +9.9 %
-     - +18.9 %
+     - +8.5 %
+     - +16.6 %
      - not run
 
-The first pass, on the previous sizes, found the splitter's DM margin at 49.8 deg at ss, -20 C, 1.62 V with the passives low. It was mended (see the design failures), and that corner is kept in ``signoff/thamax.toml`` as slow_passives_low, so every row is held there in CI. The 10 mV figures at the fast corners show the follower's common offset of about +0.6 to +1.2 mV there. The specification sets that stretch row at tt only.
+``make crossings`` exits with an error because ``signoff sim --corner`` holds every row at the corners it is given, and two rows that the specification sets at tt alone miss at ff with 1.98 V and the passives high: supply_power (248 uW against 240 uW, at the highest supply and temperature) and the stretch row at 10 mV. The first pass, on the previous sizes, found the splitter's DM margin at 49.8 deg at ss, -20 C, 1.62 V with the passives low. It was mended (see the design failures), and that corner is kept in ``signoff/thamax.toml`` as slow_passives_low, so every row is held there in CI. The 10 mV figures at the fast corners show the follower's common offset of about +0.5 to +1 mV there. The specification sets that stretch row at tt only.
 
 Numerical convergence
 ---------------------
 
-The rectify bench was run once at tt and A = 100 mV with half its time step (period / 4000) and half its reltol (5e-6), by editing a copy of the sign-off run's deck and running ``thamax/measure.py`` on it. error_pct moved from -0.02352 % (the sign-off run in the README) to -0.02338 %, a change of 0.00014 %, well inside the 0.05 % that the numerics budget allows. lobe_mismatch_pct moved from 0.04802 % to 0.04804 %. The first cut's same check moved error_pct by 0.0003 %.
-
-Cc and zero outside the specification's values
-    A second sizing reached 57 to 60 deg of follower margin with 2.5 uA tails, Cc at 2.7 pF (0.27 CL) and a 9.5 kOhm zero resistor, which puts a left-half-plane zero near 6 GBW. The specification gives Cc = 0.22 CL and a zero at or above ten times GBW, so Cc went back to 2.2 pF with 2 uA tails (the same GBW), and the resistor to 6.3 kOhm. That cost about 6 deg (52.0 deg winning at fast_hot in a development run). The sink went from 40 to 48 uA, which raises the output device's gm and p2 and gave back about 1.7 deg.
-
+The rectify bench was run once at tt and A = 100 mV with half its time step (period / 4000) and half its reltol (5e-6), by editing a copy of the sign-off run's deck and running ``thamax/measure.py`` on it. error_pct moved from -0.20606 % (the sign-off run in the README) to -0.20580 %, a change of 0.0003 %, well inside the 0.05 % that the numerics budget allows. lobe_mismatch_pct moved from 0.04802 % to 0.04803 %.

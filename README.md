@@ -20,24 +20,24 @@ Every figure below comes from one run of `signoff run signoff/thamax.toml` and o
 
 | row | limit | tt | slow_cold | fast_hot | slow_passives_low | status |
 |---|---|---|---|---|---|---|
-| mean_error (A = 100 mV, 10 kHz, extracted core) | within 2 % | -0.02 % | -0.40 % | 0.68 % | -0.64 % | met |
+| mean_error (A = 100 mV, 10 kHz, extracted core) | within 2 % | -0.21 % | -0.63 % | 0.45 % | -0.85 % | met |
 | lobe_balance (extracted core) | within 1 % | 0.048 % | 0.082 % | 0.032 % | 0.047 % | met |
-| path_offset (sigma, 30 seeds) | at most 1.5 mV | 0.97 mV | 0.90 mV |  |  | met |
+| path_offset (sigma, 30 seeds) | at most 1.5 mV | 0.92 mV | 0.85 mV |  |  | met |
 | splitter_balance | within 0.5 % | 0.027 % | 0.049 % | 0.017 % | 0.026 % | met |
-| splitter_dm_phase | at least 50 deg | 72.8 deg | 80.5 deg | 62.0 deg | 58.6 deg | met |
-| splitter_cm_phase | at least 50 deg | 59.4 deg | 61.2 deg | 56.6 deg | 54.7 deg | met |
-| follower_a_win_phase (extracted core) | at least 50 deg | 62.6 deg | 67.5 deg | 58.7 deg | 58.3 deg | met |
-| follower_b_win_phase (extracted core) | at least 50 deg | 62.5 deg | 67.5 deg | 58.6 deg | 58.3 deg | met |
-| follower_a_cross_phase (extracted core) | at least 50 deg | 63.3 deg | 67.7 deg | 60.6 deg | 61.7 deg | met |
-| follower_b_cross_phase (extracted core) | at least 50 deg | 63.3 deg | 67.7 deg | 60.6 deg | 61.7 deg | met |
-| startup | at most 100 us | 26.6 us | 28.6 us | 26.2 us | 29.2 us | met |
-| startup_vcm_late (the project's own row) | at most 100 us | 26.6 us | 28.6 us | 26.2 us | 29.2 us | met |
-| supply_power | at most 240 uW | 203.8 uW |  |  |  | met |
-| function_typical (A = 300 mV) | within 2 % | -0.099 % |  |  |  | met |
-| function_corners (A = 300 mV) | within 2 % | -0.099 % | -0.157 % | -0.041 % | -0.459 % | met |
-| small_signal_error (A = 10 mV, 1 kHz, stretch) | within 5 % | 4.69 % |  |  |  | met (stretch) |
+| splitter_dm_phase | at least 50 deg | 72.8 deg | 80.5 deg | 62.0 deg | 58.7 deg | met |
+| splitter_cm_phase | at least 50 deg | 59.4 deg | 61.1 deg | 56.6 deg | 54.7 deg | met |
+| follower_a_win_phase (extracted core) | at least 50 deg | 56.2 deg | 59.5 deg | 53.8 deg | 52.6 deg | met |
+| follower_b_win_phase (extracted core) | at least 50 deg | 56.2 deg | 59.5 deg | 53.8 deg | 52.6 deg | met |
+| follower_a_cross_phase (extracted core) | at least 50 deg | 57.3 deg | 60.1 deg | 56.0 deg | 56.1 deg | met |
+| follower_b_cross_phase (extracted core) | at least 50 deg | 57.3 deg | 60.1 deg | 56.0 deg | 56.0 deg | met |
+| startup | at most 100 us | 26.7 us | 28.7 us | 26.1 us | 29.2 us | met |
+| startup_vcm_late (the project's own row) | at most 100 us | 26.7 us | 28.7 us | 26.1 us | 29.2 us | met |
+| supply_power | at most 240 uW | 218.8 uW |  |  |  | met |
+| function_typical (A = 300 mV) | within 2 % | -0.161 % |  |  |  | met |
+| function_corners (A = 300 mV) | within 2 % | -0.161 % | -0.253 % | -0.110 % | -0.551 % | met |
+| small_signal_error (A = 10 mV, 1 kHz, stretch) | within 5 % | 3.41 % |  |  |  | met (stretch) |
 | model_agreement | within 0.5 % | | | | | pending, no model yet |
-| follower_win_phase_drawn (thamax_core.toml, core alone, extracted) | at least 50 deg | 64.8 deg | 69.5 deg | 60.5 deg | | met |
+| follower_win_phase_drawn (thamax_core.toml, core alone, extracted) | at least 50 deg | 58.1 deg | 61.3 deg | 55.2 deg | | met |
 
 Blank cells are corners that the row does not ask for. slow_passives_low (ss, 1.62 V, -20 C, resistors and capacitors low) is a corner of the project's own, kept because the splitter's DM margin missed there once (see the design notes). The plot below shows out against vcm + |x| at tt, from `make` (written by `thamax/plot.py`).
 
@@ -49,7 +49,7 @@ The core is drawn by `layout/thamax_core.py` (klayout.db) from the sizes in its 
 
 ## Open items
 
-`signoff/pending` holds every row that is not met and every part that is not built, each with its reason. The Verilog-A model and its bench come next, with the model_agreement row and the planted fault that must move it (the Rf on the outn side drawn 5 % long), then the datasheet. The stretch row at 10 mV is met with little room at tt, because the follower's common offset follows the output device and the mirror, which do not track over process.
+`signoff/pending` holds every row that is not met and every part that is not built, each with its reason. The Verilog-A model and its bench come next, with the model_agreement row and the planted fault that must move it (the Rf on the outn side drawn 5 % long), then the datasheet. The stretch row at 10 mV is met at tt only. At the fast corners it reads 10 to 20 %, because the follower's common offset follows the output device and the mirror, which do not track over process (see the corner crossings in the design notes).
 
 ## Setting up and running
 
@@ -92,7 +92,7 @@ While designing, one bench at one corner is run with `signoff sim signoff/thamax
 | crossings/ | configurations with the corners outside the locked set, for `make crossings` |
 | thamax/measure.py | the rectify bench's figures from its waveforms |
 | thamax/plot.py | the PNG of a rectify run |
-| tests/ | pytest tests of the measurement, on cases written by `tests/cases/make_cases.py` |
+| tests/ | pytest tests of the measurement (on cases written by `tests/cases/make_cases.py`) and of the nodeset writer (on the small files in `tests/cases/nodesets`) |
 | signoff/ | the configurations (thamax.toml for the whole circuit, thamax_core.toml for the drawn core), the locked limits and the pending list |
 | doc/design_notes.rst | the operating-point table, levels, sizing, loop benches, layout, corner crossings and design failures |
 | doc/design_review.rst | the plan's review findings and what covers each |
@@ -106,7 +106,7 @@ While designing, one bench at one corner is run with `signoff sim signoff/thamax
 | splitter_loops | OTA and network with the bias and the core as load, Tian probes at the outputs and at the CMFB tie | splitter_cm_mv, dm_pm_deg, cm_pm_deg |
 | core_loops | three copies of the whole circuit, a winning, b winning and both at crossover (3:1, 1:1, 1:3, found by a dc sweep of x) | win_a_pm_deg, win_b_pm_deg, cross_a_pm_deg, cross_b_pm_deg |
 | core_alone (thamax_core.toml) | the extracted core with its bias, each input through a model of the splitter's output impedance, 10 pF | win_pm_deg |
-| splitter_zout | the splitter with its loops closed, current injected into outp | zout_dc_ohm, zout_100k_ohm, zout_1meg_ohm, zout_1meg_deg, zout_10meg_ohm |
+| splitter_zout (run with `signoff sim`, no row reads it) | the splitter with its loops closed, current injected into outp | zout_dc_ohm, zout_100k_ohm, zout_1meg_ohm, zout_1meg_deg, zout_10meg_ohm |
 | startup | the whole circuit with a 10 us supply ramp at x = +50 mV, once with vcm and in present and once with both rising after vdd | vcm_first_us, vcm_late_us, settle_us |
 
 error_pct is the mean of out - vcm over whole periods after two settling periods, against 2A/pi. The lobes are split at the input's zero crossings, and lobe_mismatch_pct is their difference over their mean. split_mismatch_pct compares the fundamentals of outp and outn. recovery_us is the mean time from each crossing of outp and outn until out tracks their maximum again within 1 % of A.
