@@ -62,7 +62,7 @@ set num_threads=1
 * A plain op falls into false states of the poly resistors, so the deck settles from a
 * supply ramp and sources a copy of itself whose nodesets are the settled voltages. The
 * copy is read without HSPICE compatibility, under which the dc sweep below fails at its
-* first point. Its operating point is the same within a microvolt.
+* first point. Its operating point at tt is the same within a microvolt.
 save all
 tran 50n 60u 59.9u 50n uic
 set filetype=ascii
@@ -74,7 +74,7 @@ source settled.sp
 * input for each share
 * 3:1 to 1:3 spans well under a millivolt of x. The sweep starts from the settled state
 * with b clearly winning in copy 3 and follows the solution in 20 uV steps.
-* The dc sweep takes no nodesets at its first point, so an op at that point comes first.
+* An op at the first point comes first, so the sweep starts from the nodesets' solution.
 alter vsrc3 dc = 0.997
 op
 dc vsrc3 0.997 1.003 20u

@@ -55,7 +55,7 @@ The plan was reviewed before any circuit was drawn. Each finding below was worke
 Second round
 ------------
 
-The first cut showed the follower out of headroom at slow_cold full scale and a path-offset sigma of 6.7 mV. The levels, the offset budget, the CMFB range, the loop benches and the planted faults were redone, and the revision was reviewed by hand in the same way. The findings and what covers each today are below.
+The first cut showed the follower out of headroom at slow_cold full scale and a path-offset sigma of 6.7 mV. The levels, the offset budget, the CMFB range, the loop benches and the planted faults were redone, and the revision had a review of its own. Its findings and what covers each today are below.
 
 .. list-table::
    :header-rows: 1
