@@ -22,9 +22,9 @@ The follower keeps its form, and each device is placed where the levels allow:
 - The output device is at L = 0.15, which needs about 0.88 V of VSG at slow_cold full scale. Its mismatch is divided by the first stage's gain, so the short channel costs no offset.
 - The mirror runs in deep weak inversion (560/0.5, 1 uA a device at tt), which puts it below the output device in VSG and gives it the area that matching needs.
 - Wide-swing cascodes (2/2 on pcas) hold both mirror devices at about 0.2 V of VSD, so the mirror's output device does not see the first-stage node on its drain.
-- The mirror's VSG is set near the output device's at tt, so that the pair's two drains sit at the same level there. The two do not track over process (the short output device moves about twice as far), which leaves a common offset of about +0.3 mV at tt and +0.9 mV at fast_hot. That offset is what the stretch row at 10 mV reads.
+- The mirror's VSG is set near the output device's at tt, so that the pair's two drains sit at the same level there. The two do not track over process (the short output device moves about twice as far), which leaves a common offset of about +0.2 mV at tt and more at the fast corners. That offset is what the stretch row at 10 mV reads (3.4 % at tt, and 8 to 17 % at the fast crossings).
 
-At slow_cold and x = +300 mV, with the 400 um2 mirror of an earlier sizing, development runs read the first-stage node at 0.738 V and the mirror node at 0.814 V. function_corners reads within 0.5 % at every corner (sign-off run in the README).
+At slow_cold and x = +300 mV, with the 400 um2 mirror of an earlier sizing, development runs read the first-stage node at 0.738 V and the mirror node at 0.814 V. function_corners reads within 0.6 % at every corner (sign-off run in the README).
 
 Sizes
 -----

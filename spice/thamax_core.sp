@@ -14,7 +14,7 @@ xpair_fb mirror fb tail vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=4 ad=5.8 as=8.7 
 * The pair's two drains still sit at vdd less the mirror's VSG and vdd less the output
 * device's VSG, and the pair turns their difference into a common offset of about 4 uV
 * per mV. The two do not track over process (the short output device moves twice as
-* far), which leaves about 0, +0.3 and +0.9 mV at slow_cold, tt and fast_hot near vcm.
+* far), which leaves a few tenths of a mV at tt that grows toward the fast corners.
 xload_diode mirror_src mirror vdd vdd sky130_fd_pr__pfet_01v8 w=560 l=0.5 nf=56 ad=81.2 as=84.1 pd=576.24 ps=596.82 ; 280 um2 for the offset share, pole near 2 GBW
 xload_out first_src mirror vdd vdd sky130_fd_pr__pfet_01v8 w=560 l=0.5 nf=56 ad=81.2 as=84.1 pd=576.24 ps=596.82 ; as xload_diode
 xcasc_diode mirror pcas mirror_src vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; denser than the pcas diode, so the mirror sits at 0.2 V VSD and xcasc_out keeps 0.15 V at fast_hot
