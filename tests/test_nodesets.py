@@ -14,13 +14,13 @@ spec.loader.exec_module(nodesets)
 
 
 def test_last_point_node_voltages_only():
-    names, kinds, rows = nodesets.read_raw(CASES / "settled.raw")
+    names, kinds, rows = nodesets.read_raw(CASES / "settled_raw.txt")
     lines = nodesets.nodeset_lines(names, kinds, rows, 60e-6)
     assert lines == [".nodeset v(out)=1.05", ".nodeset v(xsplit.sumin)=1"]
 
 
 def test_nearest_point_is_taken():
-    names, kinds, rows = nodesets.read_raw(CASES / "settled.raw")
+    names, kinds, rows = nodesets.read_raw(CASES / "settled_raw.txt")
     lines = nodesets.nodeset_lines(names, kinds, rows, 59.0e-6)
     assert ".nodeset v(out)=1.049" in lines
     assert ".nodeset v(xsplit.sumin)=1.01" in lines
@@ -28,7 +28,7 @@ def test_nearest_point_is_taken():
 
 def test_copy_has_no_control_section(tmp_path):
     copy = tmp_path / "copy.sp"
-    nodesets.main(["nodesets.py", str(CASES / "deck.sp"), str(CASES / "settled.raw"), "60e-6", str(copy)])
+    nodesets.main(["nodesets.py", str(CASES / "deck.sp"), str(CASES / "settled_raw.txt"), "60e-6", str(copy)])
     text = copy.read_text()
     assert ".control" not in text and "op\n" not in text
     assert text.startswith("nodesets test deck")
@@ -38,7 +38,7 @@ def test_copy_has_no_control_section(tmp_path):
 
 def test_truncated_raw_fails():
     with pytest.raises(ValueError):
-        nodesets.read_raw(CASES / "truncated.raw")
+        nodesets.read_raw(CASES / "truncated_raw.txt")
 
 
 def test_missing_raw_fails(tmp_path):
