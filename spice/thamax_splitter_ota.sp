@@ -55,8 +55,8 @@ xctlp sinkp cmctl vss vss sky130_fd_pr__nfet_01v8 w=2 l=18 ad=0.58 as=0.58 pd=4.
 xctln sinkn cmctl vss vss sky130_fd_pr__nfet_01v8 w=2 l=18 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ set by the CMFB, 36 um2
 
 * output stages
-xdrvp outp firstp vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 10 uA, gm for p2 against the larger Cf
-xdrvn outn firstn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 10 uA, gm for p2 against the larger Cf
+xdrvp outp firstp vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 10 uA, gm for p2 against the output load
+xdrvn outn firstn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 10 uA, gm for p2 against the output load
 xloadp outp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 10 uA at the pbias density
 xloadn outn pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 10 uA at the pbias density
 
