@@ -5,8 +5,11 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RECTIFY_RUN := build/signoff/thamax.sim.rectify/spec/rectify/tt
 CORE_GDS := build/gds/thamax_core.gds
+OSDI := build/model/thamax.osdi
+MODEL_CORNERS := tt,slow_cold,fast_hot,slow_passives_low
+MODEL_RUNS := build/signoff/thamax.sim.model/spec/model
 
-.PHONY: all setup layout layout-png rectify test pytest signoff crossings clean
+.PHONY: all setup layout layout-png model model-fit rectify test pytest signoff crossings clean
 
 all: rectify
 
@@ -22,6 +25,18 @@ layout: $(CORE_GDS)
 $(CORE_GDS): layout/thamax_core.py spice/thamax_core.sp $(VENV)/.done
 	$(PYTHON) layout/thamax_core.py
 
+model: $(OSDI)
+
+$(OSDI): model/thamax.va
+	@mkdir -p $(dir $@)
+	openvaf model/thamax.va -o $@
+
+# Refits model/corners.sp from the model bench's block simulations at every corner.
+# The bench's agreement row reads the old constants, so its miss here is expected.
+model-fit: setup layout model
+	-signoff sim -j $$(nproc) signoff/thamax.toml model --corner $(MODEL_CORNERS)
+	$(PYTHON) -m thamax.fit write model/corners.sp $(MODEL_RUNS)/tt $(MODEL_RUNS)/slow_cold $(MODEL_RUNS)/fast_hot $(MODEL_RUNS)/slow_passives_low
+
 layout-png: $(CORE_GDS)
 	$(PYTHON) layout/render.py $(CORE_GDS) doc/thamax_core_layout.png
 
@@ -35,7 +50,7 @@ test: signoff pytest
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup layout
+signoff: setup layout model
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run -j $$(nproc) $$config || exit 1; done
 
 # Corners outside the locked set, run once by hand and recorded in the design notes

@@ -1,0 +1,103 @@
+// thamax precision rectifier, behavioural model
+`include "constants.vams"
+`include "disciplines.vams"
+
+module thamax(vdd, vss, in, vcm, ibias, out);
+    inout vdd, vss, in, vcm, ibias, out;
+    electrical vdd, vss, in, vcm, ibias, out;
+    electrical splitter, node_a, node_b, follow;
+
+    // splitter
+    parameter real r_in = 450e3 from (0:inf);
+    parameter real gain = 1.0 from (0:inf);
+    parameter real pole = 220e3 from (0:inf);
+    parameter real vcm_error = 0;
+
+    // followers
+    parameter real offset_a = 0;
+    parameter real offset_b = 0;
+    parameter real slew_rise = 1e6 from (0:inf);
+    parameter real slew_fall = 1e6 from (0:inf);
+    parameter real rate = 14e6 from (0:inf);
+    parameter real travel = 0.1 from (0:inf);
+
+    // pins
+    parameter real supply_current = 120e-6;
+    parameter real r_bias = 100e3 from (0:inf);
+    parameter real r_out = 100 from (0:inf);
+
+    // Internal nodes carry volts. Their equations are scaled to microamps so that
+    // the simulator's current tolerances apply to them as to a real node.
+    parameter real scale = 1e-6 from (0:inf);
+    parameter real stiffness = 1e10 from (0:inf);
+    parameter real knee = 1e-3 from (0:inf);
+    parameter real smooth = 100 from (0:inf);
+
+    (*desc="splitter output a", units="V"*) real splitter_a;
+    (*desc="splitter output b", units="V"*) real splitter_b;
+    real x, in_a, in_b, rate_a, rate_b, on_a, on_b, drive_a, drive_b, drive;
+    real stop_a, stop_b;
+
+    analog function real first_stage;
+        input vid, rise, fall, gm;
+        real vid, rise, fall, gm;
+        begin
+            if (vid >= 0)
+                first_stage = rise * tanh(vid * gm / rise);
+            else
+                first_stage = fall * tanh(vid * gm / fall);
+        end
+    endfunction
+
+    analog function real turned_on;
+        input s, top, width;
+        real s, top, width, u;
+        begin
+            u = (s - top + width) / width;
+            if (u <= 0)
+                turned_on = 0;
+            else if (u >= 1)
+                turned_on = 1;
+            else
+                turned_on = u * u * (3 - 2 * u);
+        end
+    endfunction
+
+    analog begin
+        // input resistor to the summing node, which sits at vcm
+        x = V(in, vcm);
+        I(in, vss) <+ x / r_in;
+        I(vcm, vss) <+ V(vcm, vss) * 1e-12;
+        I(ibias, vss) <+ V(ibias, vss) / r_bias;
+        I(vdd, vss) <+ supply_current;
+
+        // splitter: one pole, antiphase around vcm
+        I(splitter) <+ scale * (V(splitter) - x + ddt(V(splitter)) / (`M_TWO_PI * pole));
+        splitter_a = V(vcm) + vcm_error + gain * V(splitter);
+        splitter_b = V(vcm) + vcm_error - gain * V(splitter);
+        in_a = splitter_a + offset_a;
+        in_b = splitter_b + offset_b;
+
+        // first stages
+        rate_a = first_stage(in_a - V(follow), slew_rise, slew_fall, rate);
+        rate_b = first_stage(in_b - V(follow), slew_rise, slew_fall, rate);
+
+        // A follower drives out once its node has travelled from the clamp to turn-on.
+        // With neither on, the sink pulls out down.
+        on_a = turned_on(V(node_a), travel, knee);
+        on_b = turned_on(V(node_b), travel, knee);
+        drive_a = on_a * rate_a - (1 - on_a) * slew_fall;
+        drive_b = on_b * rate_b - (1 - on_b) * slew_fall;
+        drive = 0.5 * (drive_a + drive_b + sqrt((drive_a - drive_b) * (drive_a - drive_b) + smooth * smooth));
+        I(follow) <+ scale * (ddt(V(follow)) - drive);
+
+        // Each node moves against out through Cc, so the winner's node stays where it is
+        // and the loser's node runs into its clamp.
+        stop_a = max(V(node_a) - travel, 0) + min(V(node_a), 0);
+        stop_b = max(V(node_b) - travel, 0) + min(V(node_b), 0);
+        I(node_a) <+ scale * (ddt(V(node_a)) - rate_a + drive + stiffness * stop_a);
+        I(node_b) <+ scale * (ddt(V(node_b)) - rate_b + drive + stiffness * stop_b);
+
+        I(out, vss) <+ (V(out) - V(follow)) / r_out;
+    end
+endmodule

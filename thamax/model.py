@@ -1,0 +1,222 @@
+"""The model bench: block simulations of the transistors, the fit, and the model against the transistors."""
+
+import json
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from thamax import fit, measure
+from thamax.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+OSDI = ROOT / "build" / "model" / "thamax.osdi"
+CONSTANTS_FILE = ROOT / "model" / "corners.sp"
+TOP = ROOT / "spice" / "thamax.sp"
+PARENT_INCLUDE = ".include $ROOT/spice/thamax.sp"
+BIAS_INCLUDE = ".include $ROOT/spice/thamax_bias.sp"
+AMP, FREQ = 0.1, 10e3
+PERIODS = 6
+TRAVEL_RANGE = (1e-3, 2.0)
+CROSSING_DECK_TIME = 400e-6
+
+
+class SimulationError(Exception):
+    """A simulation failed or left no result; the message is one line."""
+
+
+def inline(path, seen=None):
+    """Text of a SPICE file with its .include lines replaced by the included files."""
+    seen = set() if seen is None else seen
+    path = Path(path).resolve()
+    if path in seen:
+        return ""
+    seen.add(path)
+    lines = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".include":
+            lines.append(inline(path.parent / words[1].strip("\"'"), seen))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def subcircuits(text):
+    """Name and text of each .subckt block."""
+    found, name, body = {}, None, []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            name, body = words[1].lower(), [line]
+        elif name is not None:
+            body.append(line)
+            if words and words[0].lower() == ".ends":
+                found[name] = "\n".join(body)
+                name = None
+    return found
+
+
+def parents(netlist_text, top=TOP):
+    """Our cells that the sign-off netlist does not supply, so leaf cells come only from it."""
+    supplied = subcircuits(netlist_text)
+    return "\n".join(text for name, text in subcircuits(inline(top)).items() if name not in supplied)
+
+
+def transistor_deck(deck, header, netlist, params):
+    """A bench deck with the sign-off header and netlist in place of our own cells."""
+    netlist_text = Path(netlist).read_text()
+    cells = f".include {header}\n.include {netlist}\n{parents(netlist_text)}"
+    lines = []
+    for line in Path(deck).read_text().splitlines():
+        if line.strip() in (PARENT_INCLUDE, BIAS_INCLUDE):
+            lines.append(cells)
+        elif line.strip().lower() == ".end":
+            lines.append(".param " + " ".join(f"{key}={value}" for key, value in params.items()))
+            lines.append(line)
+        else:
+            lines.append(line)
+    if cells not in lines:
+        raise SimulationError(f"{deck}: no '{PARENT_INCLUDE}' line to put the cells in")
+    return "\n".join(lines) + "\n"
+
+
+def model_deck(deck, constants_file, model, params, periods=PERIODS):
+    text = Path(deck).read_text()
+    for key, value in (("$CONSTANTS", constants_file), ("$MODEL", model), ("$OSDI", OSDI), ("$PERIODS", periods)):
+        text = text.replace(key, str(value))
+    lines = text.splitlines()
+    if lines[-1].strip().lower() != ".end":
+        raise SimulationError(f"{deck}: does not end with .end")
+    lines.insert(len(lines) - 1, ".param " + " ".join(f"{key}={value}" for key, value in params.items()))
+    return "\n".join(lines) + "\n"
+
+
+def simulate(folder, name, text):
+    """Run one deck in its own folder; a failed run raises."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    failed = [line for line in log.splitlines() if re.search(r"\berror\b|simulation\(s\) aborted|timestep too small", line, re.I)]
+    if result.returncode != 0 or failed:
+        reason = failed[0].strip() if failed else f"ngspice exited with {result.returncode}"
+        raise SimulationError(f"{name}: {reason} (log in {folder / 'run.log'})")
+    return folder
+
+
+def read_constants(path, model):
+    """Parameters of one .model card of the committed constants file."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    for line in path.read_text().splitlines():
+        words = line.replace("(", " ").replace(")", " ").split()
+        if len(words) >= 3 and words[0].lower() == ".model" and words[1] == model:
+            values = {}
+            for word in words[3:]:
+                key, _, value = word.partition("=")
+                try:
+                    values[key] = float(value)
+                except ValueError:
+                    raise MeasureError(f"{path}: '{word}' of {model} is not a number") from None
+            missing = [key for key in fit.CONSTANTS if key not in values]
+            if missing:
+                raise MeasureError(f"{path}: {model} has no {', '.join(missing)}")
+            return values
+    raise MeasureError(f"{path}: no model {model}")
+
+
+def model_rectify(folder, constants_file, model, amp, freq, periods=PERIODS):
+    deck = model_deck(ROOT / "benches" / "model_rectify.sp", constants_file, model, {"amp": amp, "freq": freq}, periods)
+    simulate(folder, f"model {model} at {amp * 1e3:g} mV, {freq / 1e3:g} kHz", deck)
+    return measure.rectify(folder)
+
+
+def crossing_deficit(folder, constants, travel, amp):
+    """The model's deficit on the core_alone crossing, with the splitter and offsets taken out."""
+    card = dict(constants, travel=travel, gain=1.0, vcm_error=0.0, offset_a=0.0, offset_b=0.0, pole=1e9, r_in=1e12)
+    constants_file = Path(folder) / "crossing.sp"
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    constants_file.write_text(fit.model_card("thamax_crossing", card) + "\n")
+    deck = model_deck(ROOT / "benches" / "model_crossing.sp", constants_file, "thamax_crossing", {"amp": amp})
+    simulate(folder, f"model crossing at travel {travel * 1e3:.4g} mV", deck)
+    columns = fit.read_columns(Path(folder) / "model_core.dat", ("ina", "inb", "out"))
+    return fit.crossing_deficit(columns)
+
+
+def fit_corner(folder, header, netlist, vdd):
+    """Every constant of the model at this corner, from the block simulations."""
+    folder = Path(folder)
+    params = {"vdd": vdd}
+    simulate(folder / "dc", "transistors, dc points and tone", transistor_deck(ROOT / "benches" / "model_dc.sp", header, netlist, params))
+    constants = fit.splitter(fit.read_columns(folder / "dc" / "model_dc.dat", ("src", "in", "vcm", "out", "outp", "outn", "isup")))
+    simulate(folder / "core", "transistors, core alone", transistor_deck(ROOT / "benches" / "model_core.sp", header, netlist, params))
+    core = fit.core(fit.read_columns(folder / "core" / "model_core.dat", ("ina", "inb", "out")))
+    constants.update({key: core[key] for key in ("slew_rise", "slew_fall", "rate")})
+    constants["travel"] = fit.bisect(lambda travel: crossing_deficit(folder / "crossing", constants, travel, core["crossing_amplitude"]),
+                                     core["crossing_deficit"], *TRAVEL_RANGE)
+    return constants, core
+
+
+def bench(folder, corner, header, netlist, vdd, constants_file=CONSTANTS_FILE):
+    folder = Path(folder)
+    model = f"thamax_{corner}"
+    fitted, core = fit_corner(folder, header, netlist, vdd)
+    (folder / "fitted.json").write_text(json.dumps({"corner": corner, "constants": fitted, "core": core}, indent=2) + "\n")
+    committed = read_constants(constants_file, model)
+
+    params = {"vdd": vdd, "amp": AMP, "freq": FREQ}
+    simulate(folder / "transistors", "transistors, rectify", transistor_deck(ROOT / "benches" / "rectify.sp", header, netlist, params))
+    transistors = measure.rectify(folder / "transistors")
+    shipped = model_rectify(folder / "shipped", constants_file, model, AMP, FREQ)
+    (folder / "refit").mkdir(exist_ok=True)
+    refit_file = folder / "refit" / "constants.sp"
+    refit_file.write_text(fit.model_card(model, fitted) + "\n")
+    refit = model_rectify(folder / "refit", refit_file, model, AMP, FREQ)
+
+    figures = {}
+    for key, (unit, size) in fit.CONSTANTS.items():
+        suffix = f"_{unit.replace('/', '_per_')}" if unit else ""
+        figures[f"{key}_fitted{suffix}"] = fitted[key] / size
+        figures[f"{key}_committed{suffix}"] = committed[key] / size
+    figures["largest_gap_pct"] = max(abs(fitted[key] - committed[key]) / abs(committed[key]) * 100
+                                     for key in ("r_in", "gain", "pole", "slew_rise", "slew_fall", "rate", "travel", "supply_current"))
+    figures["transistor_error_pct"] = transistors["error_pct"]
+    figures["model_error_pct"] = shipped["error_pct"]
+    figures["refit_error_pct"] = refit["error_pct"]
+    figures["agreement_pct"] = shipped["error_pct"] - transistors["error_pct"]
+    figures["refit_agreement_pct"] = refit["error_pct"] - transistors["error_pct"]
+    return figures
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv:
+        print("usage: python3 -m thamax.model  (run by signoff as the model bench, with SIGNOFF_* set)", file=sys.stderr)
+        return 2
+    names = ("SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        print(f"model: {', '.join(missing)} not set", file=sys.stderr)
+        return 1
+    if not OSDI.is_file():
+        print(f"model: {OSDI} is not built (make model)", file=sys.stderr)
+        return 1
+    environment = {name: os.environ[name] for name in names}
+    try:
+        figures = bench(environment["SIGNOFF_DIR"], environment["SIGNOFF_CORNER"], environment["SIGNOFF_HEADER"],
+                        environment["SIGNOFF_NETLIST"], float(environment["SIGNOFF_VDD"]))
+    except (MeasureError, SimulationError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
