@@ -228,6 +228,47 @@ With the layout key on the core's [[cell]] in ``signoff/thamax.toml``, the devel
 
 The drawing costs about 1 degree of follower margin at fast_hot instead of about 2, and 0.07 % of mean error at slow_cold instead of 0.09 %. The mean error at slow_cold of those sizes was almost all the circuit's own (-1.91 % on the schematic). It was brought to -0.40 % (sign-off run) by the splitter's smaller Cf and the core's faster crossover, described under the sizes and the design failures.
 
+Behavioural model
+-----------------
+
+``model/thamax.va`` is a Verilog-A model of the whole rectifier with the pins of thamax. OpenVAF compiles it (``make model`` writes ``build/model/thamax.osdi``), and it uses no events, so it runs as a continuous-time device in ngspice. Its equations follow the circuit block by block.
+
+* The in pin sinks (V(in) - V(vcm)) / r_in. r_in is the input resistance that the source sees, near 680 kOhm at tt and not Rin's 450 kOhm, because the summing node follows a third of x in the fully differential loop.
+* The splitter is one pole at ``pole`` from V(in) - V(vcm) to x_f, and its outputs are vcm + vcm_error +/- gain x_f. ``gain`` is taken from the pin, so the loading of the 10 kOhm source comes from r_in.
+* Follower k sees in_k = splitter output + offset_k. Its first stage gives a rate of slew tanh(Vid rate / slew) (V/s), which is Itail tanh(Vid / 2 n UT) / Cc with the tail current and Cc lumped. slew is slew_rise for a positive Vid and slew_fall for a negative one.
+* Each follower's first-stage node is a state between 0 (its clamp) and ``travel`` (its output device turned on). The node moves against out through Cc, so it integrates the follower's rate less the rate of out. The winner's node therefore stays at turn-on, and the loser's runs into its clamp. Stiff one-sided conductances hold the two stops.
+* out moves at the larger rate of the followers whose nodes have turned on, blended over the last 1 mV of travel. With neither on, the sink pulls out down at slew_fall. The pin drives out through 100 Ohm.
+* The supply pin draws supply_current, and ibias sinks through 100 kOhm.
+
+The crossover loss comes out of these equations. After a zero crossing, the new winner's node starts from its clamp with Vid growing as 2 S t, so it turns on after about the square root of travel / (rate S), and the loss scales with f / A.
+
+Fit
+~~~
+
+The model bench (``thamax/model.py``, bench model in ``signoff/thamax.toml``) runs three block simulations of the transistors at each corner, through signoff's header and netlist, so the core is the extracted one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Drives
+     - Gives
+   * - ``benches/model_dc.sp``
+     - the whole circuit at x = +20 and -20 mV through 10 kOhm, then a 20 mV tone at 50 kHz
+     - r_in, gain, vcm_error, offset_a, offset_b and supply_current from the two dc points, and pole from the tone's phase lag
+   * - ``benches/model_core.sp``
+     - the core and its bias, each input through the splitter's output impedance as in core_alone: 200 mV steps up and down, a 4 mV step, then an antiphase 50 mV sine at 10 kHz
+     - slew_rise and slew_fall (20 to 80 % of the step), rate (ln 9 over the 10 to 90 % time of the small step), and the crossing deficit of the sine with the core's dc offsets taken out
+   * - ``benches/model_crossing.sp``
+     - the model, with its splitter made ideal and its offsets at zero, on the same 50 mV sine
+     - travel, found by bisection so that the model's crossing deficit equals the transistors'
+
+travel is thus an effective figure. The transistors' node travels about 135 mV from the clamped level to the winner's level at tt, and the fitted travel is 183 mV, because the clamp's steering current must be overcome before the node moves and the output device turns on gradually. The fit is made at 50 mV, away from the 100 mV at which the model is judged.
+
+The bench then runs the transistors' rectify deck and the model at 100 mV and 10 kHz, both measured by ``thamax/measure.py``, and prints agreement_pct from the committed constants in ``model/corners.sp``. It also prints every fitted constant beside the committed one with their gap, and the agreement that the fitted constants would give. ``make model-fit`` runs the same bench at the four corners and rewrites ``model/corners.sp`` from the fitted constants. Nothing in CI rewrites that file, so a circuit change that moves a constant fails model_agreement, or the project's row model_constants on the largest gap, until the constants are refitted and committed.
+
+A 5 % long Rf on the outn side (``tests/faults/rf_long.patch``) moved the transistors' error at tt from -0.21 % to +3.06 %, and the fitted gain from 1.0147 to 1.0477 (``signoff sim signoff/thamax.toml model --corner tt`` on a patched copy). That is twice the 1.5 % that the plan estimated, because the long Rf raises the gain of the whole differential loop and not only of outn.
+
 Design failures
 ---------------
 

@@ -162,6 +162,27 @@ def fit_corner(folder, header, netlist, vdd):
     return constants, core
 
 
+# Offsets and the common-mode error sit near zero, so their gaps are shown in mV and not ranked here
+RANKED = ("r_in", "gain", "pole", "slew_rise", "slew_fall", "rate", "travel", "supply_current")
+
+
+def gaps(fitted, committed):
+    """Relative gap of each ranked constant, fitted against committed, in %."""
+    found = {}
+    for key in RANKED:
+        if committed[key] == 0:
+            raise MeasureError(f"the committed {key} is zero")
+        found[key] = abs(fitted[key] - committed[key]) / abs(committed[key]) * 100
+    return found
+
+
+def largest_gap(fitted, committed):
+    """The constant whose fitted value lies furthest from the committed one, and that gap in %."""
+    found = gaps(fitted, committed)
+    key = max(found, key=found.get)
+    return key, found[key]
+
+
 def bench(folder, corner, header, netlist, vdd, constants_file=CONSTANTS_FILE):
     folder = Path(folder)
     model = f"thamax_{corner}"
@@ -183,8 +204,9 @@ def bench(folder, corner, header, netlist, vdd, constants_file=CONSTANTS_FILE):
         suffix = f"_{unit.replace('/', '_per_')}" if unit else ""
         figures[f"{key}_fitted{suffix}"] = fitted[key] / size
         figures[f"{key}_committed{suffix}"] = committed[key] / size
-    figures["largest_gap_pct"] = max(abs(fitted[key] - committed[key]) / abs(committed[key]) * 100
-                                     for key in ("r_in", "gain", "pole", "slew_rise", "slew_fall", "rate", "travel", "supply_current"))
+    for key, gap in gaps(fitted, committed).items():
+        figures[f"{key}_gap_pct"] = gap
+    figures["largest_gap_pct"] = largest_gap(fitted, committed)[1]
     figures["transistor_error_pct"] = transistors["error_pct"]
     figures["model_error_pct"] = shipped["error_pct"]
     figures["refit_error_pct"] = refit["error_pct"]
