@@ -9,7 +9,7 @@ OSDI := build/model/thamax.osdi
 MODEL_CORNERS := tt,slow_cold,fast_hot,slow_passives_low
 MODEL_RUNS := build/signoff/thamax.sim.model/spec/model
 
-.PHONY: all setup layout layout-png model model-fit rectify test pytest signoff crossings clean
+.PHONY: all setup layout layout-png model model-fit rectify test pytest signoff datasheet crossings clean
 
 all: rectify
 
@@ -42,7 +42,7 @@ layout-png: $(CORE_GDS)
 
 rectify: setup layout
 	signoff sim signoff/thamax.toml rectify --corner tt
-	$(PYTHON) -m thamax.plot $(RECTIFY_RUN) build/rectify_tt.png
+	$(PYTHON) -m thamax.plot rectify build/rectify_tt.png $(RECTIFY_RUN)
 	@echo "plot: build/rectify_tt.png"
 
 test: signoff pytest
@@ -52,6 +52,24 @@ pytest: setup
 
 signoff: setup layout model
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run -j $$(nproc) $$config || exit 1; done
+
+# The datasheet's figures and table, from the sign-off runs already in build/signoff.
+# RUN_LABEL names them in the table, for example RUN_LABEL="signoff run, commit abc1234".
+SHEET_RUN := build/signoff/thamax/spec
+SHEET_CORE_RUN := build/signoff/thamax_core/spec
+SHEET_INPUTS := $(SHEET_RUN)/values.csv $(SHEET_CORE_RUN)/values.csv $(SHEET_RUN)/rectify/tt $(SHEET_RUN)/rectify/tt_amp_0.3 $(SHEET_RUN)/offset
+CORE_RUN_LABEL ?= $(RUN_LABEL)
+datasheet: setup layout
+	@for input in $(SHEET_INPUTS); do \
+	  test -e $$input || { echo "datasheet: no $$input; make signoff runs both configurations and leaves it" >&2; exit 1; }; \
+	done
+	@test -n "$(RUN_LABEL)" || { echo 'datasheet: name the run in build/signoff, as in make datasheet RUN_LABEL="signoff run, commit abc1234"' >&2; exit 1; }
+	$(PYTHON) -m thamax.plot rectify doc/rectify_100_300.png $(SHEET_RUN)/rectify/tt $(SHEET_RUN)/rectify/tt_amp_0.3
+	$(PYTHON) -m thamax.plot spread doc/offset_spread.png signoff/thamax.toml path_offset $(SHEET_RUN)/offset
+	$(PYTHON) -m thamax.characteristics doc/characteristics.rst \
+	  signoff/thamax.toml $(SHEET_RUN)/values.csv "$(RUN_LABEL)" \
+	  signoff/thamax_core.toml $(SHEET_CORE_RUN)/values.csv "$(CORE_RUN_LABEL)"
+	$(MAKE) --no-print-directory layout-png
 
 # Corners outside the locked set, run once by hand and recorded in the design notes
 CROSSINGS := fast_hot_low,fast_passives_high

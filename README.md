@@ -62,6 +62,8 @@ make test     # signoff run on every configuration in signoff/, then the measure
 
 Both create a Python venv in `.venv` with numpy, scipy, pytest, matplotlib and klayout from PyPI, and build the core's GDS in `build/gds`. They need ngspice, the sky130A PDK under `$PDK_ROOT`, and the `signoff` command, which the project needs for sign-off and does not ship. Only a last line of SIGNOFF PASS from `signoff run` is signed off. Today the run of signoff/thamax.toml ends with SIGNOFF OPEN, because the model stands in the pending list. CI runs `bash .ci/run`, which installs the Debian packages it uses and then calls `make test`.
 
+`make datasheet RUN_LABEL="signoff run, commit abc1234"` draws the datasheet's figures (doc/rectify_100_300.png and doc/offset_spread.png) and writes its table of electrical characteristics (doc/characteristics.rst) from the sign-off runs of both configurations that are already in `build/signoff`, and redraws the layout picture. It stops with a message when a run is missing. The label names those runs in the table.
+
 While designing, one bench at one corner is run with `signoff sim signoff/thamax.toml BENCH --corner tt`. `make crossings` runs the shortest benches once at the corners outside the locked set (ff at 85 C and 1.62 V, and ff with the passives high), as recorded in the design notes.
 
 ## Ports
@@ -91,8 +93,11 @@ While designing, one bench at one corner is run with `signoff sim signoff/thamax
 | benches/ | the sign-off decks, `nodesets.py`, which gives the loop benches their operating point from a transient, and `op_table.py`, which writes the operating-point table |
 | crossings/ | configurations with the corners outside the locked set, for `make crossings` |
 | thamax/measure.py | the rectify bench's figures from its waveforms |
-| thamax/plot.py | the PNG of a rectify run |
-| tests/ | pytest tests of the measurement (on cases written by `tests/cases/make_cases.py`) and of the nodeset writer (on the small files in `tests/cases/nodesets`) |
+| thamax/plot.py | the PNGs of rectify runs and of a mismatch row's samples |
+| thamax/spec.py | the rows, corners and drawn cells of a signoff configuration |
+| thamax/samples.py | a mismatch row's figure from each sample's log, and its sigma |
+| thamax/characteristics.py | the datasheet's electrical characteristics table from signoff's values.csv |
+| tests/ | pytest tests of the measurement (on cases written by `tests/cases/make_cases.py`), of the datasheet's table and plots (on cases written by `tests/cases/make_sheet_cases.py`) and of the nodeset writer (on the small files in `tests/cases/nodesets`) |
 | signoff/ | the configurations (thamax.toml for the whole circuit, thamax_core.toml for the drawn core), the locked limits and the pending list |
 | doc/design_notes.rst | the operating-point table, levels, sizing, loop benches, layout, corner crossings and design failures |
 | doc/design_review.rst | the plan's review findings and what covers each |
