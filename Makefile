@@ -9,7 +9,7 @@ OSDI := build/model/thamax.osdi
 MODEL_CORNERS := tt,slow_cold,fast_hot,slow_passives_low
 MODEL_RUNS := build/signoff/thamax.sim.model/spec/model
 
-.PHONY: all setup layout layout-png model model-fit rectify test pytest signoff datasheet crossings clean
+.PHONY: all setup layout layout-png model model-fit rectify test pytest signoff datasheet crossings sweep emg clean
 
 all: rectify
 
@@ -79,6 +79,21 @@ crossings: setup layout
 	signoff sim -j $$(nproc) --out build/crossings/thamax crossings/thamax.toml splitter_loops startup rectify --corner $(CROSSINGS) || status=1; \
 	signoff sim -j $$(nproc) --out build/crossings/thamax_core crossings/thamax_core.toml core_alone --corner $(CORE_CROSSINGS) || status=1; \
 	exit $$status
+
+# Long records on the model, outside CI
+JOBS ?= 2
+SWEEP_RUNS := build/sweep/transistors
+
+# signoff sim holds every rectify row at each point it runs, and some rows miss at
+# 10 mV by their own terms, so its exit status is only reported. The sweep judges
+# each run by its record and fails on any point that has none.
+sweep: setup layout model
+	signoff sim -j $(JOBS) --out $(SWEEP_RUNS) signoff/thamax.toml rectify --corner $(MODEL_CORNERS) --at amp=0.01,0.1,0.3 --at freq=1000,10000 \
+		|| echo "sweep: signoff sim exited non-zero; every run is checked below"
+	$(PYTHON) -m thamax.sweep $(SWEEP_RUNS)/spec/rectify build/sweep doc/sweep.csv doc/sweep.png
+
+emg: setup model
+	$(PYTHON) -m thamax.emg build/emg doc/emg.png
 
 clean:
 	rm -rf build

@@ -64,7 +64,7 @@ Both create a Python venv in `.venv` with numpy, scipy, pytest, matplotlib and k
 
 `make datasheet RUN_LABEL="signoff run, commit abc1234"` draws the datasheet's figures (doc/rectify_100_300.png and doc/offset_spread.png) and writes its table of electrical characteristics (doc/characteristics.rst) from the sign-off runs of both configurations that are already in `build/signoff`, and redraws the layout picture. It stops with a message when a run is missing. The label names those runs in the table.
 
-While designing, one bench at one corner is run with `signoff sim signoff/thamax.toml BENCH --corner tt`. `make crossings` runs the shortest benches once at the corners outside the locked set (ff at 85 C and 1.62 V, and ff with the passives high), as recorded in the design notes.
+While designing, one bench at one corner is run with `signoff sim signoff/thamax.toml BENCH --corner tt`. `make sweep` and `make emg` run the model's long records outside CI, the amplitude sweep with transistor points beside it and a synthetic EMG burst record, and doc/model_records.rst holds their results. `make crossings` runs the shortest benches once at the corners outside the locked set (ff at 85 C and 1.62 V, and ff with the passives high), as recorded in the design notes.
 
 ## Ports
 
@@ -94,10 +94,12 @@ While designing, one bench at one corner is run with `signoff sim signoff/thamax
 | crossings/ | configurations with the corners outside the locked set, for `make crossings` |
 | thamax/measure.py | the rectify bench's figures from its waveforms |
 | thamax/plot.py | the PNGs of rectify runs and of a mismatch row's samples |
+| thamax/sweep.py, thamax/emg.py | the model's amplitude sweep and EMG record (`make sweep`, `make emg`), with doc/sweep.csv, doc/sweep.png and doc/emg.png |
+| doc/model_records.rst | the results of both records |
 | thamax/spec.py | the rows, corners and drawn cells of a signoff configuration |
 | thamax/samples.py | a mismatch row's figure from each sample's log, and its sigma |
 | thamax/characteristics.py | the datasheet's electrical characteristics table from signoff's values.csv |
-| tests/ | pytest tests of the measurement (on cases written by `tests/cases/make_cases.py`), of the datasheet's table and plots (on cases written by `tests/cases/make_sheet_cases.py`) and of the nodeset writer (on the small files in `tests/cases/nodesets`) |
+| tests/ | pytest tests of the measurement (on cases written by `tests/cases/make_cases.py`), of the datasheet's table and plots (on cases written by `tests/cases/make_sheet_cases.py`), of the nodeset writer (on the small files in `tests/cases/nodesets`), of the model's fit and bench, and of the sweep and EMG records (the sweep's bad records in `tests/cases/sweep`) |
 | signoff/ | the configurations (thamax.toml for the whole circuit, thamax_core.toml for the drawn core), the locked limits and the pending list |
 | doc/design_notes.rst | the operating-point table, levels, sizing, loop benches, layout, corner crossings and design failures |
 | doc/design_review.rst | the plan's review findings and what covers each |
