@@ -267,7 +267,7 @@ travel is thus an effective figure. The transistors' node travels about 135 mV f
 
 The bench then runs the transistors' rectify deck and the model at 100 mV and 10 kHz, both measured by ``thamax/measure.py``, and prints agreement_pct from the committed constants in ``model/corners.sp``. It also prints every fitted constant beside the committed one with their gap, and the agreement that the fitted constants would give. ``make model-fit`` runs the same bench at the four corners and rewrites ``model/corners.sp`` from the fitted constants. Nothing in CI rewrites that file, so a circuit change that moves a constant fails model_agreement, or the project's row model_constants on the largest gap, until the constants are refitted and committed.
 
-A 5 % long Rf on the outn side (``tests/faults/rf_long.patch``) moved the transistors' error at tt from -0.21 % to +3.06 %, and the fitted gain from 1.0147 to 1.0477 (``signoff sim signoff/thamax.toml model --corner tt`` on a patched copy). That is twice the 1.5 % that the plan estimated, because the long Rf raises the gain of the whole differential loop and not only of outn.
+A 5 % long Rf on the outn side (``tests/faults/rf_long.patch``) moved the transistors' error at tt from -0.21 % to +3.06 %, and the fitted gain from 1.0147 to 1.0477 (``signoff sim signoff/thamax.toml model --corner tt`` on a patched copy). That is twice the 1.5 % estimated by hand in the design review, because the long Rf raises the gain of the whole differential loop and not only of outn.
 
 Design failures
 ---------------
@@ -397,6 +397,12 @@ Higher GBW cost follower margin
 
 No model for a wide pfet finger at L = 0.25
     ngspice reported no valid model name for pfet_01v8 at l = 0.25 with 10 um fingers. Wide mirror fingers use l = 0.3 or longer.
+
+The model's stiff stops broke the waveform reader
+    The first model run wrote time points closer together than wrdata prints, because the clamps' one-sided conductances force very small steps near each stop. ``thamax/measure.py`` rejected the record as not increasing in time. The model decks now put their vectors on the bench's fixed step with ``linearize`` before writing them, and the transistor decks of the model bench do the same.
+
+A fixed reading of the model's input resistance
+    The model first took r_in as Rin's 450 kOhm. The fit read 680 kOhm at tt, because in the fully differential loop the summing node follows a third of x, so Rin sees only two thirds of it. r_in is now a fitted constant, and at fast_hot and slow_passives_low (resistors low) it reads 578 kOhm.
 
 Corner crossings
 ----------------

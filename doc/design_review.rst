@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn. Each finding below was worked as a concrete case by hand, and the plan was changed where it failed. A second review added the two rows on start-up with vcm late and on the model's refit. The revision after the first cut had a review of its own, whose findings form the second table. The right-hand column names the bench, row or run that watches each fix today. Where that part is not built yet, it says so, and the item is on the pending list (``signoff/pending``).
+The plan was reviewed before any circuit was drawn. Each finding below was worked as a concrete case by hand, and the plan was changed where it failed. A second review added the two rows on start-up with vcm late and on the model's refit. The revision after the first cut had a review of its own, whose findings form the second table. The right-hand column names the bench, row or run that watches each fix today. Every part named there is built.
 
 .. list-table::
    :header-rows: 1
@@ -42,7 +42,7 @@ The plan was reviewed before any circuit was drawn. Each finding below was worke
    * - A fixed recovery time in the model holds only at the amplitude where it was fitted (12 % off at 10 mV).
      - moderate
      - The model's loser node is a clamped integrator with tanh(Vid / 2 n UT), so its loss scales with f / A.
-     - Not built yet: the model and its bench are pending.
+     - model_agreement at every corner, and the model's amplitude sweep against transistor points at 10, 100 and 300 mV (``make sweep``, in model_records.rst). At 10 mV the model reads 0.24 to 1.19 % of 2A/pi low.
    * - Start-up with vcm and in rising after vdd. With vcm at 0 while vdd comes up, the splitter's input pair is off and its drivers hold outp and outn low. When vcm then rises, the summing nodes reach only about 0.67 V, so only the CMFB can release the drivers. The old bench held vcm at 1 V during the ramp and never entered that state.
      - serious
      - The start-up bench runs twice, once with vcm and in present during the supply ramp and once with both rising from 0 after it, and prints the worse settle_us. The CMFB must overcome the whole folding current with the input pair off.
@@ -50,7 +50,7 @@ The plan was reviewed before any circuit was drawn. Each finding below was worke
    * - A model bench that refits the model to the netlist at every run never checks the shipped model. A later sizing change that moves the common offset by 0.5 mV would leave agreement_pct near zero while the shipped constants are 0.8 % wrong.
      - serious
      - The fitted constants of each corner are committed with the model, the model bench simulates those committed constants without refitting, and the fit is a separate generator command.
-     - Not built yet: this rule stands in the model's pending row.
+     - model_agreement reads ``model/corners.sp``, written only by ``make model-fit``. The bench prints each fitted constant beside the committed one, and the project's row model_constants fails on a gap above 1 %.
 
 Second round
 ------------
@@ -84,7 +84,7 @@ The first cut showed the follower out of headroom at slow_cold full scale and a 
    * - A model-moving fault planted in the core's netlist never reaches the benches once the core is simulated extracted.
      - serious
      - The fault that must move a model figure goes into the splitter's Rf, which stays schematic.
-     - Not built yet: it comes with the model (pending).
+     - the planted fault ``tests/faults/rf_long.patch`` with fails = spec:model_agreement, caught at every corner (-3.23 to -3.28 %). The transistors moved by about 3.3 %, not the 1.5 % estimated.
    * - A fixed input cannot hold a crossover share, because 3:1 to 1:3 spans well under 1 mV of x.
      - moderate
      - core_loops sweeps x through the splitter on its crossover copy, takes each share from the sweep, and runs the ac at that sweep point from the nodesets of its exact dc solution. No margin is printed unless out tracks the larger splitter output within 2 mV and each splitter's common mode is within 10 mV of vcm.

@@ -1,0 +1,279 @@
+thamax datasheet
+================
+
+thamax is a full-wave precision rectifier without diodes, for the EMG envelope channel of a wearable biopotential chip in SKY130 (sky130A). It takes a single-ended input x around a 1.0 V common mode and drives vcm + \|x\| into 10 pF. Inputs from 10 to 300 mV peak and up to 10 kHz are rectified through a 10 kOhm source, from a supply of 1.62 to 1.98 V and over -20 to 85 C. Offsets are untrimmed.
+
+A fully differential splitter turns the input into an antiphase pair, outp = vcm + x and outn = vcm - x. A winner-takes-all core of two NMOS-input Miller followers passes the higher of the two to one output, so the output is vcm + \|x\|. The loser's first stage is held by a clamp close to turn-on, so that it takes over quickly at each zero crossing.
+
+Block diagram
+-------------
+
+::
+
+   vs = vcm + x --10 kOhm-- in --Rin--+-----------------+  outp = vcm + x  +-- follower a --+
+                                      | thamax_splitter |----------------->|                +-- PMOS CS --+
+   vcm --------------------Rref-------+ FD two-stage    |  outn = vcm - x  |                |             +-- out = vcm + \|x\|, 10 pF
+                                      | OTA, CT-CMFB,   |----------------->+-- follower b --+-- PMOS CS --+
+                                      | Rf || Cf        |                     thamax_core      shared NMOS sink
+                                      +-----------------+
+   ibias 5 uA --> thamax_bias --> nbias, ncas, pbias, pcas, vclamp to every block
+
+.. list-table:: Blocks
+   :header-rows: 1
+
+   * - Cell
+     - Contents
+   * - thamax_bias
+     - reference diode for the 5 uA input, wide-swing cascode bias lines, and the clamp reference line
+   * - thamax_splitter_ota
+     - fully differential two-stage OTA: NMOS-input folded cascode, NMOS common-source outputs, Miller capacitors with zero resistors, continuous-time CMFB sensed through res_xhigh_po
+   * - thamax_splitter_res
+     - Rin (450 kOhm), Rref (460 kOhm), two Rf (920 kOhm) and two Cf (0.78 pF)
+   * - thamax_core
+     - the two followers (NMOS pair, PMOS mirror with cascodes, PMOS output device, Cc with its zero resistor, current-steering clamp) and the shared NMOS sink, drawn as one cell of 123.5 x 107.6 um
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Kind
+     - Level
+     - Note
+   * - vdd
+     - supply
+     - 1.62 to 1.98 V
+     -
+   * - vss
+     - ground
+     - 0 V
+     -
+   * - in
+     - input
+     - vcm + x, x from 10 to 300 mV peak, up to 10 kHz
+     - from a 10 kOhm source; the pin's input resistance is near 680 kOhm at tt
+   * - vcm
+     - input
+     - 1.0 V
+     - reference arm and CMFB reference, no dc current
+   * - ibias
+     - input
+     - 5 uA into the pin
+     - sunk by the bias diode
+   * - out
+     - output
+     - vcm to vcm + 0.3 V
+     - into 10 pF
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - supply
+     - 1.62 to 1.98 V
+   * - temperature
+     - -20 to 85 C
+   * - common mode (vcm)
+     - 1.0 V
+   * - bias current (ibias)
+     - 5 uA
+   * - input amplitude
+     - 10 to 300 mV peak, from a 10 kOhm source
+   * - input frequency
+     - up to 10 kHz
+   * - load
+     - 10 pF
+
+Electrical characteristics
+--------------------------
+
+Every figure below is simulated in ngspice on the kit's device models, at the four corners of the sign-off configuration.
+
+.. list-table:: Corners
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.8 V
+     - 27 C
+     - typical
+   * - slow_cold
+     - ss
+     - 1.62 V
+     - -20 C
+     - high
+   * - fast_hot
+     - ff
+     - 1.98 V
+     - 85 C
+     - low
+   * - slow_passives_low
+     - ss
+     - 1.62 V
+     - -20 C
+     - low
+
+"extracted core" means that the bias and the splitter are simulated as schematics with estimated wire loads and the core as extracted by Magic from its GDS (capacitance only). "schematic" marks the splitter's own rows, because the splitter is not drawn. "model" marks the rows of the Verilog-A model's bench. The path offset is the sigma over 30 fixed mismatch seeds, and every drawn finger of the core takes its own draw. The specification asks for this row on the schematic, so the extracted figure is the stricter one. supply_power is the mean supply power with the 5 uA bias included, and is asked at tt only.
+
+.. include:: characteristics.rst
+
+Figures of the same run that no row reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+     - slow_passives_low
+   * - supply power at 100 mV (uW)
+     - 218.8
+     - 196.9
+     - 241.1
+     - 193.2
+   * - supply power at 300 mV (uW)
+     - 221.7
+     - 199.3
+     - 244.7
+     - 195.5
+   * - recovery after a zero crossing, 100 mV (us)
+     - 2.39
+     - 2.51
+     - 2.45
+     - 2.33
+   * - recovery after a zero crossing, 300 mV (us)
+     - 1.45
+     - 1.51
+     - 1.50
+     - 1.32
+   * - start-up with vcm present from the start (us)
+     - 13.9
+     - 10.3
+     - 15.1
+     - 17.0
+   * - splitter DM loop crossover (MHz) and dc loop gain (dB)
+     - 1.51, 102.5
+     - 1.85, 106.9
+     - 1.19, 93.5
+     - 1.44, 96.3
+   * - splitter CM loop crossover (kHz)
+     - 536
+     - 535
+     - 455
+     - 444
+   * - follower loop crossover (MHz) and dc loop gain (dB), winning alone
+     - 1.20, 65.8
+     - 1.15, 67.8
+     - 1.16, 59.9
+     - 1.32, 67.8
+
+Note that the supply power exceeds 240 uW at fast_hot (1.98 V, 85 C). The specification sets the power limit at typical only. The startup row reads the later of two cases, vcm present from the start and vcm arriving after the supply, so it equals startup_vcm_late. The normal start-up is the shorter figure in the table above. The recovery time runs from each crossing of outp and outn until out tracks their maximum within 1 % of A.
+
+Typical performance
+-------------------
+
+out against vcm + \|x\| at tt, for 100 mV and 300 mV at 10 kHz. The dip after each zero crossing is the crossover loss, while the new winner's first stage travels from its clamp to turn-on.
+
+.. image:: rectify_100_300.png
+
+Error of the mean output against amplitude, at 1 kHz and 10 kHz, on the model at every corner, with transistor points at 10, 100 and 300 mV.
+
+``make sweep`` ran once on this revision (the model at ten amplitudes, both frequencies and every corner, and 24 transistor runs). At 100 and 300 mV the model lies within 0.08 % of 2A/pi of the transistors at every corner and both frequencies. At 10 mV it reads low by 0.24 to 1.19 % of 2A/pi (at most 76 uV), most at fast_hot and 10 kHz. The rise of the error at small amplitude is the followers' common offset (+0.2 mV at tt, near +0.8 mV at fast_hot) at 1 kHz, and the crossover loss at 10 kHz. The full table is in ``model_records.rst``.
+
+.. image:: sweep.png
+
+Path offset of the 30 mismatch samples at tt and slow_cold, with the extracted core.
+
+.. image:: offset_spread.png
+
+A synthetic EMG record through the model at tt.
+
+``make emg`` ran once. The input is noise band-limited to 20 to 450 Hz (fixed seed 7) in four raised-cosine bursts of 0.25 s, peaking at 300, 30, 100 and 10 mV, fed through 10 kOhm. The lower panel compares 20 ms means of out - vcm and of the ideal \|x\|. The model's error is its common offset and common-mode error, 0.22 mV at tt, which is 0.23 % of the envelope in the 300 mV burst and 11 % in the 10 mV burst. The record was run on the model only.
+
+.. image:: emg.png
+
+The core as drawn by ``layout/thamax_core.py``. Both followers' input pairs form one common-centroid array with dummies, and the mirrors another. The two Cc capacitors lie under the clamps and the zero resistors.
+
+.. image:: thamax_core_layout.png
+
+Behavioural model
+-----------------
+
+``model/thamax.va`` is a Verilog-A model with the pins of thamax, written without events so that OpenVAF compiles it correctly. Its constants are committed for each corner in ``model/corners.sp``, one ``.model`` card a corner (thamax_tt, thamax_slow_cold, thamax_fast_hot and thamax_slow_passives_low). To use it in ngspice::
+
+   openvaf model/thamax.va -o thamax.osdi
+
+   .include model/corners.sp
+   nrect vdd vss in vcm ibias out thamax_tt
+   .control
+   pre_osdi thamax.osdi
+   ...
+
+The model follows the circuit's equations. The in pin loads the source with the input resistance r_in. The splitter is vcm + vcm_error +/- gain x behind one pole. Each path adds its own offset. Each follower's first-stage node is a clamped integrator, moving at slew tanh(Vid rate / slew) against out between its clamp and its output device's turn-on (travel), and out follows the larger path whose node has turned on, at most at the measured slew rate. The supply pin draws the measured supply current. The design notes describe the equations and the fit in full.
+
+.. list-table:: Model against transistors, mean output at A = 100 mV, 10 kHz
+   :header-rows: 1
+
+   * - Corner
+     - Transistors, error of the mean (%)
+     - Model (%)
+     - agreement_pct (%)
+     - Largest constant gap (%)
+   * - tt
+     - -0.206
+     - -0.212
+     - -0.006
+     - 0.00029
+   * - slow_cold
+     - -0.626
+     - -0.640
+     - -0.014
+     - 0.00027
+   * - fast_hot
+     - 0.453
+     - 0.487
+     - +0.034
+     - 0.00048
+   * - slow_passives_low
+     - -0.850
+     - -0.850
+     - +0.000
+     - 0.00026
+
+The figures come from the model bench of the sign-off run of commit 6606222, with the constants committed in ``model/corners.sp``. The limit on agreement_pct is 0.5 % of 2A/pi. A 5 % long Rf on the outn side, planted as a fault in the same run, moved the transistors' mean by about 3.3 % and failed the agreement at every corner (-3.23 to -3.28 %), while the model's fitted gain moved by the same share.
+
+The model does not include the supply's effect on the output, noise, the output's limits near the rails, or the input range of the splitter beyond 300 mV. It holds one supply current, taken at dc.
+
+Changes from the usual form of this circuit
+-------------------------------------------
+
+The usual winner-takes-all absolute-value circuit is drawn with an ideal antiphase source and ideal followers. thamax differs in the following ways, each for a reason found in the design.
+
+On-chip splitter
+   The antiphase pair comes from a fully differential two-stage OTA on chip, with res_xhigh_po feedback (Rin 450 kOhm, Rf 920 kOhm) instead of an ideal source. Its gain absorbs the 10 kOhm source, because Rin plus the source matches Rref. The OTA swings 0.7 to 1.3 V at the lowest supply, and its CMFB sets the output common mode at vcm, the level that the followers' NMOS pairs need. NMOS inputs are kept in the followers, because PMOS inputs would pass the lower of the two inputs.
+
+Clamp on the loser's first stage
+   Without a clamp, the loser's first-stage node rails, and after a zero crossing it must travel the whole way back before its output device conducts. A hand calculation put that travel at about 2.8 us at 100 mV and 10 kHz, which costs about 1.5 % of the mean. The core holds the loser close to turn-on with a current-steering clamp. An NMOS sinks the node with a current equal to a fixed reference less a scaled copy of the output device's current, so it acts only when the output device is nearly off and draws nothing from the winner. A PMOS clamp from the node cannot work here, because the node sits near 0.9 V and the clamp's gate would have to be below vss.
+
+Levels of the followers
+   At 1.62 V and -20 C, the winning pair's gates reach 1.3 V at full scale, and the pair's drains must stay above about 0.7 V. The output device is therefore drawn at the shortest length (L = 0.15, about 0.88 V of VSG there), and the mirror runs in deep weak inversion at L = 0.5 with wide-swing cascodes, which hold both mirror devices at the same VSD. The short output device and the longer mirror do not track over process, which leaves a common offset of +0.2 mV at tt and near +1 mV at the fast corners. That offset is what the small-signal figure at 10 mV reads.
+
+Range of the CMFB
+   The CMFB's controlled sinks carry more than a third of the folding branch's current, so that every mismatch sample keeps the splitter's common mode within 10 mV of vcm. In the first cut they carried far less (0.1 to 0.4 uA), and at slow_cold some samples lost the common mode by hundreds of mV. The CMFB is a current-mirror OTA with its lag capacitor split between vss and vdd, and a start-up kick brings the splitter out of the latched state in which vcm arrives after the supply.
+
+What is not modelled
+--------------------
+
+ngspice drops the temperature coefficient of res_xhigh_po, which is about -2500 ppm/K in silicon. Every resistor of thamax is res_xhigh_po, so at 85 C each is about 14.5 % lower than simulated, and at -20 C about 12 % higher. The splitter's gain depends on the ratio of Rf to Rin and so does not move, but the 10 kOhm source is outside the chip. Its share of the input divider (about 2.2 %) then grows at 85 C and shrinks at -20 C, which moves the mean output by about -0.3 % at 85 C and +0.26 % at -20 C. By hand, on top of the res corners, this puts the mean error near 0.0 % at fast_hot, -0.4 % at slow_cold and -0.6 % at slow_passives_low, all within the 2 % limit. The zero resistors of the followers and of the splitter, the CMFB's lag resistor and the bias's drain resistor move by the same shares. The res corners (low and high, 15 %) cover each of these alone, but the corners pair res high with cold and res low with hot, which is where the temperature coefficient adds to them. Those combinations were not simulated, and their effect on the phase margins is not known from a run.
