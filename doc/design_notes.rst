@@ -401,9 +401,6 @@ No model for a wide pfet finger at L = 0.25
 The model's stiff stops broke the waveform reader
     The first model run wrote time points closer together than wrdata prints, because the clamps' one-sided conductances force very small steps near each stop. ``thamax/measure.py`` rejected the record as not increasing in time. The model decks now put their vectors on the bench's fixed step with ``linearize`` before writing them, and the transistor decks of the model bench do the same.
 
-A fixed reading of the model's input resistance
-    The model first took r_in as Rin's 450 kOhm. The fit read 680 kOhm at tt, because in the fully differential loop the summing node follows a third of x, so Rin sees only two thirds of it. r_in is now a fitted constant, and at fast_hot and slow_passives_low (resistors low) it reads 578 kOhm.
-
 Corner crossings
 ----------------
 
