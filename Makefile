@@ -34,6 +34,7 @@ $(OSDI): model/thamax.va
 # Refits model/corners.sp from the model bench's block simulations at every corner.
 # The bench's agreement row reads the old constants, so its miss here is expected.
 model-fit: setup layout model
+	rm -rf $(MODEL_RUNS)
 	-signoff sim -j $$(nproc) signoff/thamax.toml model --corner $(MODEL_CORNERS)
 	$(PYTHON) -m thamax.fit write model/corners.sp $(MODEL_RUNS)/tt $(MODEL_RUNS)/slow_cold $(MODEL_RUNS)/fast_hot $(MODEL_RUNS)/slow_passives_low
 
