@@ -110,6 +110,10 @@ set pm11 = -1000
 set pm13 = -1000
 
 foreach case 31 11 13
+  * Each sourced copy loads the kit's whole model library again, near 1.5 GB, so the
+  * previous copy and its plots are freed first.
+  remcirc
+  destroy all
   if $case = 31
     shell python3 $ROOT/benches/nodesets.py run.sp swept.raw $x31 share.sp
     source share.sp

@@ -401,6 +401,9 @@ No model for a wide pfet finger at L = 0.25
 The model's stiff stops broke the waveform reader
     The first model run wrote time points closer together than wrdata prints, because the clamps' one-sided conductances force very small steps near each stop. ``thamax/measure.py`` rejected the record as not increasing in time. The model decks now put their vectors on the bench's fixed step with ``linearize`` before writing them, and the transistor decks of the model bench do the same.
 
+core_loops ran out of memory with the model bench beside it
+    Each copy of the deck that core_loops sources loads the kit's whole model library again, so the deck held five circuits at once and grew past 6 GB. With the model bench in the run, the four corners of core_loops came to run at the same time, and the kernel killed the slow_cold run on a 23 GB machine. The deck now frees the previous copy and its plots (``remcirc`` and ``destroy all``) before it sources the next, and peaks near 2.3 GB. Its figures at slow_cold are unchanged to the printed digit.
+
 Corner crossings
 ----------------
 
