@@ -184,13 +184,13 @@ Note that the supply power exceeds 240 uW at fast_hot (1.98 V, 85 C). The specif
 Typical performance
 -------------------
 
-out against vcm + \|x\| at tt, for 100 mV and 300 mV at 10 kHz, from the rectify runs of the sign-off run of commit 6606222 (drawn by ``thamax/plot.py`` through ``make datasheet``). The dip after each zero crossing is the crossover loss, while the new winner's first stage travels from its clamp to turn-on.
+out against vcm + \|x\| at tt, for 100 mV and 300 mV at 10 kHz, from the rectify runs of the sign-off run of commit 9d0e34b (drawn by ``thamax/plot.py`` through ``make datasheet``). The dip after each zero crossing is the crossover loss, while the new winner's first stage travels from its clamp to turn-on.
 
 .. image:: rectify_100_300.png
 
 Error of the mean output against amplitude, at 1 kHz and 10 kHz, on the model at every corner, with transistor points at 10, 100 and 300 mV.
 
-``make sweep`` ran once, on the circuits and model constants of commit 6606222 (the model at ten amplitudes, both frequencies and every corner, and 24 transistor runs). At 100 and 300 mV the model lies within 0.08 % of 2A/pi of the transistors at every corner and both frequencies. At 10 mV it reads low by 0.24 to 1.19 % of 2A/pi (at most 76 uV), most at fast_hot and 10 kHz. The rise of the error at small amplitude is the followers' common offset (+0.2 mV at tt, near +0.8 mV at fast_hot) at 1 kHz, and the crossover loss at 10 kHz. The full table is in ``model_records.rst``.
+``make sweep`` ran once, on the circuits and model constants of commit 9d0e34b (the model at ten amplitudes, both frequencies and every corner, and 24 transistor runs). At 100 and 300 mV the model lies within 0.08 % of 2A/pi of the transistors at every corner and both frequencies. At 10 mV it reads low by 0.24 to 1.19 % of 2A/pi (at most 76 uV), most at fast_hot and 10 kHz. The rise of the error at small amplitude is the followers' common offset (+0.2 mV at tt, near +0.8 mV at fast_hot) at 1 kHz, and the crossover loss at 10 kHz. The full table is in ``model_records.rst``.
 
 .. image:: sweep.png
 
@@ -200,7 +200,7 @@ Path offset of the 30 mismatch samples at tt and slow_cold, with the extracted c
 
 A synthetic EMG record through the model at tt.
 
-``make emg`` ran once, with the model constants of commit 6606222. The input is noise band-limited to 20 to 450 Hz (fixed seed 7) in four raised-cosine bursts of 0.25 s, peaking at 300, 30, 100 and 10 mV, fed through 10 kOhm. The lower panel compares 20 ms means of out - vcm and of the ideal \|x\|. The model's error is its common offset and common-mode error, 0.22 mV at tt, which is 0.23 % of the envelope in the 300 mV burst and 11 % in the 10 mV burst. The record was run on the model only.
+``make emg`` ran once, with the model constants of commit 9d0e34b. The input is noise band-limited to 20 to 450 Hz (fixed seed 7) in four raised-cosine bursts of 0.25 s, peaking at 300, 30, 100 and 10 mV, fed through 10 kOhm. The lower panel compares 20 ms means of out - vcm and of the ideal \|x\|. The model's error is its common offset and common-mode error, 0.22 mV at tt, which is 0.23 % of the envelope in the 300 mV burst and 11 % in the 10 mV burst. The record was run on the model only.
 
 .. image:: emg.png
 
@@ -252,7 +252,7 @@ The model follows the circuit's equations. The in pin loads the source with the 
      - +0.000
      - 0.00026
 
-The figures come from the model bench of the sign-off run of commit 6606222, with the constants committed in ``model/corners.sp``. The limit on agreement_pct is 0.5 % of 2A/pi. A 5 % long Rf on the outn side, planted as a fault in the same run, moved the transistors' mean by about 3.3 % and failed the agreement at every corner (-3.23 to -3.28 %), while the model's fitted gain moved by the same share.
+The figures come from the model bench of the sign-off run of commit 9d0e34b, with the constants committed in ``model/corners.sp``. The limit on agreement_pct is 0.5 % of 2A/pi. A 5 % long Rf on the outn side, planted as a fault in the same run, moved the transistors' mean by about 3.3 % and failed the agreement at every corner (-3.23 to -3.28 %), while the model's fitted gain moved by the same share.
 
 The model does not include the supply's effect on the output, noise, the output's limits near the rails, or the input range of the splitter beyond 300 mV. It holds one supply current, taken at dc.
 
