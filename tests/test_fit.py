@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from thamax import fit, model
+from thamax import fit, measure, model
 from thamax.measure import MeasureError
 
 # known answers of the synthetic splitter record
@@ -141,7 +141,7 @@ def write(path, text):
 
 def test_read_columns(tmp_path):
     path = write(tmp_path / "a.dat", " time ina out\n 0 1 2\n 1e-6 1.1 2.1\n")
-    columns = fit.read_columns(path, ("ina", "out"))
+    columns = measure.read_table(path, ("ina", "out"))
     assert list(columns["out"]) == [2, 2.1]
 
 
@@ -156,12 +156,12 @@ def test_read_columns(tmp_path):
 ])
 def test_read_columns_garbled(tmp_path, text, message):
     with pytest.raises(MeasureError, match=message):
-        fit.read_columns(write(tmp_path / "a.dat", text), ("ina", "out"))
+        measure.read_table(write(tmp_path / "a.dat", text), ("ina", "out"))
 
 
 def test_read_columns_missing(tmp_path):
     with pytest.raises(MeasureError, match="no such file"):
-        fit.read_columns(tmp_path / "none.dat", ("out",))
+        measure.read_table(tmp_path / "none.dat", ("out",))
 
 
 CONSTANTS = {key: float(index + 1) for index, key in enumerate(fit.CONSTANTS)}

@@ -11,7 +11,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 from scipy import signal  # noqa: E402
 
-from thamax import fit, model  # noqa: E402
+from thamax import measure, model  # noqa: E402
 from thamax.measure import MeasureError  # noqa: E402
 
 # Stimulus
@@ -154,7 +154,7 @@ def simulate(folder, constants_file=model.CONSTANTS_FILE, corner=CORNER):
     deck = model.model_deck(model.ROOT / "benches" / "model_emg.sp", constants_file, f"thamax_{corner}",
                             {"tstop": DURATION, "tstep": SIM_STEP})
     model.simulate(folder, f"model {corner}, EMG record", deck.replace("$SOURCE", str(source.resolve())))
-    columns = fit.read_columns(folder / "emg.dat", ("src", "vcm", "out"))
+    columns = measure.read_table(folder / "emg.dat", ("src", "vcm", "out"))
     if columns["time"][-1] < DURATION * (1 - 1e-6):
         raise MeasureError(f"{folder / 'emg.dat'}: the record stops at {columns['time'][-1]:.4g} s, before {DURATION:g} s")
     # The supply ramps from 0 in 10 us, so the first millisecond is left out of the envelopes.

@@ -41,37 +41,6 @@ CONSTANTS = {
 }
 
 
-def read_columns(path, names):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if not lines:
-        raise MeasureError(f"{path}: empty")
-    header = lines[0].split()
-    missing = [name for name in ("time",) + tuple(names) if name not in header]
-    if missing:
-        raise MeasureError(f"{path}: no column {', '.join(missing)} in the header")
-    rows = []
-    for number, line in enumerate(lines[1:], start=1):
-        words = line.split()
-        if len(words) != len(header):
-            raise MeasureError(f"{path}: data row {number} has {len(words)} fields, not {len(header)}")
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError:
-            raise MeasureError(f"{path}: data row {number} is not numeric") from None
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: fewer than two samples")
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise MeasureError(f"{path}: a sample is not finite")
-    if np.any(np.diff(table[:, 0]) <= 0):
-        raise MeasureError(f"{path}: time does not increase")
-    return {name: table[:, header.index(name)] for name in ("time",) + tuple(names)}
-
-
 def average(columns, name, span):
     time = columns["time"]
     start, stop = span

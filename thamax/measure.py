@@ -16,23 +16,24 @@ class MeasureError(Exception):
     """The waveforms can't give the figures; the message is one line."""
 
 
-def read_table(path):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read_table(path, names=COLUMNS):
+    """Time and the named columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    wanted = ("time",) + tuple(name for name in names if name != "time")
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
     lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip() and not line.startswith("#")]
     if not lines:
         raise MeasureError(f"{path}: empty")
-    names = lines[0].split()
-    missing = [name for name in COLUMNS if name not in names]
+    header = lines[0].split()
+    missing = [name for name in wanted if name not in header]
     if missing:
         raise MeasureError(f"{path}: no column {', '.join(missing)} in the header")
     rows = []
     for number, line in enumerate(lines[1:], start=1):
         words = line.split()
-        if len(words) != len(names):
-            raise MeasureError(f"{path}: data row {number} has {len(words)} fields, not {len(names)}")
+        if len(words) != len(header):
+            raise MeasureError(f"{path}: data row {number} has {len(words)} fields, not {len(header)}")
         try:
             rows.append([float(word) for word in words])
         except ValueError:
@@ -42,7 +43,7 @@ def read_table(path):
     table = np.array(rows)
     if not np.all(np.isfinite(table)):
         raise MeasureError(f"{path}: a sample is not finite")
-    columns = {name: table[:, names.index(name)] for name in COLUMNS}
+    columns = {name: table[:, header.index(name)] for name in wanted}
     if np.any(np.diff(columns["time"]) <= 0):
         raise MeasureError(f"{path}: time does not increase")
     return columns
@@ -178,6 +179,12 @@ def rectify(folder):
     return rectify_figures(read_table(folder / "rectify.dat"), amp, freq)
 
 
+def print_figures(figures):
+    """Figures as the 'name = number' lines that signoff reads."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if not argv or argv[0] != "rectify" or len(argv) > 2:
@@ -192,8 +199,7 @@ def main(argv=None):
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

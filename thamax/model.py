@@ -19,7 +19,6 @@ BIAS_INCLUDE = ".include $ROOT/spice/thamax_bias.sp"
 AMP, FREQ = 0.1, 10e3
 PERIODS = 6
 TRAVEL_RANGE = (1e-3, 2.0)
-CROSSING_DECK_TIME = 400e-6
 
 
 class SimulationError(Exception):
@@ -64,6 +63,11 @@ def parents(netlist_text, top=TOP):
     return "\n".join(text for name, text in subcircuits(inline(top)).items() if name not in supplied)
 
 
+def param_line(params):
+    """Parameters set after the deck's own defaults, as signoff appends them."""
+    return ".param " + " ".join(f"{key}={value}" for key, value in params.items())
+
+
 def transistor_deck(deck, header, netlist, params):
     """A bench deck with the sign-off header and netlist in place of our own cells."""
     netlist_text = Path(netlist).read_text()
@@ -73,7 +77,7 @@ def transistor_deck(deck, header, netlist, params):
         if line.strip() in (PARENT_INCLUDE, BIAS_INCLUDE):
             lines.append(cells)
         elif line.strip().lower() == ".end":
-            lines.append(".param " + " ".join(f"{key}={value}" for key, value in params.items()))
+            lines.append(param_line(params))
             lines.append(line)
         else:
             lines.append(line)
@@ -89,7 +93,7 @@ def model_deck(deck, constants_file, model, params, periods=PERIODS):
     lines = text.splitlines()
     if lines[-1].strip().lower() != ".end":
         raise SimulationError(f"{deck}: does not end with .end")
-    lines.insert(len(lines) - 1, ".param " + " ".join(f"{key}={value}" for key, value in params.items()))
+    lines.insert(len(lines) - 1, param_line(params))
     return "\n".join(lines) + "\n"
 
 
@@ -144,7 +148,7 @@ def crossing_deficit(folder, constants, travel, amp):
     constants_file.write_text(fit.model_card("thamax_crossing", card) + "\n")
     deck = model_deck(ROOT / "benches" / "model_crossing.sp", constants_file, "thamax_crossing", {"amp": amp})
     simulate(folder, f"model crossing at travel {travel * 1e3:.4g} mV", deck)
-    columns = fit.read_columns(Path(folder) / "model_core.dat", ("ina", "inb", "out"))
+    columns = measure.read_table(Path(folder) / "model_core.dat", ("ina", "inb", "out"))
     return fit.crossing_deficit(columns)
 
 
@@ -153,9 +157,9 @@ def fit_corner(folder, header, netlist, vdd):
     folder = Path(folder)
     params = {"vdd": vdd}
     simulate(folder / "dc", "transistors, dc points and tone", transistor_deck(ROOT / "benches" / "model_dc.sp", header, netlist, params))
-    constants = fit.splitter(fit.read_columns(folder / "dc" / "model_dc.dat", ("src", "in", "vcm", "out", "outp", "outn", "isup")))
+    constants = fit.splitter(measure.read_table(folder / "dc" / "model_dc.dat", ("src", "in", "vcm", "out", "outp", "outn", "isup")))
     simulate(folder / "core", "transistors, core alone", transistor_deck(ROOT / "benches" / "model_core.sp", header, netlist, params))
-    core = fit.core(fit.read_columns(folder / "core" / "model_core.dat", ("ina", "inb", "out")))
+    core = fit.core(measure.read_table(folder / "core" / "model_core.dat", ("ina", "inb", "out")))
     constants.update({key: core[key] for key in ("slew_rise", "slew_fall", "rate")})
     constants["travel"] = fit.bisect(lambda travel: crossing_deficit(folder / "crossing", constants, travel, core["crossing_amplitude"]),
                                      core["crossing_deficit"], *TRAVEL_RANGE)
@@ -235,8 +239,7 @@ def main(argv=None):
     except (MeasureError, SimulationError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    measure.print_figures(figures)
     return 0
 
 
