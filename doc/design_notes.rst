@@ -263,7 +263,7 @@ The model bench (``thamax/model.py``, bench model in ``signoff/thamax.toml``) ru
      - the model, with its splitter made ideal and its offsets at zero, on the same 50 mV sine
      - travel, found by bisection so that the model's crossing deficit equals the transistors'
 
-travel is thus an effective figure. The transistors' node travels about 135 mV from the clamped level to the winner's level at tt, and the fitted travel is 183 mV, because the clamp's steering current must be overcome before the node moves and the output device turns on gradually. The fit is made at 50 mV, away from the 100 mV at which the model is judged.
+travel is thus an effective figure. In a development run of the rectify bench at tt with the first-stage nodes saved (``signoff sim``, extracted core), the transistors' node travelled about 135 mV from the clamped level to the winner's level, while the travel fitted at tt by ``make model-fit`` is 183 mV, because the clamp's steering current must be overcome before the node moves and the output device turns on gradually. The fit is made at 50 mV, away from the 100 mV at which the model is judged.
 
 The bench then runs the transistors' rectify deck and the model at 100 mV and 10 kHz, both measured by ``thamax/measure.py``, and prints agreement_pct from the committed constants in ``model/corners.sp``. It also prints every fitted constant beside the committed one with their gap, and the agreement that the fitted constants would give. ``make model-fit`` runs the same bench at the four corners and rewrites ``model/corners.sp`` from the fitted constants. Nothing in CI rewrites that file, so a circuit change that moves a constant fails model_agreement, or the project's row model_constants on the largest gap, until the constants are refitted and committed.
 
@@ -402,7 +402,7 @@ The model's stiff stops broke the waveform reader
     The first model run wrote time points closer together than wrdata prints, because the clamps' one-sided conductances force very small steps near each stop. ``thamax/measure.py`` rejected the record as not increasing in time. The model decks now put their vectors on the bench's fixed step with ``linearize`` before writing them, and the transistor decks of the model bench do the same.
 
 core_loops ran out of memory with the model bench beside it
-    Each copy of the deck that core_loops sources loads the kit's whole model library again, so the deck held five circuits at once and grew past 6 GB. With the model bench in the run, the four corners of core_loops came to run at the same time, and the kernel killed the slow_cold run on a 23 GB machine. The deck now frees the previous copy and its plots (``remcirc`` and ``destroy all``) before it sources the next, and peaks near 2.3 GB. Its figures at slow_cold are unchanged to the printed digit.
+    Each copy of the deck that core_loops sources loads the kit's whole model library again, so the deck held five circuits at once and grew past 6 GB. With the model bench in the run, the four corners of core_loops came to run at the same time, and the kernel killed the slow_cold run (6.2 GB resident) on a 23 GB machine in the first clean-clone run of ``bash .ci/run`` for this revision. The deck now frees the previous copy and its plots (``remcirc`` and ``destroy all``) before it sources the next, and peaked near 2.3 GB in ``signoff sim signoff/thamax.toml core_loops --corner slow_cold`` (resident size sampled every 5 s). Its figures at slow_cold are unchanged to the printed digit.
 
 Corner crossings
 ----------------
