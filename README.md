@@ -16,7 +16,7 @@ The whole circuit is built at transistor level, and the follower core is drawn, 
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/thamax.toml` and one of `signoff run signoff/thamax_core.toml` (signoff 1.6c) on 2026-12-25, of commit 9d0e34b. Both runs end with SIGNOFF PASS. Of the later commits, only one touched a bench (core_loops now frees memory between its sourced copies), and `bash .ci/run` on a clean clone of commit 0090519 gave every figure again to the printed digit, ending with SIGNOFF PASS on both configurations in 13 min 28 s on 8 cores. The splitter and the bias are simulated as schematics with estimated wire loads, and the core as extracted by Magic from its GDS (capacitance only). The core's own configuration passes DRC (KLayout's deck and Magic's rules), LVS, extraction, its planted fault and its row. The offset row is simulated with the extracted core too, where each drawn finger takes its own mismatch draw. The specification asks for it on the schematic. signoff's own table labels every row of the models configuration "on the schematic", including the rows that simulate the extracted core.
+Every figure below comes from one run of `signoff run signoff/thamax.toml` and one of `signoff run signoff/thamax_core.toml` (signoff 1.6c) on 2026-12-25, of commit 9d0e34b. Both runs end with SIGNOFF PASS. Later commits changed core_loops (it now frees memory between its sourced copies) and merged the scripts' waveform readers, and `bash .ci/run` on a clean clone of commit 0090519 gave every figure again to the printed digit, ending with SIGNOFF PASS on both configurations in 13 min 28 s on 8 cores. The splitter and the bias are simulated as schematics with estimated wire loads, and the core as extracted by Magic from its GDS (capacitance only). The core's own configuration passes DRC (KLayout's deck and Magic's rules), LVS, extraction, its planted fault and its row. The offset row is simulated with the extracted core too, where each drawn finger takes its own mismatch draw. The specification asks for it on the schematic. signoff's own table labels every row of the models configuration "on the schematic", including the rows that simulate the extracted core.
 
 | row | limit | tt | slow_cold | fast_hot | slow_passives_low | status |
 |---|---|---|---|---|---|---|
