@@ -18,13 +18,25 @@ cload out 0 10p
 .control
 set num_threads=1
 tran 20n 100u 0 100n uic
+meas tran vcm_dc avg v(vcm) from=50u to=100u
 meas tran out_high avg v(out) from=50u to=60u
 meas tran out_low avg v(out) from=90u to=100u
 meas tran outp_high avg v(xdut.outp) from=50u to=60u
+meas tran outn_high avg v(xdut.outn) from=50u to=60u
+meas tran outp_low avg v(xdut.outp) from=90u to=100u
 meas tran outn_low avg v(xdut.outn) from=90u to=100u
 let path_offset_mv = 1000*(out_high - out_low)
 let core_offset_mv = 1000*((out_high - outp_high) - (out_low - outn_low))
 let splitter_offset_mv = 1000*(outp_high - outn_low)
+
+* common offset and dc balance
+* x is +/-20 mV at the source, so the splitter's gain a side, measured here, takes the
+* signal out of the mean of out and leaves the common offset c of both paths.
+let gain_p = (outp_high - outp_low)/0.04
+let gain_n = (outn_low - outn_high)/0.04
+let common_offset_mv = 1000*((out_high + out_low)/2 - vcm_dc - 0.01*(gain_p + gain_n))
+let balance_dc_pct = 100*(gain_p/gain_n - 1)
+
 let cm_error = (v(xdut.outp) + v(xdut.outn))/2 - v(vcm)
 meas tran cm_high avg cm_error from=50u to=60u
 meas tran cm_low avg cm_error from=90u to=100u
@@ -32,6 +44,6 @@ let splitter_cm_mv = 1000*cm_high
 if abs(cm_low) > abs(cm_high)
   let splitter_cm_mv = 1000*cm_low
 end
-print path_offset_mv core_offset_mv splitter_offset_mv splitter_cm_mv
+print path_offset_mv core_offset_mv splitter_offset_mv splitter_cm_mv common_offset_mv balance_dc_pct
 .endc
 .end
