@@ -21,7 +21,13 @@ cload out 0 10p
 set num_threads=1
 let period = 1/freq
 let tstep = period/2000
-let tstop = 6*period
+* The window of thamax/measure.py opens after two periods and after START_UP there,
+* and four whole periods follow it.
+let settle = 2*period
+if settle < 110u
+  let settle = 110u
+end
+let tstop = settle + 4*period
 tran $&tstep $&tstop 0 $&tstep uic
 
 let src = v(src)

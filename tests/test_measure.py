@@ -1,8 +1,10 @@
 import math
+import re
 import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from thamax import measure
@@ -63,6 +65,71 @@ def test_window_is_whole_periods_after_settling():
     assert start == pytest.approx(2e-4)
     assert stop == pytest.approx(4e-4)
     assert (stop - start) * 10e3 == pytest.approx(round((stop - start) * 10e3))
+
+
+def record(freq, stop, gain=None, amp=0.1, points=2000):
+    """An ideal rectifier's record on ngspice's grid, whose first sample sits a hundredth of a step after zero.
+
+    gain(time) scales out - vcm, to mark the stretches that a window must take or leave out.
+    """
+    step = 1 / (freq * points)
+    time = np.append(step / 100 + step * np.arange(round(stop / step)), stop)
+    x = amp * np.sin(2 * math.pi * freq * time)
+    scale = np.ones_like(time) if gain is None else gain(time)
+    return {
+        "time": time,
+        "src": 1.0 + x,
+        "vcm": np.full_like(time, 1.0),
+        "out": 1.0 + scale * np.abs(x),
+        "outp": 1.0 + x,
+        "outn": 1.0 - x,
+        "isup": np.full_like(time, -50e-6),
+        "vdd": np.full_like(time, 1.8),
+    }
+
+
+def test_window_takes_a_period_that_ends_within_a_step_of_the_record():
+    freq = 10e3
+    # The record stops exactly at 6 periods, a hundredth of a step short of the fourth window period,
+    # and out is 4 % high in that period alone, so taking it reads 1 % over the four.
+    found = record(freq, 6 / freq, gain=lambda time: np.where(time > 5 / freq, 1.04, 1.0))
+    start, stop = measure.window(found["time"], freq)
+    assert (stop - start) * freq == pytest.approx(4)
+    assert 0 < stop - found["time"][-1] < 1 / (freq * 2000)
+    assert measure.rectify_figures(found, 0.1, freq)["error_pct"] == pytest.approx(1.0, abs=0.01)
+
+
+def test_window_leaves_out_a_period_short_by_more_than_a_step():
+    freq = 10e3
+    found = record(freq, 6 / freq - 3 / (freq * 2000))
+    start, stop = measure.window(found["time"], freq)
+    assert (stop - start) * freq == pytest.approx(3)
+
+
+def test_window_opens_after_start_up_at_high_frequency():
+    freq = 100e3
+    # Half gain until 40 us, past the two settling periods but inside the start-up allowance
+    found = record(freq, measure.START_UP + 4 / freq, gain=lambda time: np.where(time < 40e-6, 0.5, 1.0))
+    start, stop = measure.window(found["time"], freq)
+    assert start - found["time"][0] == pytest.approx(measure.START_UP)
+    assert (stop - start) * freq == pytest.approx(4)
+    assert measure.rectify_figures(found, 0.1, freq)["error_pct"] == pytest.approx(0.0, abs=0.01)
+
+
+@pytest.mark.parametrize("freq", [1e3, 10e3])
+def test_window_at_the_bench_frequencies_opens_after_two_periods(freq):
+    found = record(freq, 6 / freq, points=200)
+    start, stop = measure.window(found["time"], freq)
+    assert (start - found["time"][0]) * freq == pytest.approx(2)
+    assert (stop - start) * freq == pytest.approx(4)
+
+
+def test_rectify_deck_runs_past_the_start_up_allowance():
+    deck = (ROOT / "benches" / "rectify.sp").read_text()
+    allowance = re.search(r"^if settle < (\S+)u$", deck, re.M)
+    assert allowance, "benches/rectify.sp: no 'if settle < ...u' line"
+    assert float(allowance[1]) * 1e-6 == pytest.approx(measure.START_UP)
+    assert re.search(r"^let tstop = settle \+ 4\*period$", deck, re.M)
 
 
 @pytest.mark.parametrize("name, reason", [

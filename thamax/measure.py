@@ -9,6 +9,9 @@ import numpy as np
 
 COLUMNS = ("time", "src", "vcm", "out", "outp", "outn", "isup", "vdd")
 SETTLING_PERIODS = 2
+# The window opens no earlier than the supply ramp (10 us) and the start-up row's bound (100 us after it).
+# benches/rectify.sp runs four periods past the later of this and the settling periods.
+START_UP = 110e-6
 RECOVERY_BAND = 0.01
 
 
@@ -69,13 +72,20 @@ def read_parameters(path):
 
 
 def window(time, freq):
-    """Start and end of the whole periods after the settling ones."""
+    """Start and end of every whole period after settling and after start-up.
+
+    The first sample is not at zero, so the record can end a fraction of a step short of its last period
+    boundary. A boundary that the record misses by less than its median step, and by less than a thousandth
+    of a period, counts as reached, and the few missing points are taken as the last one.
+    """
+    time = np.asarray(time, dtype=float)
     period = 1 / freq
-    start = time[0] + SETTLING_PERIODS * period
-    count = math.floor((time[-1] - start) / period * (1 + 1e-9))
+    start = time[0] + max(SETTLING_PERIODS * period, START_UP)
+    slack = min(float(np.median(np.diff(time))), period / 1000)
+    count = math.floor((time[-1] + slack - start) / period)
     if count < 1:
-        raise MeasureError(f"the record holds {(time[-1] - time[0]) / period:.2f} periods, "
-                           f"and needs {SETTLING_PERIODS} to settle and one whole one to measure")
+        raise MeasureError(f"the record holds {(time[-1] - time[0]) / period:.2f} periods, and needs "
+                           f"{(start - time[0]) / period:.2f} to settle and start up and one whole one to measure")
     return start, start + count * period
 
 

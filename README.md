@@ -115,7 +115,7 @@ While designing, one bench at one corner is run with `signoff sim signoff/thamax
 
 | bench | drives | prints |
 |---|---|---|
-| rectify | the whole circuit, vcm + amp sin(2 pi freq t) through 10 kOhm into 10 pF, 6 periods after a 10 us supply ramp | error_pct, lobe_mismatch_pct, split_mismatch_pct, power_uw, recovery_us (by `thamax/measure.py`) |
+| rectify | the whole circuit, vcm + amp sin(2 pi freq t) through 10 kOhm into 10 pF after a 10 us supply ramp, for two periods or 110 us, whichever is longer, and then four periods | error_pct, lobe_mismatch_pct, split_mismatch_pct, power_uw, recovery_us (by `thamax/measure.py`) |
 | offset | the whole circuit at x = +20 mV, then -20 mV | path_offset_mv, core_offset_mv, splitter_offset_mv, splitter_cm_mv |
 | splitter_loops | OTA and network with the bias and the core as load, Tian probes at the outputs and at the CMFB tie | splitter_cm_mv, dm_pm_deg, cm_pm_deg |
 | core_loops | three copies of the whole circuit, a winning, b winning and both at crossover (3:1, 1:1, 1:3, found by a dc sweep of x) | win_a_pm_deg, win_b_pm_deg, cross_a_pm_deg, cross_b_pm_deg |
@@ -124,4 +124,4 @@ While designing, one bench at one corner is run with `signoff sim signoff/thamax
 | startup | the whole circuit with a 10 us supply ramp at x = +50 mV, once with vcm and in present and once with both rising after vdd | vcm_first_us, vcm_late_us, settle_us |
 | model (a command bench, `python3 -m thamax.model`) | the block decks benches/model_dc.sp (whole circuit at x = +20 and -20 mV and a 50 kHz tone) and benches/model_core.sp (the core alone: steps and a 50 mV crossing sine), the model on benches/model_crossing.sp to fit travel, then benches/rectify.sp and the model on benches/model_rectify.sp at 100 mV, 10 kHz | agreement_pct, each constant fitted and committed with its gap, largest_gap_pct, transistor_error_pct, model_error_pct, refit_agreement_pct |
 
-error_pct is the mean of out - vcm over whole periods after two settling periods, against 2A/pi. The lobes are split at the input's zero crossings, and lobe_mismatch_pct is their difference over their mean. split_mismatch_pct compares the fundamentals of outp and outn. recovery_us is the mean time from each crossing of outp and outn until out tracks their maximum again within 1 % of A.
+error_pct is the mean of out - vcm over every whole period after the first two, against 2A/pi. Above about 18 kHz the window opens only 110 us into the record instead, which is the supply ramp and the start-up row's 100 us bound, so it never starts inside start-up. A period boundary that the record misses by less than one time step counts as reached. The lobes are split at the input's zero crossings, and lobe_mismatch_pct is their difference over their mean. split_mismatch_pct compares the fundamentals of outp and outn. recovery_us is the mean time from each crossing of outp and outn until out tracks their maximum again within 1 % of A.
