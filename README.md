@@ -65,7 +65,7 @@ make          # the rectify bench at tt, its figures printed, and build/rectify_
 make test     # signoff run on every configuration in signoff/, then the measurement tests (pytest)
 ```
 
-Both create a Python venv in `.venv` with numpy, scipy, pytest, matplotlib and klayout from PyPI, and build the core's GDS in `build/gds`. They need ngspice, the sky130A PDK under `$PDK_ROOT`, and the `signoff` command, which the project needs for sign-off and does not ship. Only a last line of SIGNOFF PASS from `signoff run` is signed off. `make test` also compiles the model with OpenVAF, which must be on the path. CI runs `bash .ci/run`, which installs the Debian packages it uses and then calls `make test`.
+Both create a Python venv in `.venv` with numpy, scipy, pytest, matplotlib and klayout from PyPI, at the versions pinned in requirements.txt, and build the core's GDS in `build/gds`. They need ngspice, the sky130A PDK under `$PDK_ROOT`, and the `signoff` command, which the project needs for sign-off and does not ship. Only a last line of SIGNOFF PASS from `signoff run` is signed off. `make test` also compiles the model with OpenVAF, which must be on the path. CI runs `bash .ci/run`, which installs the Debian packages it uses and then calls `make test`.
 
 `make datasheet RUN_LABEL="signoff run, commit abc1234"` draws the datasheet's figures (doc/rectify_100_300.png and doc/offset_spread.png) and writes its table of electrical characteristics (doc/characteristics.rst) from the sign-off runs of both configurations that are already in `build/signoff`, and redraws the layout picture. It stops with a message when a run is missing. The label names those runs in the table.
 
