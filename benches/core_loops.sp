@@ -45,11 +45,12 @@ ip3 0 out3 dc 0 ac 0
 * sink share at crossover
 * The drive currents are read from bench copies of the output devices at the same gate
 * and drain voltages, because device currents are not visible in an extracted core.
+* drive_copies.py adds the copies (xcopya3 on da3, xcopyb3 on db3) to the sourced decks,
+* sized from the xdrive line of spice/thamax_core.sp, so a resized follower is copied as
+* it stands. The first transient does not read them.
 bga3 ga3 0 v = v(xdut3.xa.first)
 bgb3 gb3 0 v = v(xdut3.xb.first)
 bd3 d3 0 v = v(out3)
-xcopya3 da3 ga3 vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=30 ad=17.4 as=18.56 pd=128.7 ps=137.28
-xcopyb3 db3 gb3 vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=30 ad=17.4 as=18.56 pd=128.7 ps=137.28
 vsharea3 da3 d3 0
 vshareb3 db3 d3 0
 
@@ -67,7 +68,8 @@ save all
 tran 50n 60u 59.9u 50n uic
 set filetype=ascii
 write settled.raw
-shell python3 $ROOT/benches/nodesets.py run.sp settled.raw 60e-6 settled.sp
+shell python3 $ROOT/benches/drive_copies.py $ROOT/spice/thamax_core.sp run.sp bench.sp xcopya3 da3 ga3 xcopyb3 db3 gb3
+shell python3 $ROOT/benches/nodesets.py bench.sp settled.raw 60e-6 settled.sp
 unset ngbehavior
 source settled.sp
 
@@ -115,17 +117,17 @@ foreach case 31 11 13
   remcirc
   destroy all
   if $case = 31
-    shell python3 $ROOT/benches/nodesets.py run.sp swept.raw $x31 share.sp
+    shell python3 $ROOT/benches/nodesets.py bench.sp swept.raw $x31 share.sp
     source share.sp
     alter vsrc3 dc = $x31
   end
   if $case = 11
-    shell python3 $ROOT/benches/nodesets.py run.sp swept.raw $x11 share.sp
+    shell python3 $ROOT/benches/nodesets.py bench.sp swept.raw $x11 share.sp
     source share.sp
     alter vsrc3 dc = $x11
   end
   if $case = 13
-    shell python3 $ROOT/benches/nodesets.py run.sp swept.raw $x13 share.sp
+    shell python3 $ROOT/benches/nodesets.py bench.sp swept.raw $x13 share.sp
     source share.sp
     alter vsrc3 dc = $x13
   end
