@@ -9,7 +9,7 @@ OSDI := build/model/thamax.osdi
 MODEL_CORNERS := tt,slow_cold,fast_hot,slow_passives_low
 MODEL_RUNS := build/signoff/thamax.sim.model/spec/model
 
-.PHONY: all setup layout layout-png model model-fit rectify test pytest signoff datasheet crossings sweep emg clean
+.PHONY: all setup layout layout-png model model-fit rectify test pytest signoff datasheet crossings sweep emg yield clean
 
 all: rectify
 
@@ -92,6 +92,17 @@ sweep: setup layout model
 	signoff sim -j $(JOBS) --out $(SWEEP_RUNS) signoff/thamax.toml rectify --corner $(MODEL_CORNERS) --at amp=0.01,0.1,0.3 --at freq=1000,10000 \
 		|| echo "sweep: signoff sim exited non-zero; every run is checked below"
 	$(PYTHON) -m thamax.sweep $(SWEEP_RUNS)/spec/rectify build/sweep doc/sweep.csv doc/sweep.png
+
+# Rectify spread across mismatch, outside CI. A shorter trial run takes, for example,
+# make yield SPREAD_SAMPLES=3 SPREAD_CORNERS=tt. Failed runs are listed in the table and fail the target.
+SPREAD_SAMPLES ?= 30
+SPREAD_CORNERS ?= tt,slow_cold
+SPREAD_RUNS := build/spread
+yield: setup layout
+	signoff sim -j $(JOBS) --out $(SPREAD_RUNS) --samples $(SPREAD_SAMPLES) --corner $(SPREAD_CORNERS) spread/thamax.toml rectify_spread \
+		|| echo "yield: signoff sim exited non-zero; every sample is checked below"
+	$(PYTHON) -m thamax.spread spread/thamax.toml $(SPREAD_RUNS)/spec/rectify_spread doc/rectify_spread.rst doc/rectify_spread.png \
+		--samples $(SPREAD_SAMPLES) --corner $(SPREAD_CORNERS)
 
 emg: setup model
 	$(PYTHON) -m thamax.emg build/emg doc/emg.png

@@ -99,8 +99,10 @@ def limit(row):
         text = f"{row.minimum:g} to {row.maximum:g}"
     elif row.maximum is not None:
         text = f"at most {row.maximum:g}"
-    else:
+    elif row.minimum is not None:
         text = f"at least {row.minimum:g}"
+    else:
+        text = "none"
     if row.statistic:
         text = f"{row.statistic} of {row.samples} samples {text}"
     if row.stretch:

@@ -122,8 +122,8 @@ def read(path, root=ROOT):
             stretch=bool(entry.get("stretch", False)),
             at=dict(entry.get("at", {})),
         )
-        if row.minimum is None and row.maximum is None:
-            raise SpecError(f"{where}: no min and no max")
+        if row.minimum is None and row.maximum is None and not row.stretch:
+            raise SpecError(f"{where}: no min and no max, and not a stretch row")
         unknown = [corner for corner in row.corners if corner not in corners]
         if unknown:
             raise SpecError(f"{where}: corner {', '.join(unknown)} is not in the configuration")
