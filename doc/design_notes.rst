@@ -110,6 +110,8 @@ A plain operating point of any bench with the splitter in it either falls back t
 
 core_loops holds three copies of the whole circuit (bias, splitter and core), so each follower is driven by the splitter's own output impedance at every frequency. Copy 1 has a winning and is broken at fba, copy 2 has b winning and is broken at fbb, and copy 3 is broken at fba and fbb together by one probe. Copy 3's input is swept in dc from 0.997 to 1.003 V in 20 uV steps, and the sink share of each output device is read from bench copies of the output devices at the same gate and drain voltages. For the 3:1, 1:1 and 1:3 shares, the deck takes the sweep point nearest to the share and sources a copy whose nodesets are that exact dc solution, because Newton does not find a crossover state from nodesets even 1 mV of x away. No margin is printed unless out tracks the larger splitter output within 2 mV and each splitter's common mode is within 10 mV of vcm.
 
+The bench copies of the output device are not written in the deck by hand. ``benches/drive_copies.py`` takes the one xdrive line of ``spice/thamax_core.sp`` as it stands, device and parameters, and adds the two copies to the deck that ``nodesets.py`` copies, so a resized output device is copied at its new size. The copies enter with the first sourced copy, since the first transient does not read them. core_loops at tt prints every figure as it did with the hand copies (win_a_pm 56.2269, win_b_pm 56.2011, cross_a 57.2776 and cross_b 57.2625 deg).
+
 core_alone drives the core with its bias from bench sources, each through R0 + (Rhf || L), which follows the splitter's measured closed-loop output impedance (bench splitter_zout, run with ``signoff sim`` because no row reads it) within 11 % from 300 kHz to 10 MHz. At 1 MHz, near the follower's crossover, that impedance is 5.6 kOhm at +39 deg at tt.
 
 Layout of the core
@@ -403,6 +405,12 @@ The model's stiff stops broke the waveform reader
 
 core_loops ran out of memory with the model bench beside it
     Each copy of the deck that core_loops sources loads the kit's whole model library again, so the deck held five circuits at once and grew past 6 GB. With the model bench in the run, the four corners of core_loops came to run at the same time, and the kernel killed the slow_cold run (6.2 GB resident) on a 23 GB machine in the first clean-clone run of ``bash .ci/run`` for this revision. The deck now frees the previous copy and its plots (``remcirc`` and ``destroy all``) before it sources the next, and peaked near 2.3 GB in ``signoff sim signoff/thamax.toml core_loops --corner slow_cold`` (resident size sampled every 5 s). Its figures at slow_cold are unchanged to the printed digit.
+
+The rectify window dropped its last period
+    ngspice writes the record's first point 0.5 ns after zero (a hundredth of a step), and the window started two periods after that point, so a record that ends at exactly six periods ended 0.5 ns short of the fourth window period, and the window kept three of the four. ``thamax/measure.py`` now takes every period whose end the record misses by less than its median step (and by less than a thousandth of a period). At tt the figures moved by less than 1e-6 % at 100 mV, 10 kHz, and lobe_mismatch_pct at 10 mV, 1 kHz moved from 0.0015084 % to 0.0015079 %, because the circuit is periodic by then.
+
+The rectify window opened inside start-up above 18 kHz
+    The window opened two periods after the supply ramp started, which at 100 kHz is 20 us, before the 10 us ramp and the 27 us start-up after it were over. error_pct read -17.7 % at 100 mV, 100 kHz and tt from a six-period run. The window now opens no earlier than 110 us, the 10 us ramp and the start-up row's 100 us bound, and the deck runs four periods past the later of that and two periods. The same point then reads -12.07 %. At 10 kHz and below two periods are longer than 110 us, so those runs are as long as before.
 
 Corner crossings
 ----------------
