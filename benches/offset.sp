@@ -6,7 +6,7 @@ thamax offset, whole circuit at dc, x = +20 and -20 mV
 * robust than an operating point with this many poly resistors.
 vsup vdd 0 pwl(0 0 10u {vdd})
 vref vcm 0 1.0
-vsrc src 0 pwl(0 1.02 60u 1.02 61u 0.98 100u 0.98)
+vsrc src 0 pwl(0 1.02 100u 1.02 101u 0.98 150u 0.98)
 rsrc src in 10k
 ibias vdd ibias pwl(0 0 10u 5u)
 xdut vdd 0 in vcm ibias out thamax
@@ -17,14 +17,14 @@ cload out 0 10p
 
 .control
 set num_threads=1
-tran 20n 100u 0 100n uic
-meas tran vcm_dc avg v(vcm) from=50u to=100u
-meas tran out_high avg v(out) from=50u to=60u
-meas tran out_low avg v(out) from=90u to=100u
-meas tran outp_high avg v(xdut.outp) from=50u to=60u
-meas tran outn_high avg v(xdut.outn) from=50u to=60u
-meas tran outp_low avg v(xdut.outp) from=90u to=100u
-meas tran outn_low avg v(xdut.outn) from=90u to=100u
+tran 20n 150u 0 100n uic
+meas tran vcm_dc avg v(vcm) from=90u to=150u
+meas tran out_high avg v(out) from=90u to=100u
+meas tran out_low avg v(out) from=140u to=150u
+meas tran outp_high avg v(xdut.outp) from=90u to=100u
+meas tran outn_high avg v(xdut.outn) from=90u to=100u
+meas tran outp_low avg v(xdut.outp) from=140u to=150u
+meas tran outn_low avg v(xdut.outn) from=140u to=150u
 let path_offset_mv = 1000*(out_high - out_low)
 let core_offset_mv = 1000*((out_high - outp_high) - (out_low - outn_low))
 let splitter_offset_mv = 1000*(outp_high - outn_low)
@@ -38,8 +38,8 @@ let common_offset_mv = 1000*((out_high + out_low)/2 - vcm_dc - 0.01*(gain_p + ga
 let balance_dc_pct = 100*(gain_p/gain_n - 1)
 
 let cm_error = (v(xdut.outp) + v(xdut.outn))/2 - v(vcm)
-meas tran cm_high avg cm_error from=50u to=60u
-meas tran cm_low avg cm_error from=90u to=100u
+meas tran cm_high avg cm_error from=90u to=100u
+meas tran cm_low avg cm_error from=140u to=150u
 let splitter_cm_mv = 1000*cm_high
 if abs(cm_low) > abs(cm_high)
   let splitter_cm_mv = 1000*cm_low

@@ -67,8 +67,10 @@ xccp millp outp sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.46 pF, 50 deg DM margin
 xccn milln outn sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.46 pF, as xccp
 
 * CM sense
-xrsp outp cmsense vss sky130_fd_pr__res_xhigh_po w=1.41 l=192 $ 284 kOhm, 271 um2 for balance
-xrsn outn cmsense vss sky130_fd_pr__res_xhigh_po w=1.41 l=192 $ 284 kOhm, 271 um2 for balance
+* The divider's ratio sets outp against outn, so each resistor is 3000 um2 for a 0.12 %
+* balance sigma. At 100 kOhm their own capacitance (0.3 pF) stays clear of the CM crossover.
+xrsp outp cmsense vss sky130_fd_pr__res_xhigh_po w=7.75 l=387.5 $ 100 kOhm, 3000 um2
+xrsn outn cmsense vss sky130_fd_pr__res_xhigh_po w=7.75 l=387.5 $ as xrsp
 xcsp outp cmsense sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF, keeps the sense divider flat
 xcsn outn cmsense sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF, keeps the sense divider flat
 
@@ -80,16 +82,35 @@ xcsn outn cmsense sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF, keeps the sense
 xcmtail cmtail nbias vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ 0.9 uA
 xcmref cmdref vcm cmtail vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion, as xcmsen
 xcmsen cmdsen cmsense cmtail vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion, a small gate on the sense divider
-xcmpref cmprefsrc cmdref vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ VSG under 1.15 V at slow_cold
-xcmpsen cmpsensrc cmdsen vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ VSG under 1.15 V at slow_cold
+xcmpref cmprefsrc cmdref vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ VSG under 1.15 V at slow_cold, small for the diode poles
+xcmpsen cmpsensrc cmdsen vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as xcmpref
 xcmpout cmpoutsrc cmdref vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 1:1
 xcmpmir cmpmirsrc cmdsen vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 1:1
-xcmcref cmdref pcas cmprefsrc vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pcas density, 0.25 V on the load
-xcmcsen cmdsen pcas cmpsensrc vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pcas density, 0.25 V on the load
-xcmcout cmfb pcas cmpoutsrc vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pcas density, 0.25 V on the load
-xcmcmir cmnmir pcas cmpmirsrc vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pcas density, 0.25 V on the load
-xcmnmir cmnmir cmnmir vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ controlled-sink density at half the tail
-xcmnout cmfb cmnmir vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1:1
+xcmcref cmdref pcas cmprefsrc vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the pcas width, so the load stays saturated when fully steered
+xcmcsen cmdsen pcas cmpsensrc vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xcmcref
+xcmcout cmfb pcas cmpoutsrc vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xcmcref
+xcmcmir cmnmir pcas cmpmirsrc vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xcmcref
+xcmnmir cmnmir cmnmir vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ controlled-sink density with the slow pair's share added
+xcmnout cmfb cmnmir vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:1
+
+* slow CM correction
+* The fast amplifier's devices leave about 2 mV of CM offset sigma and cannot grow without
+* slowing the CM loop, so a slow path beside it takes most of that out. A resistively loaded
+* preamplifier of large devices compares cmsense, filtered by xriso, against vcm, and a small
+* pair steers its output into the fast loads. At dc this divides the fast amplifier's offset by
+* about six, and the preamplifier's resistors add far less than PMOS loads would.
+* The steering pair gets a sixth of the fast pair's tail. With half of it, the lagging slow
+* path pushed the fast loop from rail to rail in a relaxation oscillation at slow_passives_low.
+xriso cmsense cmslow vss sky130_fd_pr__res_xhigh_po w=0.69 l=315 $ 1 MOhm, keeps the preamplifier's gate off cmsense
+xa1tail a1tail nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.2 uA
+xa1sen a1dsen cmslow a1tail vss sky130_fd_pr__nfet_01v8 w=100 l=10 nf=10 ad=14.5 as=17.4 pd=52.9 ps=63.48 $ 1000 um2 for matching, deep weak inversion
+xa1ref a1dref vcm a1tail vss sky130_fd_pr__nfet_01v8 w=100 l=10 nf=10 ad=14.5 as=17.4 pd=52.9 ps=63.48 $ as xa1sen
+xr1sen vdd a1dsen vss sky130_fd_pr__res_xhigh_po w=0.69 l=1800 $ 5.7 MOhm, gain near 15, the steering tail keeps 0.2 V at slow_cold
+xr1ref vdd a1dref vss sky130_fd_pr__res_xhigh_po w=0.69 l=1800 $ as xr1sen
+xcaux a1dsen a1dref sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, dominant pole of the slow path, slow enough to ride out start-up
+xcortail cortail nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.15 uA, a sixth of the fast pair's tail
+xcorsen cmpsensrc a1dref cortail vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ on the cascode sources, so it stays saturated
+xcorref cmprefsrc a1dsen cortail vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xcorsen
 
 * CM loop lag-lead
 xrcz cmfb cmzero vss sky130_fd_pr__res_xhigh_po w=0.69 l=25.4 $ 80 kOhm, sets the CM crossover
@@ -108,4 +129,7 @@ cw_outp outp vss 10f $ wire estimate
 cw_outn outn vss 10f $ wire estimate
 cw_cmsense cmsense vss 5f $ wire estimate
 cw_cmfb cmfb vss 5f $ wire estimate
+cw_cmslow cmslow vss 5f $ wire estimate
+cw_a1dsen a1dsen vss 5f $ wire estimate
+cw_a1dref a1dref vss 5f $ wire estimate
 .ends thamax_splitter_ota
