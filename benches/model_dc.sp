@@ -4,8 +4,10 @@ thamax model_dc, whole circuit at x = +20 and -20 mV, then a 20 mV sine at 50 kH
 
 vsup vdd 0 pwl(0 0 10u {vdd})
 vref vcm 0 1.0
-vsrc src tone pwl(0 1.02 60u 1.02 61u 0.98 100u 0.98 101u 1.0)
-vtone tone 0 dc 0 sin(0 20m 50k 110u)
+* The splitter's slow CM correction settles about 60 us after the ramp, so the first dc
+* window opens at 90 us.
+vsrc src tone pwl(0 1.02 100u 1.02 101u 0.98 150u 0.98 151u 1.0)
+vtone tone 0 dc 0 sin(0 20m 50k 160u)
 rsrc src in 10k
 ibias vdd ibias pwl(0 0 10u 5u)
 xdut vdd 0 in vcm ibias out thamax
@@ -16,7 +18,7 @@ cload out 0 10p
 
 .control
 set num_threads=1
-tran 20n 230u 0 50n uic
+tran 20n 280u 0 50n uic
 let src = v(src)
 let in = v(in)
 let vcm = v(vcm)

@@ -12,19 +12,19 @@ OFFSET_A, OFFSET_B, SUPPLY = 0.3e-3, -0.2e-3, 115e-6
 
 
 def splitter_record(gain=GAIN, offset_a=OFFSET_A, offset_b=OFFSET_B, lag_sign=1):
-    time = np.linspace(0, 230e-6, 46001)
-    tone = time > 110e-6
+    time = np.linspace(0, 280e-6, 56001)
+    tone = time > 160e-6
     omega = 2 * math.pi * fit.TONE_FREQ
     lag = lag_sign * math.atan(fit.TONE_FREQ / POLE)
-    x = np.where(time < 60.5e-6, 0.02, -0.02)
-    x = np.where(time > 100.5e-6, 0.0, x) + np.where(tone, 0.02 * np.sin(omega * (time - 110e-6)), 0.0)
+    x = np.where(time < 100.5e-6, 0.02, -0.02)
+    x = np.where(time > 150.5e-6, 0.0, x) + np.where(tone, 0.02 * np.sin(omega * (time - 160e-6)), 0.0)
     share = R_IN / (R_IN + fit.SOURCE_R)
     vcm = np.full_like(time, 1.0)
     src = vcm + x
     pin = vcm + share * x
 
     # one pole between the pin and the antiphase pair, applied to the tone alone
-    lagged = share * 0.02 * np.sin(omega * (time - 110e-6) - lag) / math.hypot(1, fit.TONE_FREQ / POLE)
+    lagged = share * 0.02 * np.sin(omega * (time - 160e-6) - lag) / math.hypot(1, fit.TONE_FREQ / POLE)
     split = np.where(tone, lagged, pin - vcm)
     outp = vcm + VCM_ERROR + gain * split
     outn = vcm + VCM_ERROR - gain * split

@@ -62,7 +62,8 @@ def test_project_rows_and_their_netlists():
     whole = spec.read(ROOT / "signoff/thamax.toml")
     core = spec.read(ROOT / "signoff/thamax_core.toml")
     limits = spec.read(ROOT / "signoff/thamax.limits.toml")
-    assert [row.name for row in whole.rows] == [row.name for row in limits.rows] + ["startup_vcm_late", "model_constants"]
+    assert [row.name for row in whole.rows] == [row.name for row in limits.rows] + \
+        ["startup_vcm_late", "common_offset_sigma", "common_offset", "balance_spread", "model_constants"]
     assert [row.name for row in core.rows] == ["follower_win_phase_drawn"]
     assert whole.corners == ["tt", "slow_cold", "fast_hot", "slow_passives_low"]
     simulated = {row.name: characteristics.simulated(whole, row) for row in whole.rows}
@@ -70,6 +71,7 @@ def test_project_rows_and_their_netlists():
     assert {name for name, kind in simulated.items() if kind == "schematic"} == \
         {"splitter_balance", "splitter_dm_phase", "splitter_cm_phase"}
     assert simulated["path_offset"] == simulated["startup_vcm_late"] == "extracted core"
+    assert simulated["common_offset_sigma"] == simulated["common_offset"] == simulated["balance_spread"] == "extracted core"
     assert characteristics.simulated(core, core.rows[0]) == "extracted core"
 
 

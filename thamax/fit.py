@@ -10,9 +10,9 @@ import numpy as np
 from thamax.measure import MeasureError, integrate
 
 # Windows of the model_dc deck (s)
-DC_HIGH = (50e-6, 60e-6)
-DC_LOW = (90e-6, 100e-6)
-TONE = (150e-6, 230e-6)
+DC_HIGH = (90e-6, 100e-6)
+DC_LOW = (140e-6, 150e-6)
+TONE = (200e-6, 280e-6)
 TONE_FREQ = 50e3
 SOURCE_R = 10e3
 BIAS_CURRENT = 5e-6
