@@ -48,8 +48,8 @@ ip3 0 out3 dc 0 ac 0
 bga3 ga3 0 v = v(xdut3.xa.first)
 bgb3 gb3 0 v = v(xdut3.xb.first)
 bd3 d3 0 v = v(out3)
-xcopya3 da3 ga3 vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=30 ad=17.4 as=18.56 pd=128.7 ps=137.28
-xcopyb3 db3 gb3 vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=30 ad=17.4 as=18.56 pd=128.7 ps=137.28
+xcopya3 da3 ga3 vdd vdd sky130_fd_pr__pfet_01v8 w=270 l=0.18 nf=30 ad=39.15 as=41.76 pd=278.7 ps=297.28
+xcopyb3 db3 gb3 vdd vdd sky130_fd_pr__pfet_01v8 w=270 l=0.18 nf=30 ad=39.15 as=41.76 pd=278.7 ps=297.28
 vsharea3 da3 d3 0
 vshareb3 db3 d3 0
 

@@ -3,7 +3,7 @@
 .subckt thamax_follower vdd vss in fb out nbias vclamp pcas
 
 * tail and input pair
-xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 ; 2 uA at 1.25 uA/um, GBW for the crossover loss with Cc at 0.22 CL
+xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=1.44 l=1 ad=0.4176 as=0.4176 pd=3.46 ps=3.46 ; 1.8 uA at 1.25 uA/um, GBW set against p2, which the long xdrive's low gds no longer lifts
 xpair_in first in tail vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 ; 320 um2 for matching, weak inversion for gm
 xpair_fb mirror fb tail vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 ; as xpair_in
 
@@ -13,16 +13,16 @@ xpair_fb mirror fb tail vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=4 ad=5.8 as=8.7 
 * side's drain would otherwise follow the first-stage node and give a common offset.
 * The pair's two drains still sit at vdd less the mirror's VSG and vdd less the output
 * device's VSG, and the pair turns their difference into a common offset of about 4 uV
-* per mV. The two do not track over process (the short output device moves twice as
-* far), which leaves a few tenths of a mV at tt that grows toward the fast corners.
+* per mV. xdrive is drawn at L = 0.18 rather than the shortest L so that its VSG follows
+* the mirror's over process and supply, which keeps the two within about 60 mV.
 xload_diode mirror_src mirror vdd vdd sky130_fd_pr__pfet_01v8 w=560 l=0.5 nf=56 ad=81.2 as=84.1 pd=576.24 ps=596.82 ; 280 um2 for the offset share, pole near 2 GBW
 xload_out first_src mirror vdd vdd sky130_fd_pr__pfet_01v8 w=560 l=0.5 nf=56 ad=81.2 as=84.1 pd=576.24 ps=596.82 ; as xload_diode
-xcasc_diode mirror pcas mirror_src vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; denser than the pcas diode, so the mirror sits at 0.2 V VSD and xcasc_out keeps 0.15 V at fast_hot
-xcasc_out first pcas first_src vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as xcasc_diode
+xcasc_diode mirror pcas mirror_src vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; weak inversion for a fast source node, 0.3 V on the mirror and 0.22 V left to xcasc_out at fast_hot
+xcasc_out first pcas first_src vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; as xcasc_diode
 
 * output device and compensation
-xdrive out first vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=30 ad=17.4 as=18.56 pd=128.7 ps=137.28 ; shortest L, 0.88 V of VSG at slow_cold full scale
-xzero first zero vss sky130_fd_pr__res_xhigh_po w=1.41 l=4.3 ; 6.3 kOhm, zero at 10 GBW at slow_cold with res high
+xdrive out first vdd vdd sky130_fd_pr__pfet_01v8 w=270 l=0.18 nf=30 ad=39.15 as=41.76 pd=278.7 ps=297.28 ; L past the roll-off so its VSG tracks the mirror, 0.9 V at slow_cold full scale
+xzero first zero vss sky130_fd_pr__res_xhigh_po w=1.41 l=4.6 ; 6.5 kOhm, zero at 10 GBW at slow_cold with res high
 xcomp zero out sky130_fd_pr__cap_mim_m3_1 w=33 l=33 ; 2.2 pF, 0.22 CL
 
 * first-stage clamp
@@ -31,9 +31,9 @@ xcomp zero out sky130_fd_pr__cap_mim_m3_1 w=33 l=33 ; 2.2 pF, 0.22 CL
 * by an NMOS whose current is a fixed reference minus a scaled copy of the output
 * device current, so it acts only once the output device is nearly off, and it leaks
 * nothing while the output device conducts.
-xsense sense first vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1/30 replica of xdrive
+xsense sense first vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.18 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; 1/30 replica of xdrive
 xsense_diode sense sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit for the steering ratio
-xsteer clampref sense vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; 2.5 x the diode, releases the loser near 8 uA at tt, under the 1:3 share of the sink
+xsteer clampref sense vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 ; 3.5 x the diode, releases the loser near 8 uA at tt, under the 1:3 share of the sink
 xclamp_ref clampref vclamp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; 1.25 uA at 0.5 uA/um
 xclamp_diode clampref clampref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; takes the reference left over
 xclamp first clampref vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 ; 7.5 x the diode, holds the loser at about 0.7 of its release current
