@@ -268,7 +268,7 @@ Clamp on the loser's first stage
    Without a clamp, the loser's first-stage node rails, and after a zero crossing it must travel the whole way back before its output device conducts. A hand calculation put that travel at about 2.8 us at 100 mV and 10 kHz, which costs about 1.5 % of the mean. The core holds the loser close to turn-on with a current-steering clamp. An NMOS sinks the node with a current equal to a fixed reference less a scaled copy of the output device's current, so it acts only when the output device is nearly off and draws nothing from the winner. A PMOS clamp from the node cannot work here, because the node sits near 0.9 V and the clamp's gate would have to be below vss.
 
 Levels of the followers
-   At 1.62 V and -20 C, the winning pair's gates reach 1.3 V at full scale, and the pair's drains must stay above about 0.7 V. The output device is therefore drawn at the shortest length (L = 0.15, about 0.88 V of VSG there), and the mirror runs in deep weak inversion at L = 0.5 with wide-swing cascodes, which hold both mirror devices at the same VSD. The short output device and the longer mirror do not track over process, which leaves a common offset of +0.2 mV at tt and near +1 mV at the fast corners. That offset is what the small-signal figure at 10 mV reads.
+   At 1.62 V and -20 C, the winning pair's gates reach 1.3 V at full scale, and the pair's drains must stay above about 0.7 V. The output device is therefore drawn short (L = 0.18, about 0.90 V of VSG there), and the mirror runs in deep weak inversion at L = 0.5 with wide-swing cascodes, which hold both mirror devices at the same VSD. The pair turns any difference between the output device's VSG and the mirror's into an offset that both paths share, so the output device is not drawn at the kit's shortest length. At L = 0.15 its roll-off and DIBL left +0.8 mV of common offset at fast_hot, and at L = 0.18 it stays within 0.26 mV at every corner.
 
 Range of the CMFB
    The CMFB's controlled sinks carry more than a third of the folding branch's current, so that every mismatch sample keeps the splitter's common mode within 10 mV of vcm. In the first cut they carried far less (0.1 to 0.4 uA), and at slow_cold some samples lost the common mode by hundreds of mV. The CMFB is a current-mirror OTA with its lag capacitor split between vss and vdd, and a start-up kick brings the splitter out of the latched state in which vcm arrives after the supply.

@@ -19,12 +19,52 @@ At slow_cold and 1.62 V the winning follower's gates reach 1.3 V at full scale. 
 
 The follower keeps its form, and each device is placed where the levels allow:
 
-- The output device is at L = 0.15, which needs about 0.88 V of VSG at slow_cold full scale. Its mismatch is divided by the first stage's gain, so the short channel costs no offset.
+- The output device is at L = 0.18 (270 um in 30 fingers), which needs about 0.90 V of VSG at slow_cold full scale. Its mismatch is divided by the first stage's gain, so the short channel costs no offset.
 - The mirror runs in deep weak inversion (560/0.5, 1 uA a device at tt), which puts it below the output device in VSG and gives it the area that matching needs.
-- Wide-swing cascodes (2/2 on pcas) hold both mirror devices at about 0.2 V of VSD, so the mirror's output device does not see the first-stage node on its drain.
-- The mirror's VSG is set near the output device's at tt, so that the pair's two drains sit at the same level there. The two do not track over process (the short output device moves about twice as far), which leaves a common offset of about +0.2 mV at tt and more at the fast corners. That offset is what the stretch row at 10 mV reads (3.4 % at tt, and 8 to 17 % at the fast crossings).
+- Wide-swing cascodes (4/1 on pcas) hold both mirror devices at about 0.3 V of VSD, so the mirror's output device does not see the first-stage node on its drain.
+- The output device's VSG follows the mirror's over the corners, so that the pair's two drains stay within about 60 mV of each other. This is what sets the followers' common offset, described in the next section.
 
-At slow_cold and x = +300 mV, with the 400 um2 mirror of an earlier sizing, development runs read the first-stage node at 0.738 V and the mirror node at 0.814 V. function_corners reads within 0.6 % at every corner (sign-off run in the README).
+At slow_cold and x = +300 mV, development runs of the core alone with ideal inputs read the first-stage node at 0.718 V and the mirror node at 0.789 V (0.728 and 0.782 V with the earlier L = 0.15 output device). function_corners reads within 0.7 % at every corner (``signoff sim signoff/thamax.toml rectify``).
+
+Common offset of the followers
+------------------------------
+
+The winning follower's systematic offset is shared by both paths, so it moves the mean output one to one (c = (oa + ob)/2 in the architecture). The offset bench prints it as common_offset_mv, and its budget is 0.3 mV at every corner. The splitter's own common mode is under 0.04 mV on the nominal die, so c is the follower's.
+
+The pair's drains sit at vdd less the mirror's VSG (the mirror node) and vdd less the output device's VSG (the first-stage node). With gm/gds near 280, the pair turns their difference into about 3.7 uV of input offset per mV. The mirror is a long device in deep weak inversion at a fixed VSD, and the output device carries 45 to 53 uA with vdd - out across it. We first had the output device at L = 0.15 with its VSG set equal to the mirror's at tt, and c read +0.81 mV at fast_hot and +1.02 mV at the fast crossing with the passives high. Device sweeps of the two alone showed where the spread came from:
+
+- The L = 0.15 device sits on the steep part of the threshold roll-off, so the ff corner's shorter poly lowers its VSG much more than the mirror's. From ss to ff at 1.8 V and 27 C, c moved by 0.53 mV.
+- Its DIBL is large. Its VSG falls by 0.15 V from 0.2 V to 1 V of VSD, and that VSD follows the supply, while the cascoded mirror does not see it. From 1.62 to 1.98 V, c moved by another 0.3 mV.
+- Temperature moved c by 0.1 to 0.2 mV from -20 to 85 C.
+
+Changing the mirror's L at a fixed 280 um2 (0.3 to 1 um) barely moved the spread (1.0 to 1.4 mV), because most of it was the output device's. At L = 0.18 both short-channel effects are about half as large, and the width (270 um) puts c in the middle of the corners. L = 0.2 tracks a little better, but its VSG puts the first-stage node at 0.68 V at slow_cold full scale, below what the pair needs. The development runs below are ``signoff sim signoff/thamax.toml offset --corner ... --samples 0`` (and the crossings configuration) with the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - c, output device 120/0.15 (mV)
+     - c, output device 270/0.18 (mV)
+   * - tt
+     - +0.228
+     - -0.058
+   * - slow_cold
+     - -0.090
+     - -0.255
+   * - fast_hot
+     - +0.809
+     - +0.226
+   * - slow_passives_low
+     - -0.074
+     - -0.240
+   * - fast_hot_low (crossing)
+     - +0.561
+     - +0.139
+   * - fast_passives_high (crossing)
+     - +1.019
+     - +0.226
+
+The positive c of the L = 0.15 sizing had hidden part of the crossover loss. With c near zero, mean_error at 100 mV reads -0.70 % at tt and -1.20 % at slow_passives_low, and the stretch row at 10 mV reads -1.2 % at tt (3.4 % before). The longer device also cost follower margin, which is described under the design failures.
 
 Sizes
 -----
@@ -68,23 +108,23 @@ Each netlist carries the reason for every size beside the device. The main choic
      - 0.9 uA tail
    * - core
      - follower pair
-     - nfet 40/8, nf = 4 (320 um2)
-     - 1 uA a side, gm/ID near 23
+     - nfet 40/8, nf = 4 (320 um2), tail 1.44/1
+     - 0.85 uA a side, gm/ID near 23
    * - core
      - mirror and cascodes
-     - pfet 560/0.5, nf = 56 (280 um2), cascodes 2/2
+     - pfet 560/0.5, nf = 56 (280 um2), cascodes 4/1
      - pole near 2 GBW
    * - core
      - output device
-     - pfet 120/0.15, nf = 30
-     - 0.88 V of VSG at slow_cold full scale
+     - pfet 270/0.18, nf = 30
+     - 0.90 V of VSG at slow_cold full scale
    * - core
      - Cc, zero resistor
-     - 2.2 pF MIM (0.22 CL), 6.3 kOhm
+     - 2.2 pF MIM (0.22 CL), 6.5 kOhm
      - GBW near 1.2 MHz, zero at 10 GBW or above
    * - core
      - clamp
-     - sense 4/0.15, steering 2.5/1, clamp 7.5/1
+     - sense 9/0.18, steering 3.5/1, clamp 7.5/1
      - loser held near 0.7 of its release current
    * - core
      - shared sink
@@ -101,7 +141,7 @@ The offset bench prints the shares of the splitter and of the core. With the spl
 Crossover loss
 --------------
 
-The loss at each crossing turned out to be set by how the new winner's output device current grows, and not by the clamp's travel in volts. The output device is in weak inversion, so its current grows exponentially, and the loss scales with the logarithm of the ratio of half the sink current to the loser's held current, over GBW. The tails went from 1.5 to 2 uA, which raises GBW, and the steering and clamp devices release the loser near 8 uA at tt. Split from the saved waveforms of development runs (with 2.5 uA tails and 2.7 pF), the crossover loss at 100 mV fell from about -1.5 % to about -0.75 % at every corner.
+The loss at each crossing turned out to be set by how the new winner's output device current grows, and not by the clamp's travel in volts. The output device is in weak inversion, so its current grows exponentially, and the loss scales with the logarithm of the ratio of half the sink current to the loser's held current, over GBW. The tails went from 1.5 to 2 uA, which raises GBW, and the steering and clamp devices release the loser near 8 uA at tt. Split from the saved waveforms of development runs (with 2.5 uA tails and 2.7 pF), the crossover loss at 100 mV fell from about -1.5 % to about -0.75 % at every corner. The tails are now 1.8 uA, which gave back part of the follower margin lost to the longer output device (see the design failures) and adds about 0.08 % of loss.
 
 Loop benches and their operating point
 --------------------------------------
@@ -144,7 +184,7 @@ Both MIMs bring both plates out at their right-hand corner, so the zero nets and
 .. image:: thamax_core_layout.png
    :width: 60%
 
-The sign-off run of ``signoff/thamax_core.toml`` in the README passes DRC, LVS, extraction and the planted fault with today's sizes, on a cell of 123.5 by 107.6 um (13,288 um2). The figures below were taken with ``signoff run signoff/thamax_core.toml --only drc,lvs,pex,faults`` when the script was redrawn, at the sizes of the previous revision (mirror 800/0.5, tails 1.5 uA, Cc 2.2 pF).
+The sign-off run of ``signoff/thamax_core.toml`` in the README passed DRC, LVS, extraction and the planted fault on a cell of 123.5 by 107.6 um (13,288 um2). With the resized core (output device 270/0.18, cascodes 4/1), ``signoff run signoff/thamax_core.toml`` passes again on a cell of 125.3 by 108.4 um (13,588 um2) with 1292 fF of wiring, and no edit of the script. The figures below were taken with ``signoff run signoff/thamax_core.toml --only drc,lvs,pex,faults`` when the script was redrawn, at the sizes of the previous revision (mirror 800/0.5, tails 1.5 uA, Cc 2.2 pF).
 
 .. list-table::
    :header-rows: 1
@@ -342,13 +382,13 @@ URPM too narrow for a narrow resistor
     A resize test with w = 0.69 gave urpm.1a, because URPM drawn 0.2 um around the poly is narrower than 1.27 um. The marker is now at least 1.27 um wide.
 
 Common offset from unequal pair drains
-    With the cascoded mirror at 200/0.35 the offset bench read a mean of +0.44 mV a follower and small_signal_error read +5.3 % at tt, because the pair's drains (vdd less the mirror's VSG, and vdd less the output device's VSG) differed by 49 mV at tt and 175 mV at fast_hot, and the pair's gm/gds is near 270. The mirror's VSG is now set equal to the output device's at tt (800/0.5). The two do not track over process, so about -0.2 mV remains at slow_cold and +0.7 mV at fast_hot.
+    With the cascoded mirror at 200/0.35 the offset bench read a mean of +0.44 mV a follower and small_signal_error read +5.3 % at tt, because the pair's drains (vdd less the mirror's VSG, and vdd less the output device's VSG) differed by 49 mV at tt and 175 mV at fast_hot, and the pair's gm/gds is near 270. The mirror's VSG was then set equal to the output device's at tt (800/0.5). The two did not track over process and supply, so c still read +0.81 mV at fast_hot and +1.02 mV at the fast crossing with the passives high. The output device is now 270/0.18, whose VSG follows the mirror's, and c reads -0.26 to +0.23 mV at every corner and crossing (see the common offset of the followers).
 
 A longer follower pair did not raise its gm/gds
     At L = 16 the pair's gm/gds was 306 against 277 at L = 8, while gm/ID fell from 23 to 21 and the gate capacitance doubled. The pair stayed at L = 8.
 
 Output cascode in triode at fast_hot
-    With 4/1 cascodes the output-side cascode had 0.07 V of VSD at fast_hot, because the first-stage node sits at vdd - 0.33 V there. Cascodes of 2/2, denser than the pcas diode, hold the mirror at about 0.2 V and leave the cascode 0.155 V.
+    With 4/1 cascodes the output-side cascode had 0.07 V of VSD at fast_hot, because the first-stage node sat at vdd - 0.33 V there with the L = 0.15 output device. Cascodes of 2/2, denser than the pcas diode, held the mirror at about 0.2 V and left the cascode 0.155 V. The L = 0.18 output device puts the first-stage node at vdd - 0.51 V at fast_hot, so the cascodes are 4/1 again (see the follower margin below). They leave xcasc_out 0.22 V at fast_hot and 0.14 V at the fast crossing with the passives high, where the high resistors put pcas 0.1 V lower.
 
 Mirror area against the follower margin
     Going from 70 to 196 um2 at L = 0.35 cost about 5 deg of margin, and 308 um2 left fast_hot at 50.9 deg, because the mirror pole falls with its area at fixed gm/ID. L = 0.5, tails of 1.5 uA, Rz at the 10 GBW limit and a 40 uA sink brought fast_hot back to 53.9 deg at 400 um2 on the schematic.
@@ -395,6 +435,12 @@ Loser released too early by the steering ratio alone
 Higher GBW cost follower margin
     Raising the tails to 2 uA alone took 2.4 deg off core_alone at fast_hot. Cc was raised with the tails (2.7 pF at 2.5 uA), which keeps GBW and lifts the mirror pole relative to it.
 
+Follower margin lost with the longer output device
+    With the output device at 240/0.18 and nothing else changed, core_alone at fast_hot fell from 56.0 to 50.3 deg on the schematic. About 4 deg of that came from the output conductance. The L = 0.15 device's gds of 110 uS at fast_hot (40 uS at L = 0.18) had added to gm2 in p2, and with the second stage's gain between 5 and 8 it held the loop's crossover about 8 % lower. A test resistor of 16.7 kOhm from out to a fixed level gave 3.8 deg back. The tails went from 2 to 1.8 uA, with Rz from 6.3 to 6.5 kOhm so the zero stays at 10 GBW (1.2 deg at fast_hot), and the cascodes from 2/2 to 4/1 (1.2 deg), because their source nodes sit in the mirror's path and the weaker device moves that pole up. core_loops with the extracted core reads 51.9 deg at fast_hot (53.8 deg before). A larger sink gives about 1 deg per 10 % but costs about 10 uW at tt, and a smaller mirror would cost matching, so neither was taken.
+
+Loser held higher by the longer sense copy
+    The 4/0.15 sense copy carried about twice its share of the output device's current, because of DIBL (see the loser released too early). At 9/0.18 it carries about 1.4 times its share, so with the 2.5/1 steering device the loser was held at 12 uA at fast_hot instead of 7.6 uA, and the winner's lower current cost about 0.6 deg of margin there. The steering device is now 3.5/1, which holds the loser at 6.3 uA at tt and 8.6 uA at fast_hot.
+
 No model for a wide pfet finger at L = 0.25
     ngspice reported no valid model name for pfet_01v8 at l = 0.25 with 10 um fingers. Wide mirror fingers use l = 0.3 or longer.
 
@@ -407,7 +453,7 @@ core_loops ran out of memory with the model bench beside it
 Corner crossings
 ----------------
 
-The locked corners pair slow with cold and low supply, and fast with hot and high supply. The shortest benches were also run once outside CI, at the crossings that the ranges allow, with ``make crossings`` on the netlists of this revision. ss at -20 C and 1.62 V is the locked slow_cold corner. The whole-circuit figures below are with the extracted core.
+The locked corners pair slow with cold and low supply, and fast with hot and high supply. The shortest benches were also run outside CI, at the crossings that the ranges allow, with ``make crossings`` on the netlists of this revision. ss at -20 C and 1.62 V is the locked slow_cold corner. The whole-circuit figures below are with the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -417,31 +463,31 @@ The locked corners pair slow with cold and low supply, and fast with hot and hig
      - ff, 85 C, 1.98 V, passives high
      - ss, -20 C, 1.62 V, passives low
    * - splitter_loops dm / cm margin (deg)
-     - 59.8 / 56.2
-     - 83.5 / 63.4
-     - 58.7 / 54.7 (sign-off corner)
+     - 59.8 / 56.5
+     - 83.6 / 63.5
+     - 58.7 / 55.0 (a locked corner)
    * - core_alone margin (deg)
-     - 55.2
-     - 64.1
-     - 52.5
+     - 53.9
+     - 62.3
+     - 53.5
    * - startup settle_us
      - 22.3
-     - 27.7
-     - 29.2 (sign-off corner)
+     - 28.2
+     - 29.1 (a locked corner)
    * - rectify error_pct at 100 mV / 300 mV
-     - +0.06 / -0.23 %
-     - +0.98 / +0.25 %
-     - -0.85 / -0.55 % (sign-off corner)
+     - -0.57 / -0.42 %
+     - -0.18 / -0.06 %
+     - -1.20 / -0.70 % (a locked corner)
    * - rectify power_uw at 100 mV (a row at tt only)
-     - 195
-     - 248
-     - 193 (sign-off corner)
+     - 193
+     - 244
+     - 191 (a locked corner)
    * - rectify error_pct at 10 mV, 1 kHz (a row at tt only)
-     - +8.5 %
-     - +16.6 %
-     - not run
+     - +1.7 %
+     - +3.6 %
+     - -4.3 %
 
-``make crossings`` exits with an error because ``signoff sim --corner`` holds every row at the corners it is given, and two rows that the specification sets at tt alone miss at ff with 1.98 V and the passives high: supply_power (248 uW against 240 uW, at the highest supply and temperature) and the stretch row at 10 mV. The first pass, on the previous sizes, found the splitter's DM margin at 49.8 deg at ss, -20 C, 1.62 V with the passives low. It was mended (see the design failures), and that corner is kept in ``signoff/thamax.toml`` as slow_passives_low, so every row is held there in CI. The 10 mV figures at the fast corners show the follower's common offset of about +0.5 to +1 mV there. The specification sets that stretch row at tt only.
+``make crossings`` exits with an error because ``signoff sim --corner`` holds every row at the corners it is given, and supply_power, which the specification sets at tt alone, misses at ff with 1.98 V and the passives high (244 uW against 240 uW, at the highest supply and temperature). The first pass, on the previous sizes, found the splitter's DM margin at 49.8 deg at ss, -20 C, 1.62 V with the passives low. It was mended (see the design failures), and that corner is kept in ``signoff/thamax.toml`` as slow_passives_low, so every row is held there in CI. With the L = 0.15 output device the 10 mV figures at the fast crossings read +8.5 and +16.6 %, from a common offset of +0.56 and +1.02 mV there. With the L = 0.18 device every crossing is within the stretch row's 5 %, which the specification sets at tt only. The figures are from ``make crossings`` run by hand with ``-j 3`` (the commands of its recipe), and the locked corner's from ``signoff sim signoff/thamax.toml`` of the same benches.
 
 Numerical convergence
 ---------------------

@@ -67,12 +67,12 @@ The first cut showed the follower out of headroom at slow_cold full scale and a 
      - Covered by
    * - At ss, -20 C and 1.62 V with x = 300 mV, pfet VSG near 1.1 V puts the pair's drains at 0.54 V against a common source of 0.53 V, so out stops at 1.24 V (function_corners read -11.3 %).
      - serious
-     - Output device at L = 0.15, the mirror in weak inversion at L = 0.5 with a large W, and wide-swing cascodes on pcas that hold the mirror's two VDS equal.
+     - Output device at a short L (0.15 at first, 0.18 today for the common offset), the mirror in weak inversion at L = 0.5 with a large W, and wide-swing cascodes on pcas that hold the mirror's two VDS equal.
      - function_corners at every corner, and the full-scale node levels in the design notes.
    * - A short output device against a longer mirror gives a common offset, because the mirror's output device sees the first-stage node on its drain (+1.6 % at tt and +6.4 % at fast_hot in a trial at 100 mV).
      - serious
-     - Cascodes on both mirror branches, and the mirror's VSG set equal to the output device's at tt, so both pair drains sit at the same level there.
-     - mean_error at every corner and small_signal_error at tt.
+     - Cascodes on both mirror branches, and an output device long enough (L = 0.18) that its VSG follows the mirror's over the corners, so both pair drains stay within about 60 mV.
+     - mean_error at every corner, small_signal_error at tt, and common_offset_mv of the offset bench at every corner and crossing (design notes).
    * - The splitter's first-cut sizes cannot meet its offset share (Pelgrom alone gives 0.245 mV for a 375 um2 pair against 0.22 mV).
      - serious
      - Input pair of 800 um2 a side, folding sources of about 4000 um2, sinks and sense resistors sized for their shares, Cf for the larger input capacitance.

@@ -16,7 +16,7 @@ The whole circuit is built at transistor level, and the follower core is drawn, 
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/thamax.toml` and one of `signoff run signoff/thamax_core.toml` (signoff 1.6c) on 2026-12-25, of commit 9d0e34b. Both runs end with SIGNOFF PASS. Later commits changed core_loops (it now frees memory between its sourced copies) and merged the scripts' waveform readers, and `bash .ci/run` on a clean clone of commit 0090519 gave every figure again to the printed digit, ending with SIGNOFF PASS on both configurations in 13 min 28 s on 8 cores. The splitter and the bias are simulated as schematics with estimated wire loads, and the core as extracted by Magic from its GDS (capacitance only). The core's own configuration passes DRC (KLayout's deck and Magic's rules), LVS, extraction, its planted fault and its row. The offset row is simulated with the extracted core too, where each drawn finger takes its own mismatch draw. The specification asks for it on the schematic. signoff's own table labels every row of the models configuration "on the schematic", including the rows that simulate the extracted core.
+Every figure below comes from one run of `signoff run signoff/thamax.toml` and one of `signoff run signoff/thamax_core.toml` (signoff 1.6c) on 2026-12-25, of commit 9d0e34b. Both runs end with SIGNOFF PASS. Later commits changed core_loops (it now frees memory between its sourced copies) and merged the scripts' waveform readers, and `bash .ci/run` on a clean clone of commit 0090519 gave every figure again to the printed digit, ending with SIGNOFF PASS on both configurations in 13 min 28 s on 8 cores. The follower core was resized after that run for its common offset (output device, tails, cascodes and steering device, see the design notes), and its development figures are given in the design notes until the next sign-off run. The splitter and the bias are simulated as schematics with estimated wire loads, and the core as extracted by Magic from its GDS (capacitance only). The core's own configuration passes DRC (KLayout's deck and Magic's rules), LVS, extraction, its planted fault and its row. The offset row is simulated with the extracted core too, where each drawn finger takes its own mismatch draw. The specification asks for it on the schematic. signoff's own table labels every row of the models configuration "on the schematic", including the rows that simulate the extracted core.
 
 | row | limit | tt | slow_cold | fast_hot | slow_passives_low | status |
 |---|---|---|---|---|---|---|
@@ -54,7 +54,7 @@ The core is drawn by `layout/thamax_core.py` (klayout.db) from the sizes in its 
 
 ## Open items
 
-`signoff/pending` is empty of rows. The stretch row at 10 mV is met at tt only. At the fast corners it reads 8 to 17 %, because the follower's common offset follows the output device and the mirror, which do not track over process (see the corner crossings in the design notes). The supply power exceeds 240 uW at fast_hot (241 uW at 100 mV), where the specification sets no power limit. ngspice drops the temperature coefficient of res_xhigh_po, and the datasheet gives its estimated effect.
+`signoff/pending` is empty of rows. The stretch row at 10 mV is set at tt only, and development runs of the resized core read -4.3 to +3.6 % at every locked corner and crossing (see the corner crossings in the design notes). The supply power reaches 240 uW at fast_hot (at 300 mV) and 244 uW at the fast crossing with the passives high, where the specification sets no power limit. ngspice drops the temperature coefficient of res_xhigh_po, and the datasheet gives its estimated effect.
 
 ## Setting up and running
 
