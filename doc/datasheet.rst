@@ -276,4 +276,4 @@ Range of the CMFB
 What is not modelled
 --------------------
 
-ngspice drops the temperature coefficient of res_xhigh_po, which is about -2500 ppm/K in silicon. Every resistor of thamax is res_xhigh_po, so at 85 C each is about 14.5 % lower than simulated, and at -20 C about 12 % higher. The splitter's gain depends on the ratio of Rf to Rin and so does not move, but the 10 kOhm source is outside the chip. Its share of the input divider (about 2.2 %) then grows at 85 C and shrinks at -20 C, which moves the mean output by about -0.3 % at 85 C and +0.26 % at -20 C. By hand, on top of the res corners, this puts the mean error near 0.0 % at fast_hot, -0.4 % at slow_cold and -0.6 % at slow_passives_low, all within the 2 % limit. The zero resistors of the followers and of the splitter, the CMFB's lag resistor and the bias's drain resistor move by the same shares. The res corners (low and high, 15 %) cover each of these alone, but the corners pair res high with cold and res low with hot, which is where the temperature coefficient adds to them. Those combinations were not simulated, and their effect on the phase margins is not known from a run.
+ngspice drops the temperature coefficient of res_xhigh_po, which is about -2500 ppm/K in silicon. Every resistor of thamax is res_xhigh_po, so at 85 C each is about 14.5 % lower than simulated, and at -20 C about 12 % higher. The splitter's gain depends on the ratio of Rf to Rin and so does not move, but the 10 kOhm source is outside the chip. Its share of the input divider (about 2.2 %) then grows at 85 C and shrinks at -20 C, which moves the mean output by about -0.3 % at 85 C and +0.26 % at -20 C. By hand, on top of the res corners and the development runs of the resized core, this puts the mean error near -0.7 % at fast_hot and at slow_cold and -0.9 % at slow_passives_low, all within the 2 % limit. The zero resistors of the followers and of the splitter, the CMFB's lag resistor and the bias's drain resistor move by the same shares. The res corners (low and high, 15 %) cover each of these alone, but the corners pair res high with cold and res low with hot, which is where the temperature coefficient adds to them. Those combinations were not simulated, and their effect on the phase margins is not known from a run.
