@@ -103,9 +103,17 @@ Each netlist carries the reason for every size beside the device. The main choic
      - 450, 460, 920 kOhm at w = 0.69, 0.78 pF
      - signal pole at 220 kHz
    * - splitter
-     - CMFB
-     - current-mirror OTA, pair 8/4, PMOS 12/3 with cascodes, lag-lead 80 kOhm with 2 x 12 pF
-     - 0.9 uA tail
+     - CM sense
+     - two res_xhigh_po 7.75/387.5 (100 kOhm, 3000 um2), 0.4 pF across each
+     - balance sigma 0.12 %
+   * - splitter
+     - fast CMFB
+     - current-mirror OTA, pair 8/4, PMOS 12/3 with 2/1 cascodes, sink mirror 1/10, lag-lead 80 kOhm with 2 x 12 pF
+     - 0.9 uA tail, 0.52 uA a load
+   * - splitter
+     - slow CM correction
+     - preamplifier nfet 100/10, nf = 10 (1000 um2) with 5.7 MOhm loads and 5 pF across them, steering pair nfet 4/4, 1 MOhm into the preamplifier
+     - 0.2 uA and 0.15 uA tails, dc gain near 15 and 6
    * - core
      - follower pair
      - nfet 40/8, nf = 4 (320 um2), tail 1.44/1
@@ -136,7 +144,53 @@ Cc is 0.22 CL and the zero sits at or above 10 GBW, as the specification gives t
 Path offset budget
 ------------------
 
-The offset bench prints the shares of the splitter and of the core. With the splitter's pair at 800 um2 and the core's mirror at 280 um2, the sign-off run in the README reads a path sigma of 0.92 mV at tt and 0.85 mV at slow_cold over 30 samples, of which the core's share is 0.72 and 0.64 mV and the splitter's 0.60 and 0.59 mV. Every sample's splitter common mode stays within 4.8 mV of vcm. The splitter's design estimate is 0.195 mV input-referred: pair 0.168, folding sources 0.067, fixed sinks 0.036, controlled sinks 0.059 and sense resistors 0.027 mV.
+The offset bench prints the shares of the splitter and of the core. With the splitter's pair at 800 um2 and the core's mirror at 280 um2, the sign-off run in the README reads a path sigma of 0.83 mV at tt and 0.78 mV at slow_cold over 30 samples, of which the core's share is 0.61 and 0.57 mV and the splitter's 0.58 and 0.57 mV. The splitter's design estimate is 0.195 mV input-referred: pair 0.168, folding sources 0.067, fixed sinks 0.036, controlled sinks 0.059 and sense resistors 0.027 mV.
+
+Common mode across mismatch
+---------------------------
+
+Write the two paths' offsets oa and ob. The output is c + \|x - d\|, with the common offset c = (oa + ob)/2 and d = (ob - oa)/2, so the mean follows c one to one and the lobes follow d. The offset bench prints c as common_offset_mv, from the mean of out at x = +20 and -20 mV less the signal (20 mV times the splitter's gain, measured in the same run), and the splitter's dc balance as balance_dc_pct. Almost all of c across mismatch is the splitter's output common mode, which the CMFB sets.
+
+Before this revision the CMFB was a current-mirror OTA of small devices alone, and the offset bench at tt (``signoff sim signoff/thamax.toml offset --corner tt``, 30 samples, commit 90c162a) read a c sigma of 2.17 mV, with splitter_cm_mv at 2.19 mV sigma and the dc balance between -0.93 and +0.57 %. The earlier notes read "every sample's splitter common mode stays within 4.8 mV of vcm" as a pass. It was a range rule. The common mode adds to the mean one to one, so 4.8 mV is 7.5 % of the mean at 100 mV, and the 2.2 mV sigma put the mean error's sigma near 2.2 % at 100 mV and 21 % at 10 mV.
+
+The shares below are estimates. Each is the change of c for 1 mV in series with one gate, from the offset bench at tt on the nominal die, times the kit's vth0 sigma for that device (3.36 mV um for nfet_01v8 and 5.86 mV um for pfet_01v8, over the square root of W L). Devices whose share is under 0.01 mV are left out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Before: sensitivity, share
+     - After: sensitivity, share
+   * - fast pair xcmref, xcmsen (8/4)
+     - 1.00, 0.59 mV each
+     - 0.16, 0.095 mV each
+   * - fast PMOS loads xcmpref, xcmpsen, xcmpout, xcmpmir (12/3)
+     - 0.74, 0.73 mV each
+     - 0.15, 0.14 mV each
+   * - fast sink mirror xcmnmir, xcmnout
+     - 0.28, 0.42 mV each (0.5/10)
+     - 0.075, 0.08 mV each (1/10)
+   * - preamplifier xa1sen, xa1ref (100/10)
+     -
+     - 0.84, 0.089 mV each
+   * - steering pair xcorsen, xcorref (4/4)
+     -
+     - 0.043, 0.036 mV each
+   * - all, root sum of squares
+     - 1.78 mV
+     - 0.36 mV
+
+The estimates take vth0 alone. On the same seeds the sampled spread of splitter_cm_mv was 2.19 mV against 1.78 mV before, and it is 0.45 mV at tt and 0.43 mV at slow_cold against 0.36 mV now (sign-off run in the README), so the kit's other mismatch terms add about a quarter in both. The preamplifier's 5.7 MOhm loads add about 0.06 mV by hand (a ratio sigma of 0.19 % over a gm/ID near 25).
+
+The loads set the old figure, because their share scales with their gm over the pair's, and the pfet_01v8 loads sit near gm/ID 18. They cannot go to a low gm/ID, because their VSG sets the pair's drains, which already sit about 0.15 V above the pair's common source at slow_cold. They cannot grow much either, because their gates are the fast amplifier's internal poles, and by hand four times the area puts those poles near the CM crossover (about 500 kHz). The pair cannot grow far, because its gate sits behind the sense divider.
+
+So the fast amplifier stays small and fast, and a slow path beside it takes out most of its offset. A preamplifier with large input devices (1000 um2 each) and 5.7 MOhm resistor loads compares cmsense, filtered by 1 MOhm into its own gate capacitance, against vcm. A small pair on its outputs steers current into the fast amplifier's loads. That pair's drains sit on the cascode sources rather than on the diodes, so it stays saturated whatever the preamplifier does. At dc the slow path multiplies the fast pair's gain by about six (the fast pair's sensitivity fell from 1.00 to 0.16), and the preamplifier's own offset comes mostly from its large pair and its resistors, whose mismatch is divided by the pair's gm/ID. The slow path's dominant pole is 5 pF across the preamplifier's outputs, a differential state that starts at zero with the supply.
+
+The steering pair has a sixth of the fast pair's tail, so by hand the slow path can shift the common mode by about 10 mV at most. It cannot override the fast loop when that loop is driven far from balance during start-up. The margin and settling figures are in the README, and the design failures below describe the versions that did not hold.
+
+The sense resistors set outp against outn (the dc gain on each side follows their ratio), so each is 3000 um2, which gives a balance sigma of 0.12 % at the kit's res_xhigh_po matching (4.64 % um over the square root of W L for one resistor). They are 100 kOhm, so that their own capacitance to the substrate (about 0.3 pF each) stays clear of the CM crossover. At 284 kOhm and 3000 um2 the CM loop fell into a limit cycle at slow_passives_low. The 100 kOhm load on each output lowered the DM loop's dc gain by about 6 dB (96 dB at tt), which moves the splitter's gain by far less than the mean error budget. The sign-off run reads balance_dc_pct within -0.20 and +0.27 % in every sample at tt and slow_cold, with a sigma of 0.11 to 0.12 %.
+
+At the signal frequency the slow path is not idle. By hand its gain at 10 kHz is about 2.2 at -48 deg beside the fast path, which turns the small common-mode residual that the single-ended drive leaves at the fundamental. The nominal splitter_balance at 10 kHz moved from +0.03 % to -0.11 % at tt and -0.17 % at slow_cold (sign-off run), against its 0.5 % limit. A development run at tt with the steering pair's tail off read +0.026 %, and one with the old 284 kOhm sense resistors read -0.112 %, so the resistors are not the cause.
 
 Crossover loss
 --------------
@@ -457,6 +511,27 @@ The rectify window dropped its last period
 
 The rectify window opened inside start-up above 18 kHz
     The window opened two periods after the supply ramp started, which at 100 kHz is 20 us, before the 10 us ramp and the 27 us start-up after it were over. error_pct read -17.7 % at 100 mV, 100 kHz and tt from a six-period run. The window now opens no earlier than 110 us, the 10 us ramp and the start-up row's 100 us bound, and the deck runs four periods past the later of that and two periods. The same point then reads -12.07 %. At 10 kHz and below two periods are longer than 110 us, so those runs are as long as before.
+
+Slow CM path that shorted the fast amplifier's diodes
+    The first slow path had its steering pair's drains on the fast amplifier's diode nodes. While the preamplifier's outputs sat near vdd (before its tail current came up, or with it fully steered), both steering devices were in triode and joined cmdref to cmdsen, so the fast amplifier had no differential output, and the outputs stayed at the rail for about 40 us in the offset bench at tt. The steering pair now sinks from the cascode sources (about vdd - 0.25 V), where it stays saturated.
+
+Fast CMFB cascodes starved by the added current
+    With the steering pair's current added, the fast amplifier's loads carry more than the 0.45 uA that 1/1 cascodes at the pcas density pass with the loads saturated, and the fully steered amplifier delivered 0.08 uA instead of 0.9 uA into the lag network. The cascodes are 2/1, and the sink mirror is 1/10, at the controlled sinks' density for the larger current.
+
+Relaxation oscillation from the slow path's authority
+    With the steering pair's tail at a half or two thirds of the fast pair's, the lagging slow path pushed the fast loop from rail to rail every 25 to 40 us at fast_hot and slow_passives_low, in the offset bench and in the settling transient of splitter_loops. The small-signal CM margins were 58 to 62 deg at the same time. The steering tail is now a sixth of the fast pair's, and the dominant capacitor is 5 pF. With 1.3 pF the settling transient of splitter_loops still oscillated at slow_passives_low, and with 2.6 pF it settled in the offset bench but not in splitter_loops.
+
+A two-stage preamplifier with two slow poles
+    A second resistively loaded stage raised the slow path's dc gain near 28, with a steering tail a ninth of the fast pair's. The slow path is a loop of its own around the closed fast loop, with a third pole at the preamplifier's filtered input, and with two poles near 15 kHz it settled into a limit cycle of about 17 mV at 40 kHz. A dominant pole low enough for that gain would have taken over 100 us to unwind after start-up. The preamplifier is one stage.
+
+A soft start from an RC on the slow path's tails
+    An 8 MOhm and 5 pF filter on the slow path's tail gates was meant to hold it off during start-up. The tails run near weak inversion, so their current followed the last few mV of the filter's exponential, and the slow path was still turning on at 100 us, moving the common mode by several mV. The filter was removed.
+
+Dc windows inside the slow path's settling
+    The slow path settles within about 60 us of the start of the supply ramp (offset bench run to 300 us at slow_passives_low), and the offset bench's first window opened at 50 us. Its windows now open at 90 and 140 us, and the model's dc deck moved the same way.
+
+Sense divider at 284 kOhm with 3000 um2
+    Sized for the balance sigma at the old resistance, the sense resistors' capacitance to the substrate put the CM loop into a limit cycle in the settling transient of splitter_loops at slow_passives_low. At 100 kOhm every corner settles, with CM margins of 56 to 61 deg.
 
 Corner crossings
 ----------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn. Each finding below was worked as a concrete case by hand, and the plan was changed where it failed. A second review added the two rows on start-up with vcm late and on the model's refit. The revision after the first cut had a review of its own, whose findings form the second table. The right-hand column names the bench, row or run that watches each fix today. Every part named there is built.
+The plan was reviewed before any circuit was drawn. Each finding below was worked as a concrete case by hand, and the plan was changed where it failed. A second review added the two rows on start-up with vcm late and on the model's refit. The revision after the first cut had a review of its own, whose findings form the second table, and the third table holds the review of the spread across mismatch. The right-hand column names the bench, row or run that watches each fix today. Every part named there is built.
 
 .. list-table::
    :header-rows: 1
@@ -98,3 +98,52 @@ The first cut showed the follower out of headroom at slow_cold full scale and a 
      - The mirror is at L = 0.5 and the cascodes hold the load pair's VDS equal.
      - mean_error at every corner.
 
+Third round: the spread across mismatch
+---------------------------------------
+
+With the specification met on the nominal die, the circuit was run across mismatch on cases that no row read: the common offset c of the offset bench's 30 samples, and rectify runs on 12 seeds at tt. A reader who had no part in the third revision of the plan worked its cases by hand. The four findings below are the ones on the untrimmed spread. The repairs under them came from reading the measurement and benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The mean follows the common offset c, which no row read. On 30 samples at tt c had a sigma of 2.2 mV (worst 5.3 mV), almost all of it the splitter's output common mode, and the mean error at 100 mV spread from -5.5 to +1.2 % on 12 seeds.
+     - serious
+     - The offset bench prints c and the dc balance of every sample. The CMFB gained a slow correction path that divides the fast amplifier's offset by about six, and c got the project's rows: a sigma of at most 0.7 mV and a systematic c within 0.3 mV at every corner.
+     - common_offset_sigma and balance_spread at tt and slow_cold over 30 samples, common_offset at every corner, and ``make yield`` (rectify across 30 samples at tt and slow_cold, in the datasheet).
+   * - The CMFB rule of 10 mV a sample was a range rule, read as an accuracy rule. A common mode 4.8 mV off passed it and is 7.5 % of the mean at 100 mV.
+     - serious
+     - The 10 mV rule stays only as the loop benches' state check. The accuracy rule is the c budget.
+     - common_offset_sigma and common_offset, and the design notes' common-mode section, which gives what the old spread cost the mean.
+   * - A rule that every sample's c lies within 0.85 mV fails by statistics even with every share met. A sigma of 0.39 mV gives a median worst of 30 near 0.89 mV.
+     - serious
+     - The untrimmed rule is a sigma (0.7 mV) plus a systematic bound (0.3 mV). Rules on every sample are kept for the balance, whose limit is four sigma away, and for the trimmed residuals.
+     - common_offset_sigma, common_offset and balance_spread.
+   * - The CMFB cannot buy its share with area inside the CM loop. An 800 um2 pair alone is 0.168 mV, and its 3 pF behind the sense divider puts a pole near 300 kHz. Scaling the sense capacitors instead loads the DM loop.
+     - serious
+     - The fast amplifier keeps its small devices, and a slow path of a large resistively loaded preamplifier and a small steering pair corrects it at dc. The sense resistors are 3000 um2 at 100 kOhm.
+     - splitter_cm_phase and splitter_dm_phase at every corner (56 deg or more), startup and startup_vcm_late, the CMFB-polarity fault, and the crossings in the design notes.
+   * - The rectify window dropped its last whole period. With 6 periods and 2 of settling, the record ended half a nanosecond short and the floor kept 3 of the 4.
+     - moderate
+     - The window counts a period whose end the record misses by less than its median step.
+     - ``tests/test_measure.py`` (a known sine whose window edge falls within a step of a period boundary, and one short by more than a step).
+   * - The window opened two periods after the ramp at any frequency, so above about 40 kHz it opened inside start-up (at 100 kHz the error read -17.7 % from a 6-period run against -12.1 % settled).
+     - moderate
+     - The window opens after two periods and after 110 us (the ramp and the start-up limit), and the deck runs four periods past that.
+     - ``tests/test_measure.py`` (a record whose first periods have not settled, and the deck's length against the allowance).
+   * - core_loops repeated the output device's size by hand to read the sink shares, so a resize would have drifted.
+     - moderate
+     - ``benches/drive_copies.py`` copies the xdrive line of ``spice/thamax_core.sp`` into the sourced decks.
+     - ``tests/test_drive_copies.py``, and core_loops at every corner in sign-off with the resized output device.
+   * - requirements.txt did not pin the versions that CI installs.
+     - moderate
+     - Every package of the venv is pinned.
+     - ``bash .ci/run`` on a clean clone.
+   * - The design notes read "every sample's common mode within 4.8 mV of vcm" as a pass.
+     - moderate
+     - The notes now say what that spread cost the mean.
+     - the common-mode section of the design notes.

@@ -144,6 +144,42 @@ def test_values_that_do_not_fit_the_specification_fail(name, reason):
         characteristics.lines(configuration, characteristics.read_values(SHEET / name), "case run")
 
 
+def every_sample_row(**limits):
+    return spec.Row(name="balance", bench="offset", figure="offset.balance_dc_pct", unit="%", corners=["tt", "slow"],
+                    samples=3, **limits)
+
+
+def sample_values(tmp_path, rows):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n" + "".join(f"balance,{where},{value},%,schematic\n" for where, value in rows))
+    return characteristics.read_values(path)
+
+
+def test_every_sample_row_shows_its_worst_sample_in_both_orders(tmp_path):
+    values = sample_values(tmp_path, [("tt sample 1", 0.1), ("tt sample 2", -0.4), ("tt sample 3", 0.3),
+                                      ("slow sample 1", 0.45), ("slow sample 2", -0.2), ("slow sample 3", 0.0)])
+    row = every_sample_row(minimum=-0.5, maximum=0.5)
+    configuration = spec.Configuration("case", "models", ["tt", "slow"], [row], {}, [], [])
+    line, = characteristics.lines(configuration, values, "case run")
+    assert line.values == {"tt": -0.4, "slow": 0.45}
+    assert characteristics.limit(row) == "worst of 3 samples -0.5 to 0.5"
+    assert characteristics.worst(every_sample_row(maximum=1.0), [0.9, 0.2]) == 0.9
+    assert characteristics.worst(every_sample_row(minimum=0.0), [0.9, 0.2]) == 0.2
+
+
+def test_samples_of_a_single_value_row_fail(tmp_path):
+    values = sample_values(tmp_path, [("tt sample 1", 0.1), ("tt sample 2", 0.2)])
+    single = spec.Row(name="balance", bench="offset", figure="offset.balance_dc_pct", unit="%", corners=["tt"], maximum=1.0)
+    configuration = spec.Configuration("case", "models", ["tt"], [single], {}, [], [])
+    with pytest.raises(SpecError, match="has samples at tt"):
+        characteristics.lines(configuration, values, "case run")
+
+
+def test_a_value_beside_samples_fails(tmp_path):
+    with pytest.raises(SpecError, match="a value and samples at tt"):
+        sample_values(tmp_path, [("tt", 0.1), ("tt sample 1", 0.2)])
+
+
 def test_table_says_it_is_generated_and_lists_every_row(tmp_path):
     target = tmp_path / "table.rst"
     characteristics.main([str(target), CONFIG, str(SHEET / "values.csv"), "case run"])

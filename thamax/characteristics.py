@@ -14,6 +14,7 @@ from thamax.spec import SpecError
 MODEL_BENCH = "model"
 NOT_MEASURED = "not measured"
 VALUE_COLUMNS = ("row", "where", "value", "unit")
+SAMPLE = re.compile(r"\bsample \d+$")
 
 
 @dataclass
@@ -47,10 +48,31 @@ def read_values(path):
             if not math.isfinite(value) or not corner:
                 raise SpecError(f"{path}: line {number}: no corner or no finite value")
             values = found.setdefault(record["row"], {})
+            # a row held in every sample lists each sample's value, which the table reduces to the worst
+            if SAMPLE.search(record["where"]):
+                held = values.setdefault(corner, ([], record["unit"]))
+                if not isinstance(held[0], list):
+                    raise SpecError(f"{path}: row {record['row']} has a value and samples at {corner}")
+                held[0].append(value)
+                continue
             if corner in values:
                 raise SpecError(f"{path}: row {record['row']} has two values at {corner}, and the table has one cell a corner")
             values[corner] = (value, record["unit"])
     return found
+
+
+def worst(row, values):
+    """The sample with the least room to the row's limits."""
+    def room(value):
+        margins = []
+        if row.minimum is not None:
+            margins.append(value - row.minimum)
+        if row.maximum is not None:
+            margins.append(row.maximum - value)
+        return min(margins)
+    if row.minimum is None and row.maximum is None:
+        raise SpecError(f"row {row.name} has no limit, so its samples have no worst")
+    return min(values, key=room)
 
 
 def simulated(configuration, row):
@@ -81,6 +103,10 @@ def lines(configuration, values, run, source="values.csv"):
                 raise SpecError(f"{source}: row {row.name} has a value at {corner}, which the row does not ask for")
             if unit != row.unit:
                 raise SpecError(f"{source}: row {row.name} is in '{unit}', and the specification gives '{row.unit}'")
+            if isinstance(value, list):
+                if not row.samples or row.statistic:
+                    raise SpecError(f"{source}: row {row.name} has samples at {corner}, and the row takes one value there")
+                value = worst(row, value)
             measured[corner] = value
         found.append(Line(row, measured, simulated(configuration, row), run))
     return found
@@ -105,6 +131,8 @@ def limit(row):
         text = "none"
     if row.statistic:
         text = f"{row.statistic} of {row.samples} samples {text}"
+    elif row.samples:
+        text = f"worst of {row.samples} samples {text}"
     if row.stretch:
         text += " (stretch)"
     return text

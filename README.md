@@ -16,31 +16,34 @@ The whole circuit is built at transistor level, and the follower core is drawn, 
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/thamax.toml` and one of `signoff run signoff/thamax_core.toml` (signoff 1.6c) on 2026-12-25, of commit 9d0e34b. Both runs end with SIGNOFF PASS. Later commits changed core_loops (it now frees memory between its sourced copies) and merged the scripts' waveform readers, and `bash .ci/run` on a clean clone of commit 0090519 gave every figure again to the printed digit, ending with SIGNOFF PASS on both configurations in 13 min 28 s on 8 cores. The follower core was resized after that run for its common offset (output device, tails, cascodes and steering device, see the design notes), and its development figures are given in the design notes until the next sign-off run. The splitter and the bias are simulated as schematics with estimated wire loads, and the core as extracted by Magic from its GDS (capacitance only). The core's own configuration passes DRC (KLayout's deck and Magic's rules), LVS, extraction, its planted fault and its row. The offset row is simulated with the extracted core too, where each drawn finger takes its own mismatch draw. The specification asks for it on the schematic. signoff's own table labels every row of the models configuration "on the schematic", including the rows that simulate the extracted core.
+Every figure below comes from one run of `signoff run signoff/thamax.toml` and one of `signoff run signoff/thamax_core.toml` (signoff 1.6c, through `make signoff`) on 2026-12-25, of commit b9c8100. Both runs end with SIGNOFF PASS, and together they took 10 min on 8 cores. The splitter and the bias are simulated as schematics with estimated wire loads, and the core as extracted by Magic from its GDS (capacitance only). The core's own configuration passes DRC (KLayout's deck and Magic's rules), LVS, extraction, its planted fault and its row. The offset rows are simulated with the extracted core too, where each drawn finger takes its own mismatch draw. The specification asks for path_offset on the schematic. signoff's own table labels every row of the models configuration "on the schematic", including the rows that simulate the extracted core.
 
 | row | limit | tt | slow_cold | fast_hot | slow_passives_low | status |
 |---|---|---|---|---|---|---|
-| mean_error (A = 100 mV, 10 kHz, extracted core) | within 2 % | -0.21 % | -0.63 % | 0.45 % | -0.85 % | met |
-| lobe_balance (extracted core) | within 1 % | 0.048 % | 0.082 % | 0.032 % | 0.047 % | met |
-| path_offset (sigma, 30 seeds) | at most 1.5 mV | 0.92 mV | 0.85 mV |  |  | met |
-| splitter_balance | within 0.5 % | 0.027 % | 0.049 % | 0.017 % | 0.026 % | met |
-| splitter_dm_phase | at least 50 deg | 72.8 deg | 80.5 deg | 62.0 deg | 58.7 deg | met |
-| splitter_cm_phase | at least 50 deg | 59.4 deg | 61.1 deg | 56.6 deg | 54.7 deg | met |
-| follower_a_win_phase (extracted core) | at least 50 deg | 56.2 deg | 59.5 deg | 53.8 deg | 52.6 deg | met |
-| follower_b_win_phase (extracted core) | at least 50 deg | 56.2 deg | 59.5 deg | 53.8 deg | 52.6 deg | met |
-| follower_a_cross_phase (extracted core) | at least 50 deg | 57.3 deg | 60.1 deg | 56.0 deg | 56.1 deg | met |
-| follower_b_cross_phase (extracted core) | at least 50 deg | 57.3 deg | 60.1 deg | 56.0 deg | 56.0 deg | met |
-| startup | at most 100 us | 26.7 us | 28.7 us | 26.1 us | 29.2 us | met |
-| startup_vcm_late (the project's own row) | at most 100 us | 26.7 us | 28.7 us | 26.1 us | 29.2 us | met |
-| supply_power | at most 240 uW | 218.8 uW |  |  |  | met |
-| function_typical (A = 300 mV) | within 2 % | -0.161 % |  |  |  | met |
-| function_corners (A = 300 mV) | within 2 % | -0.161 % | -0.253 % | -0.110 % | -0.551 % | met |
-| small_signal_error (A = 10 mV, 1 kHz, stretch) | within 5 % | 3.41 % |  |  |  | met (stretch) |
-| model_agreement (Verilog-A model against transistors) | within 0.5 % | -0.006 % | -0.014 % | 0.034 % | 0.000 % | met |
-| model_constants (the project's own row, largest fitted-to-committed gap) | at most 1 % | 0.0003 % | 0.0003 % | 0.0005 % | 0.0003 % | met |
-| follower_win_phase_drawn (thamax_core.toml, core alone, extracted) | at least 50 deg | 58.1 deg | 61.3 deg | 55.2 deg | | met |
+| mean_error (A = 100 mV, 10 kHz, extracted core) | within 2 % | -0.74 % | -1.03 % | -0.47 % | -1.26 % | met |
+| lobe_balance (extracted core) | within 1 % | -0.100 % | -0.157 % | -0.070 % | -0.110 % | met |
+| path_offset (sigma, 30 seeds) | at most 1.5 mV | 0.83 mV | 0.78 mV |  |  | met |
+| splitter_balance | within 0.5 % | -0.110 % | -0.173 % | -0.079 % | -0.120 % | met |
+| splitter_dm_phase | at least 50 deg | 72.8 deg | 80.3 deg | 62.3 deg | 58.9 deg | met |
+| splitter_cm_phase | at least 50 deg | 60.1 deg | 61.3 deg | 57.3 deg | 56.0 deg | met |
+| follower_a_win_phase (extracted core) | at least 50 deg | 56.3 deg | 60.5 deg | 52.0 deg | 53.2 deg | met |
+| follower_b_win_phase (extracted core) | at least 50 deg | 56.3 deg | 60.5 deg | 51.9 deg | 53.3 deg | met |
+| follower_a_cross_phase (extracted core) | at least 50 deg | 57.5 deg | 61.0 deg | 54.2 deg | 55.6 deg | met |
+| follower_b_cross_phase (extracted core) | at least 50 deg | 57.5 deg | 61.0 deg | 54.2 deg | 55.6 deg | met |
+| startup | at most 100 us | 42.6 us | 43.5 us | 45.2 us | 49.6 us | met |
+| startup_vcm_late (the project's own row) | at most 100 us | 42.6 us | 43.5 us | 45.2 us | 49.6 us | met |
+| supply_power | at most 240 uW | 217.5 uW |  |  |  | met |
+| function_typical (A = 300 mV) | within 2 % | -0.323 % |  |  |  | met |
+| function_corners (A = 300 mV) | within 2 % | -0.323 % | -0.417 % | -0.382 % | -0.714 % | met |
+| small_signal_error (A = 10 mV, 1 kHz, stretch) | within 5 % | -1.56 % |  |  |  | met (stretch) |
+| model_agreement (Verilog-A model against transistors) | within 0.5 % | -0.022 % | -0.025 % | -0.010 % | -0.011 % | met |
+| common_offset_sigma (the project's own row, sigma of c, 30 seeds) | at most 0.7 mV | 0.45 mV | 0.42 mV |  |  | met |
+| common_offset (the project's own row, c on the nominal die) | within 0.3 mV | -0.082 mV | -0.279 mV | 0.193 mV | -0.272 mV | met |
+| balance_spread (the project's own row, dc balance in every one of 30 seeds) | within 0.5 % | -0.198 to 0.273 % | -0.199 to 0.273 % |  |  | met |
+| model_constants (the project's own row, largest fitted-to-committed gap) | at most 1 % | 0.0003 % | 0.0005 % | 0.0003 % | 0.0004 % | met |
+| follower_win_phase_drawn (thamax_core.toml, core alone, extracted) | at least 50 deg | 57.8 deg | 61.9 deg | 53.7 deg | | met |
 
-Blank cells are corners that the row does not ask for. slow_passives_low (ss, 1.62 V, -20 C, resistors and capacitors low) is a corner of the project's own, kept because the splitter's DM margin missed there once (see the design notes). Both planted faults of the models configuration are caught at every corner: the CMFB sense polarity swapped (startup reads 120 us) and the Rf on the outn side drawn 5 % long (model_agreement reads -3.23 to -3.28 %). The core's configuration catches a finger of the input array wired to the wrong side (LVS). The plot below shows out against vcm + |x| at tt, from `make` (written by `thamax/plot.py`).
+Blank cells are corners that the row does not ask for. slow_passives_low (ss, 1.62 V, -20 C, resistors and capacitors low) is a corner of the project's own, kept because the splitter's DM margin missed there once (see the design notes). Both planted faults of the models configuration are caught at every corner: the fast CMFB's sense polarity swapped (startup reads 120 us) and the Rf on the outn side drawn 5 % long (model_agreement reads -3.28 to -3.29 %). The core's configuration catches a finger of the input array wired to the wrong side (LVS). The plot below shows out against vcm + |x| at tt, from `make` (written by `thamax/plot.py`).
 
 ![rectify at tt](doc/rectify_tt.png)
 
@@ -54,7 +57,7 @@ The core is drawn by `layout/thamax_core.py` (klayout.db) from the sizes in its 
 
 ## Open items
 
-`signoff/pending` is empty of rows. The stretch row at 10 mV is set at tt only, and development runs of the resized core read -4.3 to +3.6 % at every locked corner and crossing (see the corner crossings in the design notes). The supply power reaches 240 uW at fast_hot (at 300 mV) and 244 uW at the fast crossing with the passives high, where the specification sets no power limit. ngspice drops the temperature coefficient of res_xhigh_po, and the datasheet gives its estimated effect.
+`signoff/pending` is empty of rows. The untrimmed spread across mismatch is recorded by `make yield` below and in the datasheet, and its lobes follow the paths' offset difference d, which the next step's trim brings within 1 % on every die. The supply power reaches 246 uW at the fast crossing with the passives high (development run of `make crossings`), where the specification sets no power limit. ngspice drops the temperature coefficient of res_xhigh_po, and the datasheet gives its estimated effect.
 
 ## Setting up and running
 
@@ -89,7 +92,7 @@ While designing, one bench at one corner is run with `signoff sim signoff/thamax
 | path | contents |
 |---|---|
 | spice/thamax_bias.sp | bias distribution from the 5 uA, with wide-swing cascode gates and the clamp reference line |
-| spice/thamax_splitter_ota.sp | fully differential folded-cascode OTA with NMOS common-source outputs, Miller compensation and CT-CMFB |
+| spice/thamax_splitter_ota.sp | fully differential folded-cascode OTA with NMOS common-source outputs, Miller compensation, and a CT-CMFB with its slow correction path |
 | spice/thamax_splitter_res.sp | Rin, Rref, the two Rf and their Cf, all res_xhigh_po and MIM |
 | spice/thamax_splitter.sp | the splitter, OTA and network with the CMFB tie |
 | spice/thamax_core.sp | the follower and the core: two followers with cascoded mirrors and current-steering clamps, and the shared sink |
@@ -120,7 +123,7 @@ While designing, one bench at one corner is run with `signoff sim signoff/thamax
 | bench | drives | prints |
 |---|---|---|
 | rectify | the whole circuit, vcm + amp sin(2 pi freq t) through 10 kOhm into 10 pF after a 10 us supply ramp, for two periods or 110 us, whichever is longer, and then four periods | error_pct, lobe_mismatch_pct, split_mismatch_pct, power_uw, recovery_us (by `thamax/measure.py`) |
-| offset | the whole circuit at x = +20 mV, then -20 mV | path_offset_mv, core_offset_mv, splitter_offset_mv, splitter_cm_mv |
+| offset | the whole circuit at x = +20 mV, then -20 mV, each read 90 us and more after the ramp's start, once the slow CM correction has settled | path_offset_mv, core_offset_mv, splitter_offset_mv, splitter_cm_mv, common_offset_mv, balance_dc_pct |
 | splitter_loops | OTA and network with the bias and the core as load, Tian probes at the outputs and at the CMFB tie | splitter_cm_mv, dm_pm_deg, cm_pm_deg |
 | core_loops | three copies of the whole circuit, a winning, b winning and both at crossover (3:1, 1:1, 1:3, found by a dc sweep of x), whose sink shares are read from copies of the output device | win_a_pm_deg, win_b_pm_deg, cross_a_pm_deg, cross_b_pm_deg |
 | core_alone (thamax_core.toml) | the extracted core with its bias, each input through a model of the splitter's output impedance, 10 pF | win_pm_deg |
