@@ -139,52 +139,52 @@ Figures of the same run that no row reads:
      - fast_hot
      - slow_passives_low
    * - supply power at 100 mV (uW)
-     - 218.8
-     - 196.9
-     - 241.1
-     - 193.2
+     - 217.5
+     - 195.8
+     - 239.4
+     - 192.1
    * - supply power at 300 mV (uW)
-     - 221.7
-     - 199.3
-     - 244.7
-     - 195.5
+     - 219.4
+     - 197.5
+     - 241.8
+     - 193.8
    * - recovery after a zero crossing, 100 mV (us)
-     - 2.39
-     - 2.51
-     - 2.45
-     - 2.33
+     - 2.54
+     - 2.78
+     - 2.59
+     - 2.66
    * - recovery after a zero crossing, 300 mV (us)
-     - 1.45
-     - 1.51
-     - 1.50
-     - 1.32
+     - 1.55
+     - 1.69
+     - 1.48
+     - 1.47
    * - start-up with vcm present from the start (us)
-     - 13.9
-     - 10.3
-     - 15.1
-     - 17.0
+     - 29.3
+     - 24.8
+     - 34.4
+     - 36.5
    * - splitter DM loop crossover (MHz) and dc loop gain (dB)
-     - 1.51, 102.5
-     - 1.85, 106.9
-     - 1.19, 93.5
-     - 1.44, 96.3
+     - 1.46, 96.1
+     - 1.78, 100.7
+     - 1.14, 86.8
+     - 1.40, 89.7
    * - splitter CM loop crossover (kHz)
-     - 536
-     - 535
-     - 455
-     - 444
+     - 514
+     - 516
+     - 434
+     - 424
    * - follower loop crossover (MHz) and dc loop gain (dB), winning alone
-     - 1.20, 65.8
-     - 1.15, 67.8
-     - 1.16, 59.9
-     - 1.32, 67.8
+     - 1.15, 72.1
+     - 1.06, 73.9
+     - 1.16, 69.2
+     - 1.23, 73.9
 
-Note that the supply power exceeds 240 uW at fast_hot (1.98 V, 85 C). The specification sets the power limit at typical only. The startup row reads the later of two cases, vcm present from the start and vcm arriving after the supply, so it equals startup_vcm_late. The normal start-up is the shorter figure in the table above. The recovery time runs from each crossing of outp and outn until out tracks their maximum within 1 % of A.
+Note that the supply power exceeds 240 uW at fast_hot (1.98 V, 85 C) at 300 mV. The specification sets the power limit at typical only. The startup row reads the later of two cases, vcm present from the start and vcm arriving after the supply, so it equals startup_vcm_late. The normal start-up is the shorter figure in the table above. The recovery time runs from each crossing of outp and outn until out tracks their maximum within 1 % of A.
 
 Typical performance
 -------------------
 
-out against vcm + \|x\| at tt, for 100 mV and 300 mV at 10 kHz, from the rectify runs of the sign-off run of commit 9d0e34b (drawn by ``thamax/plot.py`` through ``make datasheet``). The dip after each zero crossing is the crossover loss, while the new winner's first stage travels from its clamp to turn-on.
+out against vcm + \|x\| at tt, for 100 mV and 300 mV at 10 kHz, from the rectify runs of the sign-off run of commit b9c8100 (drawn by ``thamax/plot.py`` through ``make datasheet``). The dip after each zero crossing is the crossover loss, while the new winner's first stage travels from its clamp to turn-on.
 
 .. image:: rectify_100_300.png
 
@@ -207,6 +207,44 @@ A synthetic EMG record through the model at tt.
 The core as drawn by ``layout/thamax_core.py`` and rendered by ``layout/render.py`` (``make layout-png``). Both followers' input pairs form one common-centroid array with dummies, and the mirrors another. The two Cc capacitors lie under the clamps and the zero resistors.
 
 .. image:: thamax_core_layout.png
+
+Spread across mismatch
+----------------------
+
+Offsets are untrimmed, so each die carries its own common offset c and path difference d. The mean output follows c, and the lobes follow d. The table below gives the rectify bench over 30 mismatch samples at tt and at slow_cold, with the core extracted, from one ``make yield JOBS=6`` on commit b9c8100 (120 runs, 17 min 43 s on 8 cores). Every sample's run completed. The full table of samples is in ``rectify_spread.rst``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (%)
+     - tt: mean, sigma
+     - tt: least, greatest
+     - slow_cold: mean, sigma
+     - slow_cold: least, greatest
+   * - error_pct at 100 mV, 10 kHz
+     - -1.13, 0.82
+     - -2.95, +0.76
+     - -1.38, 0.79
+     - -3.17, +0.42
+   * - lobe_mismatch_pct at 100 mV, 10 kHz
+     - +0.21, 1.26
+     - -2.81, +2.34
+     - +0.12, 1.19
+     - -2.67, +2.05
+   * - split_mismatch_pct at 100 mV, 10 kHz
+     - -0.08, 0.12
+     - -0.30, +0.17
+     - -0.14, 0.12
+     - -0.36, +0.11
+   * - error_pct at 10 mV, 1 kHz
+     - -6.2, 7.1
+     - -19.3, +6.5
+     - -8.8, 6.7
+     - -21.5, +3.1
+
+The nominal rows' limits do not hold on every die. At 100 mV and 10 kHz the mean error lies beyond 2 % on 4 of the 30 samples at tt and 5 at slow_cold, and the lobes differ by more than 1 % on 12 and 11. At 10 mV and 1 kHz the error lies beyond 5 % on 17 and 19 samples. The splitter's balance at 10 kHz stays within 0.36 % on every sample. Before the slow CM correction, 12 seeds at tt read the mean error at 100 mV between -5.5 and +1.2 % (sigma 2.2 %) and the 10 mV error at a sigma of 21 %. The offset trim of the next revision nulls c and d on each die.
+
+.. image:: rectify_spread.png
 
 Behavioural model
 -----------------
@@ -232,27 +270,27 @@ The model follows the circuit's equations. The in pin loads the source with the 
      - agreement_pct (%)
      - Largest constant gap (%)
    * - tt
-     - -0.206
-     - -0.212
-     - -0.006
-     - 0.00029
-   * - slow_cold
-     - -0.626
-     - -0.640
-     - -0.014
-     - 0.00027
-   * - fast_hot
-     - 0.453
-     - 0.487
-     - +0.034
-     - 0.00048
-   * - slow_passives_low
-     - -0.850
-     - -0.850
-     - +0.000
+     - -0.736
+     - -0.758
+     - -0.022
      - 0.00026
+   * - slow_cold
+     - -1.031
+     - -1.056
+     - -0.025
+     - 0.00049
+   * - fast_hot
+     - -0.471
+     - -0.482
+     - -0.010
+     - 0.00033
+   * - slow_passives_low
+     - -1.255
+     - -1.266
+     - -0.011
+     - 0.00038
 
-The figures come from the model bench of the sign-off run of commit 9d0e34b, with the constants committed in ``model/corners.sp``. The limit on agreement_pct is 0.5 % of 2A/pi. A 5 % long Rf on the outn side, planted as a fault in the same run, moved the transistors' mean by about 3.3 % and failed the agreement at every corner (-3.23 to -3.28 %), while the model's fitted gain moved by the same share.
+The figures come from the model bench of the sign-off run of commit b9c8100, with the constants committed in ``model/corners.sp``. The limit on agreement_pct is 0.5 % of 2A/pi. A 5 % long Rf on the outn side, planted as a fault in the same run, moved the transistors' mean by about 3.3 % and failed the agreement at every corner (-3.28 to -3.29 %), while the model's fitted gain moved by the same share.
 
 The model does not include the supply's effect on the output, noise, the output's limits near the rails, or the input range of the splitter beyond 300 mV. It holds one supply current, taken at dc.
 
@@ -270,10 +308,10 @@ Clamp on the loser's first stage
 Levels of the followers
    At 1.62 V and -20 C, the winning pair's gates reach 1.3 V at full scale, and the pair's drains must stay above about 0.7 V. The output device is therefore drawn short (L = 0.18, about 0.90 V of VSG there), and the mirror runs in deep weak inversion at L = 0.5 with wide-swing cascodes, which hold both mirror devices at the same VSD. The pair turns any difference between the output device's VSG and the mirror's into an offset that both paths share, so the output device is not drawn at the kit's shortest length. At L = 0.15 its roll-off and DIBL left +0.8 mV of common offset at fast_hot, and at L = 0.18 it stays within 0.26 mV at every corner.
 
-Range of the CMFB
-   The CMFB's controlled sinks carry more than a third of the folding branch's current, so that every mismatch sample keeps the splitter's common mode within 10 mV of vcm. In the first cut they carried far less (0.1 to 0.4 uA), and at slow_cold some samples lost the common mode by hundreds of mV. The CMFB is a current-mirror OTA with its lag capacitor split between vss and vdd, and a start-up kick brings the splitter out of the latched state in which vcm arrives after the supply.
+Common-mode feedback
+   The CMFB's controlled sinks carry more than a third of the folding branch's current, so that every mismatch sample keeps the splitter's common mode within range. In the first cut they carried far less (0.1 to 0.4 uA), and at slow_cold some samples lost the common mode by hundreds of mV. The fast CMFB is a current-mirror OTA with its lag capacitor split between vss and vdd, and a start-up kick brings the splitter out of the latched state in which vcm arrives after the supply. The output common mode adds to the mean one to one, and the fast amplifier's small devices alone left it 2.2 mV sigma across mismatch. A slow path of a large, resistively loaded preamplifier and a small steering pair corrects the fast amplifier at dc, which takes the common offset's sigma to 0.45 mV at tt (30 seeds, with the followers' share), and the sense resistors are 3000 um2 each for the outputs' balance.
 
 What is not modelled
 --------------------
 
-ngspice drops the temperature coefficient of res_xhigh_po, which is about -2500 ppm/K in silicon. Every resistor of thamax is res_xhigh_po, so at 85 C each is about 14.5 % lower than simulated, and at -20 C about 12 % higher. The splitter's gain depends on the ratio of Rf to Rin and so does not move, but the 10 kOhm source is outside the chip. Its share of the input divider (about 2.2 %) then grows at 85 C and shrinks at -20 C, which moves the mean output by about -0.3 % at 85 C and +0.26 % at -20 C. By hand, on top of the res corners and the development runs of the resized core, this puts the mean error near -0.7 % at fast_hot and at slow_cold and -0.9 % at slow_passives_low, all within the 2 % limit. The zero resistors of the followers and of the splitter, the CMFB's lag resistor and the bias's drain resistor move by the same shares. The res corners (low and high, 15 %) cover each of these alone, but the corners pair res high with cold and res low with hot, which is where the temperature coefficient adds to them. Those combinations were not simulated, and their effect on the phase margins is not known from a run.
+ngspice drops the temperature coefficient of res_xhigh_po, which is about -2500 ppm/K in silicon. Every resistor of thamax is res_xhigh_po, so at 85 C each is about 14.5 % lower than simulated, and at -20 C about 12 % higher. The splitter's gain depends on the ratio of Rf to Rin and so does not move, but the 10 kOhm source is outside the chip. Its share of the input divider (about 2.2 %) then grows at 85 C and shrinks at -20 C, which moves the mean output by about -0.3 % at 85 C and +0.26 % at -20 C. By hand, on top of the res corners and the sign-off run of commit b9c8100, this puts the mean error near -0.8 % at fast_hot and at slow_cold and -1.0 % at slow_passives_low, all within the 2 % limit. The zero resistors of the followers and of the splitter, the CMFB's lag resistor, the slow CM path's load resistors (its dc gain) and the bias's drain resistor move by the same shares. The res corners (low and high, 15 %) cover each of these alone, but the corners pair res high with cold and res low with hot, which is where the temperature coefficient adds to them. Those combinations were not simulated, and their effect on the phase margins is not known from a run.

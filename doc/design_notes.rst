@@ -24,7 +24,7 @@ The follower keeps its form, and each device is placed where the levels allow:
 - Wide-swing cascodes (4/1 on pcas) hold both mirror devices at about 0.3 V of VSD, so the mirror's output device does not see the first-stage node on its drain.
 - The output device's VSG follows the mirror's over the corners, so that the pair's two drains stay within about 60 mV of each other. This is what sets the followers' common offset, described in the next section.
 
-At slow_cold and x = +300 mV, development runs of the core alone with ideal inputs read the first-stage node at 0.718 V and the mirror node at 0.789 V (0.728 and 0.782 V with the earlier L = 0.15 output device). function_corners reads within 0.7 % at every corner (``signoff sim signoff/thamax.toml rectify``).
+At slow_cold and x = +300 mV, development runs of the core alone with ideal inputs read the first-stage node at 0.718 V and the mirror node at 0.789 V (0.728 and 0.782 V with the earlier L = 0.15 output device). function_corners reads within 0.72 % at every corner (sign-off run in the README).
 
 Common offset of the followers
 ------------------------------
@@ -64,7 +64,7 @@ Changing the mirror's L at a fixed 280 um2 (0.3 to 1 um) barely moved the spread
      - +1.019
      - +0.226
 
-The positive c of the L = 0.15 sizing had hidden part of the crossover loss. With c near zero, mean_error at 100 mV reads -0.70 % at tt and -1.20 % at slow_passives_low, and the stretch row at 10 mV reads -1.2 % at tt (3.4 % before). The longer device also cost follower margin, which is described under the design failures.
+The positive c of the L = 0.15 sizing had hidden part of the crossover loss. With c near zero, mean_error at 100 mV reads -0.74 % at tt and -1.26 % at slow_passives_low, and the stretch row at 10 mV reads -1.56 % at tt (3.4 % before), in the sign-off run in the README with the slow CM correction in place. The table above comes from development runs before that correction, whose splitter common mode is under 0.03 mV on the nominal die. In the sign-off run c reads -0.082, -0.279, +0.193 and -0.272 mV at the four corners. The longer device also cost follower margin, which is described under the design failures.
 
 Sizes
 -----
@@ -189,6 +189,8 @@ So the fast amplifier stays small and fast, and a slow path beside it takes out 
 The steering pair has a sixth of the fast pair's tail, so by hand the slow path can shift the common mode by about 10 mV at most. It cannot override the fast loop when that loop is driven far from balance during start-up. The margin and settling figures are in the README, and the design failures below describe the versions that did not hold.
 
 The sense resistors set outp against outn (the dc gain on each side follows their ratio), so each is 3000 um2, which gives a balance sigma of 0.12 % at the kit's res_xhigh_po matching (4.64 % um over the square root of W L for one resistor). They are 100 kOhm, so that their own capacitance to the substrate (about 0.3 pF each) stays clear of the CM crossover. At 284 kOhm and 3000 um2 the CM loop fell into a limit cycle at slow_passives_low. The 100 kOhm load on each output lowered the DM loop's dc gain by about 6 dB (96 dB at tt), which moves the splitter's gain by far less than the mean error budget. The sign-off run reads balance_dc_pct within -0.20 and +0.27 % in every sample at tt and slow_cold, with a sigma of 0.11 to 0.12 %.
+
+``make yield`` ran the rectify bench over the same 30 samples at tt and slow_cold on commit b9c8100 (datasheet, and ``doc/rectify_spread.rst``). At 100 mV the mean error's sigma is 0.82 % at tt and 0.79 % at slow_cold, against 2.2 % on 12 seeds before, but 4 and 5 of the 30 samples still lie beyond 2 %, and 11 to 12 have lobes beyond 1 %. At 10 mV and 1 kHz the sigma is 7.1 and 6.7 %, and 17 and 19 samples lie beyond 5 %. The mean across the samples sits about 0.4 % below the nominal die's (-1.13 against -0.74 % at tt), and that shift has not been split into its causes. These are the untrimmed figures that the trim must null.
 
 At the signal frequency the slow path is not idle. By hand its gain at 10 kHz is about 2.2 at -48 deg beside the fast path, which turns the small common-mode residual that the single-ended drive leaves at the fundamental. The nominal splitter_balance at 10 kHz moved from +0.03 % to -0.11 % at tt and -0.17 % at slow_cold (sign-off run), against its 0.5 % limit. A development run at tt with the steering pair's tail off read +0.026 %, and one with the old 284 kOhm sense resistors read -0.112 %, so the resistors are not the cause.
 
@@ -546,31 +548,31 @@ The locked corners pair slow with cold and low supply, and fast with hot and hig
      - ff, 85 C, 1.98 V, passives high
      - ss, -20 C, 1.62 V, passives low
    * - splitter_loops dm / cm margin (deg)
-     - 59.8 / 56.5
-     - 83.6 / 63.5
-     - 58.7 / 55.0 (a locked corner)
+     - 60.1 / 56.9
+     - 83.3 / 63.0
+     - 58.9 / 56.0 (a locked corner)
    * - core_alone margin (deg)
      - 53.9
      - 62.3
      - 53.5
    * - startup settle_us
-     - 22.3
-     - 28.2
-     - 29.1 (a locked corner)
+     - 42.1
+     - 64.1
+     - 49.6 (a locked corner)
    * - rectify error_pct at 100 mV / 300 mV
-     - -0.57 / -0.42 %
-     - -0.18 / -0.06 %
-     - -1.20 / -0.70 % (a locked corner)
+     - -0.64 / -0.44 %
+     - -0.23 / -0.08 %
+     - -1.26 / -0.71 % (a locked corner)
    * - rectify power_uw at 100 mV (a row at tt only)
-     - 193
-     - 244
-     - 191 (a locked corner)
+     - 194
+     - 246
+     - 192 (a locked corner)
    * - rectify error_pct at 10 mV, 1 kHz (a row at tt only)
-     - +1.7 %
-     - +3.6 %
-     - -4.3 %
+     - +1.1 %
+     - +3.1 %
+     - -4.8 %
 
-``make crossings`` exits with an error because ``signoff sim --corner`` holds every row at the corners it is given, and supply_power, which the specification sets at tt alone, misses at ff with 1.98 V and the passives high (244 uW against 240 uW, at the highest supply and temperature). The first pass, on the previous sizes, found the splitter's DM margin at 49.8 deg at ss, -20 C, 1.62 V with the passives low. It was mended (see the design failures), and that corner is kept in ``signoff/thamax.toml`` as slow_passives_low, so every row is held there in CI. With the L = 0.15 output device the 10 mV figures at the fast crossings read +8.5 and +16.6 %, from a common offset of +0.56 and +1.02 mV there. With the L = 0.18 device every crossing is within the stretch row's 5 %, which the specification sets at tt only. The figures are from ``make crossings`` run by hand with ``-j 3`` (the commands of its recipe), and the locked corner's from ``signoff sim signoff/thamax.toml`` of the same benches.
+``make crossings`` exits with an error because ``signoff sim --corner`` holds every row at the corners it is given, and supply_power, which the specification sets at tt alone, misses at ff with 1.98 V and the passives high (246 uW against 240 uW, at the highest supply and temperature). The first pass, on the previous sizes, found the splitter's DM margin at 49.8 deg at ss, -20 C, 1.62 V with the passives low. It was mended (see the design failures), and that corner is kept in ``signoff/thamax.toml`` as slow_passives_low, so every row is held there in CI. With the L = 0.15 output device the 10 mV figures at the fast crossings read +8.5 and +16.6 %, from a common offset of +0.56 and +1.02 mV there. With the L = 0.18 device every crossing is within the stretch row's 5 %, which the specification sets at tt only. The figures are from one ``make crossings`` on commit b9c8100, the locked corner's from the sign-off run in the README, and the 10 mV figure at slow_passives_low from ``signoff sim signoff/thamax.toml rectify --corner slow_passives_low --at amp=0.01 --at freq=1000``.
 
 Numerical convergence
 ---------------------

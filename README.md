@@ -47,6 +47,8 @@ Blank cells are corners that the row does not ask for. slow_passives_low (ss, 1.
 
 ![rectify at tt](doc/rectify_tt.png)
 
+Across mismatch the offsets are untrimmed, and one `make yield JOBS=6` on commit b9c8100 ran the rectify bench over 30 samples at tt and slow_cold with the core extracted (17 min 43 s on 8 cores). At 100 mV and 10 kHz the mean error has a sigma of 0.82 % at tt and 0.79 % at slow_cold (2.2 % before the slow CM correction), and lies beyond 2 % on 4 and 5 of the 30 samples. The lobes spread with a sigma near 1.2 % and exceed 1 % on 11 to 12 samples. At 10 mV and 1 kHz the error's sigma is 7.1 and 6.7 % (21 % before). The table is in doc/rectify_spread.rst and the datasheet. The trim of the next step nulls both offsets on each die.
+
 The core is drawn by `layout/thamax_core.py` (klayout.db) from the sizes in its netlist. Both followers' input pairs form one common-centroid array with dummies, and the mirrors another.
 
 ![core layout](doc/thamax_core_layout.png)
