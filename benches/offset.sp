@@ -6,6 +6,8 @@ thamax offset, whole circuit at dc, x = +20 and -20 mV
 * robust than an operating point with this many poly resistors.
 vsup vdd 0 pwl(0 0 10u {vdd})
 vref vcm 0 1.0
+* The splitter's slow CM correction settles within about 60 us, so each window ends a
+* plateau that starts 90 us in.
 vsrc src 0 pwl(0 1.02 100u 1.02 101u 0.98 150u 0.98)
 rsrc src in 10k
 ibias vdd ibias pwl(0 0 10u 5u)

@@ -113,7 +113,7 @@ Each netlist carries the reason for every size beside the device. The main choic
    * - splitter
      - slow CM correction
      - preamplifier nfet 100/10, nf = 10 (1000 um2) with 5.7 MOhm loads and 5 pF across them, steering pair nfet 4/4, 1 MOhm into the preamplifier
-     - 0.2 uA and 0.15 uA tails, dc gain near 15 and 6
+     - 0.24 uA and 0.15 uA tails, the fast offset divided by about six
    * - core
      - follower pair
      - nfet 40/8, nf = 4 (320 um2), tail 1.44/1

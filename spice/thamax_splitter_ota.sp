@@ -100,12 +100,13 @@ xcmnout cmfb cmnmir vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=
 * pair steers its output into the fast loads. At dc this divides the fast amplifier's offset by
 * about six, and the preamplifier's resistors add far less than PMOS loads would.
 * The steering pair gets a sixth of the fast pair's tail. With half of it, the lagging slow
-* path pushed the fast loop from rail to rail in a relaxation oscillation at slow_passives_low.
+* path pushed the fast loop from rail to rail in a relaxation oscillation at fast_hot and
+* slow_passives_low.
 xriso cmsense cmslow vss sky130_fd_pr__res_xhigh_po w=0.69 l=315 $ 1 MOhm, keeps the preamplifier's gate off cmsense
-xa1tail a1tail nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.2 uA
+xa1tail a1tail nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.24 uA
 xa1sen a1dsen cmslow a1tail vss sky130_fd_pr__nfet_01v8 w=100 l=10 nf=10 ad=14.5 as=17.4 pd=52.9 ps=63.48 $ 1000 um2 for matching, deep weak inversion
 xa1ref a1dref vcm a1tail vss sky130_fd_pr__nfet_01v8 w=100 l=10 nf=10 ad=14.5 as=17.4 pd=52.9 ps=63.48 $ as xa1sen
-xr1sen vdd a1dsen vss sky130_fd_pr__res_xhigh_po w=0.69 l=1800 $ 5.7 MOhm, gain near 15, the steering tail keeps 0.2 V at slow_cold
+xr1sen vdd a1dsen vss sky130_fd_pr__res_xhigh_po w=0.69 l=1800 $ 5.7 MOhm, 0.7 V drop for a gain near 17, the steering tail keeps 0.22 V at slow_cold
 xr1ref vdd a1dref vss sky130_fd_pr__res_xhigh_po w=0.69 l=1800 $ as xr1sen
 xcaux a1dsen a1dref sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, dominant pole of the slow path, slow enough to ride out start-up
 xcortail cortail nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.15 uA, a sixth of the fast pair's tail
