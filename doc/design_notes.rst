@@ -567,12 +567,16 @@ The locked corners pair slow with cold and low supply, and fast with hot and hig
      - 194
      - 246
      - 192 (a locked corner)
+   * - offset common_offset_mv, nominal die
+     - +0.100
+     - +0.195
+     - -0.272 (a locked corner)
    * - rectify error_pct at 10 mV, 1 kHz (a row at tt only)
      - +1.1 %
      - +3.1 %
      - -4.8 %
 
-``make crossings`` exits with an error because ``signoff sim --corner`` holds every row at the corners it is given, and supply_power, which the specification sets at tt alone, misses at ff with 1.98 V and the passives high (246 uW against 240 uW, at the highest supply and temperature). The first pass, on the previous sizes, found the splitter's DM margin at 49.8 deg at ss, -20 C, 1.62 V with the passives low. It was mended (see the design failures), and that corner is kept in ``signoff/thamax.toml`` as slow_passives_low, so every row is held there in CI. With the L = 0.15 output device the 10 mV figures at the fast crossings read +8.5 and +16.6 %, from a common offset of +0.56 and +1.02 mV there. With the L = 0.18 device every crossing is within the stretch row's 5 %, which the specification sets at tt only. The figures are from one ``make crossings`` on commit b9c8100, the locked corner's from the sign-off run in the README, and the 10 mV figure at slow_passives_low from ``signoff sim signoff/thamax.toml rectify --corner slow_passives_low --at amp=0.01 --at freq=1000``.
+``make crossings`` exits with an error because ``signoff sim --corner`` holds every row at the corners it is given, and supply_power, which the specification sets at tt alone, misses at ff with 1.98 V and the passives high (246 uW against 240 uW, at the highest supply and temperature). The first pass, on the previous sizes, found the splitter's DM margin at 49.8 deg at ss, -20 C, 1.62 V with the passives low. It was mended (see the design failures), and that corner is kept in ``signoff/thamax.toml`` as slow_passives_low, so every row is held there in CI. With the L = 0.15 output device the 10 mV figures at the fast crossings read +8.5 and +16.6 %, from a common offset of +0.56 and +1.02 mV there. With the L = 0.18 device every crossing is within the stretch row's 5 %, which the specification sets at tt only. The figures are from one ``make crossings`` on commit b9c8100, the locked corner's from the sign-off run in the README, the 10 mV figure at slow_passives_low from ``signoff sim signoff/thamax.toml rectify --corner slow_passives_low --at amp=0.01 --at freq=1000``, and the common offsets at the crossings from ``signoff sim crossings/thamax.toml offset --corner fast_hot_low,fast_passives_high --samples 0``, all on the same netlists.
 
 Numerical convergence
 ---------------------
