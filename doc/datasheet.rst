@@ -190,7 +190,7 @@ out against vcm + \|x\| at tt, for 100 mV and 300 mV at 10 kHz, from the rectify
 
 Error of the mean output against amplitude, at 1 kHz and 10 kHz, on the model at every corner, with transistor points at 10, 100 and 300 mV.
 
-``make sweep`` ran once, on the circuits and model constants of commit 9d0e34b (the model at ten amplitudes, both frequencies and every corner, and 24 transistor runs). At 100 and 300 mV the model lies within 0.08 % of 2A/pi of the transistors at every corner and both frequencies. At 10 mV it reads low by 0.24 to 1.19 % of 2A/pi (at most 76 uV), most at fast_hot and 10 kHz. The rise of the error at small amplitude is the followers' common offset (+0.2 mV at tt, near +0.8 mV at fast_hot) at 1 kHz, and the crossover loss at 10 kHz. The full table is in ``model_records.rst``.
+``make sweep`` ran once, on the circuits and model constants of commit b9c8100 (the model at ten amplitudes, both frequencies and every corner, and 24 transistor runs). At 100 and 300 mV the model lies within 0.1 % of 2A/pi of the transistors at every corner and both frequencies. At 10 mV it reads low by 0.22 to 0.48 % of 2A/pi (at most 30 uV), most at fast_hot and 10 kHz. The error at small amplitude is mostly the crossover loss at 10 kHz, and at 1 kHz the nominal die's common offset (within 0.3 mV at every corner). The full table is in ``model_records.rst``.
 
 .. image:: sweep.png
 
@@ -200,7 +200,7 @@ Path offset of the 30 mismatch samples at tt and slow_cold, with the extracted c
 
 A synthetic EMG record through the model at tt.
 
-``make emg`` ran once, with the model constants of commit 9d0e34b. The input is noise band-limited to 20 to 450 Hz (fixed seed 7) in four raised-cosine bursts of 0.25 s, peaking at 300, 30, 100 and 10 mV, fed through 10 kOhm. The lower panel compares 20 ms means of out - vcm and of the ideal \|x\|. The model's error is its common offset and common-mode error, 0.22 mV at tt, which is 0.23 % of the envelope in the 300 mV burst and 11 % in the 10 mV burst. The record was run on the model only.
+``make emg`` ran once, with the model constants of commit b9c8100. The input is noise band-limited to 20 to 450 Hz (fixed seed 7) in four raised-cosine bursts of 0.25 s, peaking at 300, 30, 100 and 10 mV, fed through 10 kOhm. The lower panel compares 20 ms means of out - vcm and of the ideal \|x\|. The model's error is its common offset and common-mode error, -0.09 mV at tt, which is 0.1 % of the envelope in the 300 mV burst and 4.6 % in the 10 mV burst. The record was run on the model only.
 
 .. image:: emg.png
 

@@ -22,50 +22,50 @@ The gap is the model's error_pct less the transistors', in % of 2A/pi:
      - 300 mV
    * - tt
      - 1 kHz
-     - -0.271
-     - +0.030
-     - +0.040
+     - -0.218
+     - +0.016
+     - +0.021
    * - tt
      - 10 kHz
-     - -0.486
-     - -0.006
-     - -0.000
+     - -0.370
+     - -0.022
+     - -0.026
    * - slow_cold
      - 1 kHz
-     - -0.261
-     - +0.029
-     - +0.075
+     - -0.232
+     - +0.021
+     - +0.099
    * - slow_cold
      - 10 kHz
-     - -0.461
-     - -0.014
-     - +0.025
+     - -0.405
+     - -0.025
+     - +0.039
    * - fast_hot
      - 1 kHz
-     - -0.606
-     - +0.065
-     - +0.078
+     - -0.263
+     - +0.026
+     - +0.031
    * - fast_hot
      - 10 kHz
-     - -1.191
-     - +0.034
-     - +0.043
+     - -0.478
+     - -0.010
+     - -0.011
    * - slow_passives_low
      - 1 kHz
-     - -0.238
-     - +0.025
-     - +0.072
+     - -0.218
+     - +0.017
+     - +0.095
    * - slow_passives_low
      - 10 kHz
-     - -0.432
-     - +0.000
-     - +0.038
+     - -0.369
+     - -0.011
+     - +0.053
 
-At the agreement row's point (100 mV, 10 kHz) the gap stays within 0.035 % at every corner, and at 100 and 300 mV within 0.08 % at both frequencies. At 10 mV the model reads low at every corner, by 0.24 to 0.61 % at 1 kHz and 0.43 to 1.19 % at 10 kHz. In output volts that is 15 to 76 uV of mean, against the follower's common offset, which moves error_pct at 10 mV from -5.7 % (slow_cold, 10 kHz) to +12.6 % (fast_hot, 1 kHz) on the transistors, and which the model follows. The gap grows with frequency, which points at the crossover: at small amplitude the model loses a little more there than the transistors do.
+At the agreement row's point (100 mV, 10 kHz) the gap stays within 0.026 % at every corner, and at 100 and 300 mV within 0.1 % at both frequencies. At 10 mV the model reads low at every corner, by 0.22 to 0.26 % at 1 kHz and 0.37 to 0.48 % at 10 kHz. In output volts that is 14 to 30 uV of mean. On the transistors error_pct at 10 mV runs from -9.8 % (slow_cold, 10 kHz) to +2.6 % (fast_hot, 1 kHz), set by the crossover loss at 10 kHz and by the common offset, which the model follows. The gap grows with frequency, which points at the crossover: at small amplitude the model loses a little more there than the transistors do.
 
-The model's lobes agree within 0.009 % at every point, while the transistors read up to 0.093 % (slow_cold, 300 mV, 10 kHz). The model's two paths differ only by offset_a against offset_b, which are fitted within a microvolt of each other, so lobe_mismatch_pct is not a figure that the model reproduces.
+The model's lobes agree within 0.009 % at every point, while the transistors read up to 0.18 % (slow_cold, 10 mV, 10 kHz). The model's two paths differ only by offset_a against offset_b, which are fitted within a microvolt of each other, so lobe_mismatch_pct is not a figure that the model reproduces.
 
-``signoff sim`` exits non-zero on this run, because it holds every rectify row at every point it is given. mean_error and both function rows miss at 10 mV, and supply_power reads 244.7 uW at fast_hot, where its row does not apply. The target reports that exit status and judges each run by its own record instead. The run took 12 min 20 s on two cores, of which the 80 model runs took about 30 s.
+``signoff sim`` exits non-zero on this run, because it holds every rectify row at every point it is given. mean_error and both function rows miss at 10 mV, and supply_power reads 241.8 uW at fast_hot and 300 mV, where its row does not apply. The target reports that exit status and judges each run by its own record instead. The run (``make sweep JOBS=8`` on commit b9c8100's netlists and constants) took 2 min 41 s on eight cores.
 
 EMG record
 ----------
@@ -86,29 +86,29 @@ EMG record
    * - 0.10 s
      - 300 mV
      - 99.84 mV
-     - 0.219 mV
-     - 0.23 %
-     - 0.50 %
+     - -0.093 mV
+     - -0.10 %
+     - -0.22 %
    * - 0.45 s
      - 30 mV
      - 5.90 mV
-     - 0.221 mV
-     - 4.08 %
-     - 7.08 %
+     - -0.090 mV
+     - -1.65 %
+     - -2.92 %
    * - 0.80 s
      - 100 mV
      - 21.08 mV
-     - 0.220 mV
-     - 1.08 %
-     - 1.92 %
+     - -0.091 mV
+     - -0.45 %
+     - -0.82 %
    * - 1.15 s
      - 10 mV
      - 2.13 mV
-     - 0.220 mV
-     - 11.14 %
-     - 25.00 %
+     - -0.091 mV
+     - -4.61 %
+     - -10.85 %
 
-Over all four bursts the mean error is 4.13 % and the largest 25.0 % of the ideal envelope. In the quiet gaps the output sits 0.228 mV above vcm throughout, which is the tt card's offset_a (0.213 mV) plus its vcm_error (0.015 mV). Inside every burst the error is the same 0.22 mV, so the envelope error of the model at tt is its common offset, and its share grows as the envelope falls. The run takes about 14 s.
+Over all four bursts the mean error is -1.70 % and the largest -10.9 % of the ideal envelope. In the quiet gaps the output sits 0.082 mV below vcm throughout, which is the tt card's common offset (its offset_a of -0.074 mV plus its vcm_error of -0.008 mV). Inside every burst the error is the same -0.09 mV, so the envelope error of the model at tt is its common offset, and its share grows as the envelope falls. The run (``make emg`` with the constants of commit b9c8100) takes about 10 s.
 
 What was not run
 ----------------
