@@ -16,7 +16,7 @@ The whole circuit is built at transistor level, and the follower core is drawn, 
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/thamax.toml` and one of `signoff run signoff/thamax_core.toml` (signoff 1.6c, through `make signoff`) on 2026-12-25, of commit b9c8100. Both runs end with SIGNOFF PASS, and together they took 10 min on 8 cores. Later commits changed documents, comments in two decks, the datasheet table's script with its tests, and the pending list, and `bash .ci/run` on a clean clone of commit 28abd53, with HOME empty, gave every value of signoff's table again to the printed digit and ended with SIGNOFF PASS on both configurations and 193 passed tests, in 10 min 17 s on 8 cores. The splitter and the bias are simulated as schematics with estimated wire loads, and the core as extracted by Magic from its GDS (capacitance only). The core's own configuration passes DRC (KLayout's deck and Magic's rules), LVS, extraction, its planted fault and its row. The offset rows are simulated with the extracted core too, where each drawn finger takes its own mismatch draw. The specification asks for path_offset on the schematic. signoff's own table labels every row of the models configuration "on the schematic", including the rows that simulate the extracted core.
+Every figure below comes from one run of `signoff run signoff/thamax.toml` and one of `signoff run signoff/thamax_core.toml` (signoff 1.6c, through `make signoff`) on 2026-12-25, of commit b9c8100. Both runs end with SIGNOFF PASS, and together they took 10 min on 8 cores. Later commits changed documents, comments in the splitter netlist and the offset deck, the datasheet table's script with its tests, and the pending list, and `bash .ci/run` on a clean clone of commit 28abd53, with HOME empty, gave every value of signoff's table again to the printed digit and ended with SIGNOFF PASS on both configurations and 193 passed tests, in 10 min 17 s on 8 cores. The splitter and the bias are simulated as schematics with estimated wire loads, and the core as extracted by Magic from its GDS (capacitance only). The core's own configuration passes DRC (KLayout's deck and Magic's rules), LVS, extraction, its planted fault and its row. The offset rows are simulated with the extracted core too, where each drawn finger takes its own mismatch draw. The specification asks for path_offset on the schematic. signoff's own table labels every row of the models configuration "on the schematic", including the rows that simulate the extracted core.
 
 | row | limit | tt | slow_cold | fast_hot | slow_passives_low | status |
 |---|---|---|---|---|---|---|
