@@ -36,8 +36,8 @@ rhzb2 mb2 inb2 {zout_rhf}
 lzb2 mb2 inb2 {zout_l}
 
 * cores under test, a broken at fba in copy 1, b at fbb in copy 2
-xdut1 vdd 0 ina1 inb1 y1 out1 out1 nbias1 vclamp1 pcas1 thamax_core
-xdut2 vdd 0 ina2 inb2 out2 y2 out2 nbias2 vclamp2 pcas2 thamax_core
+xdut1 vdd 0 ina1 inb1 y1 out1 out1 nbias1 vclamp1 pcas1 vdd vdd thamax_core
+xdut2 vdd 0 ina2 inb2 out2 y2 out2 nbias2 vclamp2 pcas2 vdd vdd thamax_core
 cload1 out1 0 10p
 cload2 out2 0 10p
 

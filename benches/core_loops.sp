@@ -27,9 +27,9 @@ xsplit2 vdd 0 in2 vcm outp2 outn2 nbias2 ncas2 pbias2 pcas2 thamax_splitter
 xsplit3 vdd 0 in3 vcm outp3 outn3 nbias3 ncas3 pbias3 pcas3 thamax_splitter
 
 * cores under test, loop a broken at fba in copy 1, b at fbb in copy 2, both in copy 3
-xdut1 vdd 0 outp1 outn1 y1 out1 out1 nbias1 vclamp1 pcas1 thamax_core
-xdut2 vdd 0 outp2 outn2 out2 y2 out2 nbias2 vclamp2 pcas2 thamax_core
-xdut3 vdd 0 outp3 outn3 y3 y3 out3 nbias3 vclamp3 pcas3 thamax_core
+xdut1 vdd 0 outp1 outn1 y1 out1 out1 nbias1 vclamp1 pcas1 vdd vdd thamax_core
+xdut2 vdd 0 outp2 outn2 out2 y2 out2 nbias2 vclamp2 pcas2 vdd vdd thamax_core
+xdut3 vdd 0 outp3 outn3 y3 y3 out3 nbias3 vclamp3 pcas3 vdd vdd thamax_core
 cload1 out1 0 10p
 cload2 out2 0 10p
 cload3 out3 0 10p

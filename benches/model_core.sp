@@ -24,7 +24,7 @@ rzb sb mb {zout_r0}
 rhzb mb inb {zout_rhf}
 lzb mb inb {zout_l}
 
-xdut vdd 0 ina inb out out out nbias vclamp pcas thamax_core
+xdut vdd 0 ina inb out out out nbias vclamp pcas vdd vdd thamax_core
 cload out 0 10p
 
 .options reltol=1e-5 abstol=1e-13 vntol=1e-8 method=gear

@@ -26,7 +26,7 @@ vcmb cmfb cmctl dc 0 ac 0
 icmb 0 cmfb dc 0 ac 0
 
 * the core as load, its followers closed on out
-xcore vdd 0 outp outn out out out nbias vclamp pcas thamax_core
+xcore vdd 0 outp outn out out out nbias vclamp pcas vdd vdd thamax_core
 cload out 0 10p
 
 .options reltol=1e-5 abstol=1e-13 vntol=1e-8

@@ -6,7 +6,7 @@
 .subckt thamax vdd vss in vcm ibias out
 xbias vdd vss ibias nbias ncas pbias pcas vclamp thamax_bias
 xsplit vdd vss in vcm outp outn nbias ncas pbias pcas thamax_splitter
-xcore vdd vss outp outn out out out nbias vclamp pcas thamax_core
+xcore vdd vss outp outn out out out nbias vclamp pcas vdd vdd thamax_core
 
 * wire estimates, splitter to core and the output pin
 cw_outp outp vss 20f

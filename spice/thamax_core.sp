@@ -1,6 +1,6 @@
 * thamax_core: winner-takes-all pair of NMOS-input Miller followers on one output
 
-.subckt thamax_follower vdd vss in fb out nbias vclamp pcas
+.subckt thamax_follower vdd vss in fb out nbias vclamp pcas hold_n
 
 * tail and input pair
 xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=1.44 l=1 ad=0.4176 as=0.4176 pd=3.46 ps=3.46 ; 1.8 uA at 1.25 uA/um, GBW set against p2, which the long xdrive's low gds no longer lifts
@@ -38,13 +38,19 @@ xclamp_ref clampref vclamp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as
 xclamp_diode clampref clampref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; takes the reference left over
 xclamp first clampref vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 ; 7.5 x the diode, holds the loser at about 0.7 of its release current
 
+* hold switch
+* hold_n low pulls the first-stage node to vdd, so this follower's output device is off and
+* the other path alone drives out. Off, its leakage into the first-stage node is a common
+* offset of I/gm1, so it is long and its drain, on the first-stage node, is the inner one.
+xhold first hold_n vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 ; about 1 kOhm on, above the tail and clamp's 11 uA
+
 .ends thamax_follower
 
-.subckt thamax_core vdd vss ina inb fba fbb out nbias vclamp pcas
+.subckt thamax_core vdd vss ina inb fba fbb out nbias vclamp pcas holda_n holdb_n
 
 * followers
-xa vdd vss ina fba out nbias vclamp pcas thamax_follower
-xb vdd vss inb fbb out nbias vclamp pcas thamax_follower
+xa vdd vss ina fba out nbias vclamp pcas holda_n thamax_follower
+xb vdd vss inb fbb out nbias vclamp pcas holdb_n thamax_follower
 
 * shared sink
 xsink out nbias vss vss sky130_fd_pr__nfet_01v8 w=38.4 l=1 nf=4 ad=5.568 as=8.352 pd=39.56 ps=59.34 ; 48 uA at 1.25 uA/um, gm of xdrive for p2
