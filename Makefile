@@ -1,5 +1,7 @@
 # thamax: `make` runs the rectify bench at typical, `make test` the tests and sign-off.
 VENV := .venv
+comma := ,
+space := $(subst ,, )
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -9,7 +11,7 @@ OSDI := build/model/thamax.osdi
 MODEL_CORNERS := tt,slow_cold,fast_hot,slow_passives_low
 MODEL_RUNS := build/signoff/thamax.sim.model/spec/model
 
-.PHONY: all setup layout layout-png model model-fit rectify test pytest signoff datasheet crossings sweep emg yield clean
+.PHONY: all setup layout layout-png model model-fit rectify test pytest signoff datasheet crossings tc-crossings sweep emg yield clean
 
 all: rectify
 
@@ -79,6 +81,16 @@ crossings: setup layout
 	status=0; \
 	signoff sim -j $$(nproc) --out build/crossings/thamax crossings/thamax.toml splitter_loops startup rectify --corner $(CROSSINGS) || status=1; \
 	signoff sim -j $$(nproc) --out build/crossings/thamax_core crossings/thamax_core.toml core_alone --corner $(CORE_CROSSINGS) || status=1; \
+	exit $$status
+
+# The locked extremes with every res_xhigh_po scaled by the kit's temperature coefficient,
+# which ngspice drops, run once by hand and recorded in the design notes
+TC_CORNERS := slow_cold fast_hot
+tc-crossings: setup
+	$(PYTHON) -m thamax.tc copies tc/thamax.toml build/tc tt $(TC_CORNERS)
+	status=0; \
+	signoff sim -j $$(nproc) --out build/tc_run tc/thamax.toml splitter_loops core_loops offset startup --corner $(subst $(space),$(comma),$(TC_CORNERS)) || status=1; \
+	$(PYTHON) -m thamax.tc tails build/tc_run/spec/splitter_loops $(TC_CORNERS) || status=1; \
 	exit $$status
 
 # Long records on the model, outside CI
