@@ -30,7 +30,7 @@ Block diagram
    * - thamax_splitter_res
      - Rin (450 kOhm), Rref (460 kOhm), two Rf (920 kOhm) and two Cf (0.78 pF)
    * - thamax_core
-     - the two followers (NMOS pair, PMOS mirror with cascodes, PMOS output device, Cc with its zero resistor, current-steering clamp) and the shared NMOS sink, drawn as one cell of 123.5 x 107.6 um
+     - the two followers (NMOS pair, PMOS mirror with cascodes, PMOS output device, Cc with its zero resistor, current-steering clamp, hold switch) and the shared NMOS sink, drawn as one cell of 125.3 x 109.2 um
 
 Pins
 ----

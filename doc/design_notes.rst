@@ -138,6 +138,10 @@ Each netlist carries the reason for every size beside the device. The main choic
      - shared sink
      - nfet 38.4/1, nf = 4
      - 48 uA, gm of the output device for p2
+   * - core
+     - hold switch
+     - pfet 40/0.5, nf = 8, drain on first
+     - off, 0.73 pA into first; on, first 3.0 mV below vdd
 
 Cc is 0.22 CL and the zero sits at or above 10 GBW, as the specification gives them. A sizing with Cc at 2.7 pF and the zero at 6 GBW in the left half-plane had about 6 deg more margin (see the design failures), and was not kept.
 
@@ -199,6 +203,58 @@ Crossover loss
 
 The loss at each crossing turned out to be set by how the new winner's output device current grows, and not by the clamp's travel in volts. The output device is in weak inversion, so its current grows exponentially, and the loss scales with the logarithm of the ratio of half the sink current to the loser's held current, over GBW. The tails went from 1.5 to 2 uA, which raises GBW, and the steering and clamp devices release the loser near 8 uA at tt. Split from the saved waveforms of development runs (with 2.5 uA tails and 2.7 pF), the crossover loss at 100 mV fell from about -1.5 % to about -0.75 % at every corner. The tails are now 1.8 uA, which gave back part of the follower margin lost to the longer output device (see the design failures) and adds about 0.08 % of loss.
 
+Hold switches
+-------------
+
+Each follower has a pfet from its first-stage node to vdd, with its gate on hold_n (holda_n for follower a, holdb_n for b). With hold_n low the node is pulled up to vdd, the output device is off, and the other follower alone drives out, so holdb_n low gives out - vcm = oa at x = 0 and holda_n low gives ob. In hold the switch carries the pair's current from the tail (up to 1.8 uA) and the clamp's, which rises to about 9 uA once the output device is off. The switch is 40/0.5 in eight 5 um fingers, so the node stays within 3.7 mV of vdd at slow_cold. Off, any current it leaks into the first-stage node is a common offset of I/gm1 (1 nA is about 45 uV of c), so L is 0.5 um and its drain, on the first-stage node, is the inner diffusion of every finger pair.
+
+The hold bench (``benches/hold.sp``, in signoff/thamax_core.toml, run with ``signoff sim`` because no row reads it) drives the core and its bias like model_core, through the splitter's output impedance into 10 pF. At x = 0, +20 mV and -20 mV it reads out with no hold, with holdb_n low and with holda_n low in turn. The held output device's current and the off switch's leakage come from bench copies of those devices at the voltages of the core's nodes, because device currents are not visible in an extracted core. The leakage is read at the source-drain voltage that an off switch sees in operation, the larger of either follower at the three inputs. The table gives the runs on the extracted core (``signoff sim crossings/thamax_core.toml hold``, which adds slow_passives_low), with both followers alike to the printed digit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - oa and ob (mV)
+     - first below vdd in hold (mV)
+     - held output device (nA)
+     - match to the plain winner (uV)
+     - off switch VSD (V)
+     - off leakage (pA)
+   * - tt
+     - -0.099
+     - 3.0
+     - 0.008
+     - 28
+     - 0.73
+     - 0.73
+   * - slow_cold
+     - -0.283
+     - 3.7
+     - 0.0006
+     - 16
+     - 0.90
+     - 0.93
+   * - fast_hot
+     - 0.158
+     - 2.7
+     - 8.9
+     - 45
+     - 0.51
+     - 1.3
+   * - slow_passives_low
+     - -0.281
+     - 3.7
+     - 0.0006
+     - 16
+     - 0.90
+     - 0.90
+
+The held output device passes at most 8.9 nA of the sink's 48 uA. At every corner but fast_hot the leakage is close to the 1 pS gmin that ngspice puts across each junction, so the device itself leaks well under 1 pA there, and at fast_hot it is about 0.8 pA, three decades under the 1 nA limit. The offset bench's nominal c is unchanged to the printed digit (-0.082 mV at tt, 0.193 mV at fast_hot), and with the switch's drain moved to vdd, 10 samples at tt on the schematic gave the same c and path offset in every sample.
+
+Note that a hold hands the loser's share of the sink to the other path. When a wins at x = +20 mV without a hold, b's clamped output device still carries 4 to 8 uA, and follower a's output sits 16 to 45 uV away from its reading under hold_b, because its output device then carries the whole sink and its first-stage node moves by a few mV, which the pair turns into about 4 uV of offset per mV (see the mirror's comment in spice/thamax_core.sp). The column "match to the plain winner" is the largest of these differences over the three inputs. oa and ob as read under a hold therefore differ from the paths' offsets in normal operation by this much.
+
+The new devices change the order of the devices in the extracted core, so the fixed seeds of the offset rows assign their draws differently. On the first extraction with the switches, 30 samples read a c sigma of 0.69 mV at tt and 0.64 mV at slow_cold, and a path offset sigma of 1.03 and 0.94 mV. Those are a new draw of the same spread, not an effect of the switches, as the null run above shows.
+
 Loop benches and their operating point
 --------------------------------------
 
@@ -223,7 +279,7 @@ The cell is a stack of levels with a routing channel between each two. From the 
    * - Level
      - Contents
    * - mirror
-     - xload_diode and xload_out of both followers in units of two fingers, in ABCDDCBA blocks split into rows of at most 130 um (two rows at today's sizes), with a dummy at each end of each row. The cascodes stand at the right-hand end of the last two rows, xcasc_diode of both followers above their xcasc_out.
+     - xload_diode and xload_out of both followers in units of two fingers, in ABCDDCBA blocks split into rows of at most 130 um (two rows at today's sizes), with a dummy at each end of each row. The cascodes stand at the right-hand end of the last two rows, xcasc_diode of both followers above their xcasc_out, and the hold switches flank the two xcasc_out, whose drains are on the same first nets.
    * - first pair row and output
      - xpair_in and xpair_fb of both followers (ABCD), then the output row: xclamp_ref, xsense and xdrive of b, then of a
    * - second pair row, clamps and resistors
@@ -242,7 +298,7 @@ Both MIMs bring both plates out at their right-hand corner, so the zero nets and
 .. image:: thamax_core_layout.png
    :width: 60%
 
-The sign-off run of ``signoff/thamax_core.toml`` in the README passed DRC, LVS, extraction and the planted fault on a cell of 123.5 by 107.6 um (13,288 um2). With the resized core (output device 270/0.18, cascodes 4/1), ``signoff run signoff/thamax_core.toml`` passes again on a cell of 125.3 by 108.4 um (13,588 um2) with 1292 fF of wiring, and no edit of the script. The figures below were taken with ``signoff run signoff/thamax_core.toml --only drc,lvs,pex,faults`` when the script was redrawn, at the sizes of the previous revision (mirror 800/0.5, tails 1.5 uA, Cc 2.2 pF).
+The sign-off run of ``signoff/thamax_core.toml`` in the README passed DRC, LVS, extraction and the planted fault on a cell of 123.5 by 107.6 um (13,288 um2). With the resized core (output device 270/0.18, cascodes 4/1), ``signoff run signoff/thamax_core.toml`` passes again on a cell of 125.3 by 108.4 um (13,588 um2) with 1292 fF of wiring, and no edit of the script. With the hold switches beside the output cascodes it passes on a cell of 125.3 by 109.2 um (13,689 um2). Placed at the ends of the output row instead, they had widened the cell to 138.4 um. The figures below were taken with ``signoff run signoff/thamax_core.toml --only drc,lvs,pex,faults`` when the script was redrawn, at the sizes of the previous revision (mirror 800/0.5, tails 1.5 uA, Cc 2.2 pF).
 
 .. list-table::
    :header-rows: 1
@@ -534,6 +590,9 @@ Dc windows inside the slow path's settling
 
 Sense divider at 284 kOhm with 3000 um2
     Sized for the balance sigma at the old resistance, the sense resistors' capacitance to the substrate put the CM loop into a limit cycle in the settling transient of splitter_loops at slow_passives_low. At 100 kOhm every corner settles, with CM margins of 56 to 61 deg.
+
+Hold switch too narrow
+    At 20/0.5 in two fingers the held first-stage node sat 7.4 mV below vdd at slow_cold (5.96 mV at tt), under the tail and the clamp, which is more than the few mV that the hold was meant to take. The switch is now 40/0.5 in eight fingers, 3.7 mV at slow_cold, and its off leakage stays near 1 pA at fast_hot.
 
 Corner crossings
 ----------------

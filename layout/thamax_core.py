@@ -549,13 +549,14 @@ def floorplan(devices):
 
     levels = []
 
-    # mirror rows, with the cascodes of both followers at the right-hand end of the last two
+    # mirror rows, with the cascodes of both followers at the right-hand end of the last two,
+    # and the hold switches beside the output cascodes, whose drains are on the same first nets
     mirror, alike = array([a + "xload_diode", a + "xload_out", b + "xload_diode", b + "xload_out"], "p", "vdd", True)
-    cascodes = {len(mirror) - 2: [b + "xcasc_diode", a + "xcasc_diode"], len(mirror) - 1: [b + "xcasc_out", a + "xcasc_out"]}
+    cascodes = {len(mirror) - 2: [b + "xcasc_diode", a + "xcasc_diode"], len(mirror) - 1: [b + "xhold", b + "xcasc_out", a + "xcasc_out", a + "xhold"]}
     for number, row in enumerate(mirror):
         pieces = [row]
         if number in cascodes:
-            pieces.append(mos_row(units(cascodes[number][0]) + units(cascodes[number][1]), "p", "vdd"))
+            pieces.append(mos_row([unit for name in cascodes[number] for unit in units(name)], "p", "vdd"))
         down = facing(len(mirror), number, alike)
         levels.append([Segment(piece.flipped() if down else piece, "p") for piece in place(pieces, GROUP_GAP)])
 

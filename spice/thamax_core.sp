@@ -42,7 +42,7 @@ xclamp first clampref vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.17
 * hold_n low pulls the first-stage node to vdd, so this follower's output device is off and
 * the other path alone drives out. Off, its leakage into the first-stage node is a common
 * offset of I/gm1, so it is long and its drain, on the first-stage node, is the inner one.
-xhold first hold_n vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 ; about 1 kOhm on, above the tail and clamp's 11 uA
+xhold first hold_n vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 ; 3.7 mV on at slow_cold under the tail and the clamp, off near 1 pA at fast_hot
 
 .ends thamax_follower
 

@@ -130,6 +130,7 @@ While designing, one bench at one corner is run with `signoff sim signoff/thamax
 | core_loops | three copies of the whole circuit, a winning, b winning and both at crossover (3:1, 1:1, 1:3, found by a dc sweep of x), whose sink shares are read from copies of the output device | win_a_pm_deg, win_b_pm_deg, cross_a_pm_deg, cross_b_pm_deg |
 | core_alone (thamax_core.toml) | the extracted core with its bias, each input through a model of the splitter's output impedance, 10 pF | win_pm_deg |
 | splitter_zout (run with `signoff sim`, no row reads it) | the splitter with its loops closed, current injected into outp | zout_dc_ohm, zout_100k_ohm, zout_1meg_ohm, zout_1meg_deg, zout_10meg_ohm |
+| hold (thamax_core.toml, run with `signoff sim`, no row reads it) | the core with its bias as in model_core at x = 0, +20 and -20 mV, with no hold, holdb_n low and holda_n low in turn, and bench copies of the output devices and of the switches | oa_mv, ob_mv, hold_a_match_uv, hold_b_match_uv, hold_a_drop_mv, hold_b_drop_mv, held_a_na, held_b_na, switch_vsd_v, loser_ua, off_leak_na |
 | startup | the whole circuit with a 10 us supply ramp at x = +50 mV, once with vcm and in present and once with both rising after vdd | vcm_first_us, vcm_late_us, settle_us |
 | model (a command bench, `python3 -m thamax.model`) | the block decks benches/model_dc.sp (whole circuit at x = +20 and -20 mV and a 50 kHz tone) and benches/model_core.sp (the core alone: steps and a 50 mV crossing sine), the model on benches/model_crossing.sp to fit travel, then benches/rectify.sp and the model on benches/model_rectify.sp at 100 mV, 10 kHz | agreement_pct, each constant fitted and committed with its gap, largest_gap_pct, transistor_error_pct, model_error_pct, refit_agreement_pct |
 
