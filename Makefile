@@ -84,10 +84,12 @@ crossings: setup layout
 	exit $$status
 
 # The locked extremes with every res_xhigh_po scaled by the kit's temperature coefficient,
-# which ngspice drops, run once by hand and recorded in the design notes
+# which ngspice drops, run once by hand and recorded in the design notes. The core's copy
+# is made from its extraction.
 TC_CORNERS := slow_cold fast_hot
-tc-crossings: setup
-	$(PYTHON) -m thamax.tc copies tc/thamax.toml build/tc tt $(TC_CORNERS)
+tc-crossings: setup layout
+	signoff extract signoff/thamax_core.toml thamax_core
+	$(PYTHON) -m thamax.tc copies tc/thamax.toml build/tc tt $(TC_CORNERS) --from thamax_core=build/extracted/thamax_core.spice
 	status=0; \
 	signoff sim -j $$(nproc) --out build/tc_run tc/thamax.toml splitter_loops core_loops offset startup --corner $(subst $(space),$(comma),$(TC_CORNERS)) || status=1; \
 	$(PYTHON) -m thamax.tc tails build/tc_run/spec/splitter_loops $(TC_CORNERS) || status=1; \

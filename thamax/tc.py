@@ -5,7 +5,7 @@ ngspice drops the coefficient of the kit's resistor card, so every resistor simu
 25 C value. A copy scales each body length by R(T)/R(25 C) at its corner's temperature and sheet
 resistance, which the corner's own simulation then sees as the right resistance.
 
-    python3 -m thamax.tc copies CONFIG OUT CORNER [CORNER ...]
+    python3 -m thamax.tc copies CONFIG OUT CORNER [CORNER ...] [--from CELL=NETLIST ...]
     python3 -m thamax.tc tails RUNS CORNER [CORNER ...]
 """
 
@@ -64,7 +64,7 @@ def body_factor(temp, rs, coefficients):
 def scaled_line(line, factor):
     """A res_xhigh_po line with its body length scaled, or the line as it was."""
     words = line.split()
-    if len(words) < 5 or words[4].lower() != DEVICE:
+    if len(words) < 5 or not words[4].lower().startswith(DEVICE):
         return line
     match = re.search(r"(?i)(\bl\s*=\s*)([.\d]+)", line)
     if not match:
@@ -131,7 +131,7 @@ def flattened(lines):
     return flat
 
 
-def write_copies(config, out, corners, kit=KIT, root=spec.ROOT):
+def write_copies(config, out, corners, sources=None, kit=KIT, root=spec.ROOT):
     tables = spec.load(config, root)
     table = {corner["name"]: corner for corner in tables.get("corner", [])}
     library = tables.get("library", {})
@@ -145,7 +145,7 @@ def write_copies(config, out, corners, kit=KIT, root=spec.ROOT):
         folder = Path(out) / corner
         folder.mkdir(parents=True, exist_ok=True)
         for cell in library.get("cells", []):
-            source = Path(root) / pattern.format(cell=cell)
+            source = Path(root) / (sources or {}).get(cell, pattern.format(cell=cell))
             lines = [scaled_line(line, factor) for line in flattened(source.read_text().splitlines())]
             (folder / f"{cell}.sp").write_text("\n".join(lines) + "\n")
         factors[corner] = factor
@@ -179,7 +179,9 @@ def tail_headroom(raw):
 
 def main(argv):
     if len(argv) >= 5 and argv[1] == "copies":
-        for corner, factor in write_copies(argv[2], argv[3], argv[4:]).items():
+        corners = [word for word in argv[4:] if "=" not in word and word != "--from"]
+        sources = dict(word.split("=", 1) for word in argv[4:] if "=" in word)
+        for corner, factor in write_copies(argv[2], argv[3], corners, sources).items():
             print(f"{corner}: res_xhigh_po bodies scaled by {factor:.4f}")
         return 0
     if len(argv) >= 4 and argv[1] == "tails":
