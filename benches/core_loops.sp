@@ -22,9 +22,10 @@ xbias2 vdd 0 ib2 nbias2 ncas2 pbias2 pcas2 vclamp2 thamax_bias
 xbias3 vdd 0 ib3 nbias3 ncas3 pbias3 pcas3 vclamp3 thamax_bias
 
 * splitters
-xsplit1 vdd 0 in1 vcm outp1 outn1 nbias1 ncas1 pbias1 pcas1 thamax_splitter
-xsplit2 vdd 0 in2 vcm outp2 outn2 nbias2 ncas2 pbias2 pcas2 thamax_splitter
-xsplit3 vdd 0 in3 vcm outp3 outn3 nbias3 ncas3 pbias3 pcas3 thamax_splitter
+* trim gates on vcm, where code 0 leaves them
+xsplit1 vdd 0 in1 vcm outp1 outn1 nbias1 ncas1 pbias1 pcas1 vcm vcm vcm vcm thamax_splitter
+xsplit2 vdd 0 in2 vcm outp2 outn2 nbias2 ncas2 pbias2 pcas2 vcm vcm vcm vcm thamax_splitter
+xsplit3 vdd 0 in3 vcm outp3 outn3 nbias3 ncas3 pbias3 pcas3 vcm vcm vcm vcm thamax_splitter
 
 * cores under test, loop a broken at fba in copy 1, b at fbb in copy 2, both in copy 3
 xdut1 vdd 0 outp1 outn1 y1 out1 out1 nbias1 vclamp1 pcas1 vdd vdd thamax_core

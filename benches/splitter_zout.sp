@@ -8,7 +8,8 @@ vsrc src 0 1.05
 rsrc src in 10k
 ibias vdd ib dc 5u pwl(0 0 10u 5u)
 xbias vdd 0 ib nbias ncas pbias pcas vclamp thamax_bias
-xsplit vdd 0 in vcm outp outn nbias ncas pbias pcas thamax_splitter
+* trim gates on vcm, where code 0 leaves them
+xsplit vdd 0 in vcm outp outn nbias ncas pbias pcas vcm vcm vcm vcm thamax_splitter
 iinj 0 outp dc 0 ac 1
 
 .options reltol=1e-5 abstol=1e-13 vntol=1e-8 method=gear

@@ -8,7 +8,25 @@ vref vcm 0 pwl(0 {1.0*(1-late)} 10u {1.0*(1-late)} 20u 1.0)
 vsrc src 0 pwl(0 {1.05*(1-late)} 10u {1.05*(1-late)} 20u 1.05)
 rsrc src in 10k
 ibias vdd ibias pwl(0 0 10u 5u)
-xdut vdd 0 in vcm ibias out thamax
+* trim and hold pins at code 0 with the holds off, each through 1 kOhm
+vpins pins 0 pwl(0 0 10n 0)
+rdm6 pins dm6 1k
+rdm5 pins dm5 1k
+rdm4 pins dm4 1k
+rdm3 pins dm3 1k
+rdm2 pins dm2 1k
+rdm1 pins dm1 1k
+rdm0 pins dm0 1k
+rcm6 pins cm6 1k
+rcm5 pins cm5 1k
+rcm4 pins cm4 1k
+rcm3 pins cm3 1k
+rcm2 pins cm2 1k
+rcm1 pins cm1 1k
+rcm0 pins cm0 1k
+rhold_a pins hold_a 1k
+rhold_b pins hold_b 1k
+xdut vdd 0 in vcm ibias out dm6 dm5 dm4 dm3 dm2 dm1 dm0 cm6 cm5 cm4 cm3 cm2 cm1 cm0 hold_a hold_b thamax
 cload out 0 10p
 
 .options reltol=1e-4 method=gear

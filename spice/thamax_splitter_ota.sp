@@ -1,14 +1,14 @@
 * thamax_splitter_ota, fully differential two-stage OTA with continuous-time CMFB
-.subckt thamax_splitter_ota vdd vss inp inn outp outn vcm cmfb cmctl nbias ncas pbias pcas
+.subckt thamax_splitter_ota vdd vss inp inn outp outn vcm cmfb cmctl nbias ncas pbias pcas dmp dmn cmp cmn
 
 * local gates for the folding sources and the fixed sinks
 * The folding sources run at a low gm/ID on a long channel for matching, so they take their
 * gate from a local diode rather than from pbias. Both legs hang off nbias at the tail's length,
 * so folding current, fixed sinks and tail keep their ratio at every corner.
 xnpref pgate nbias vss vss sky130_fd_pr__nfet_01v8 w=7.6 l=4 ad=2.204 as=2.204 pd=15.78 ps=15.78 $ 4.5 uA, same L as the tail
-xpprefa pgate pgate pgatemid1 vdd sky130_fd_pr__pfet_01v8 w=59 l=17 ad=17.11 as=17.11 pd=118.6 ps=118.6 $ 1:1.34 to the folding sources, same L and stack
-xpprefb pgatemid1 pgate pgatemid2 vdd sky130_fd_pr__pfet_01v8 w=59 l=17 ad=17.11 as=17.11 pd=118.6 ps=118.6 $ 1:1.34 to the folding sources, same L and stack
-xpprefc pgatemid2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=59 l=17 ad=17.11 as=17.11 pd=118.6 ps=118.6 $ 1:1.34 to the folding sources, same L and stack
+xpprefa pgate pgate pgatemid1 vdd sky130_fd_pr__pfet_01v8 w=59 l=17 ad=17.11 as=17.11 pd=118.6 ps=118.6 $ 1:1.44 to the folding sources, same L and stack
+xpprefb pgatemid1 pgate pgatemid2 vdd sky130_fd_pr__pfet_01v8 w=59 l=17 ad=17.11 as=17.11 pd=118.6 ps=118.6 $ 1:1.44 to the folding sources, same L and stack
+xpprefc pgatemid2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=59 l=17 ad=17.11 as=17.11 pd=118.6 ps=118.6 $ 1:1.44 to the folding sources, same L and stack
 xpnrefa ngate pgate ngatemid1 vdd sky130_fd_pr__pfet_01v8 w=18.6 l=17 ad=5.394 as=5.394 pd=37.78 ps=37.78 $ 1.45 uA into the sink diode
 xpnrefb ngatemid1 pgate ngatemid2 vdd sky130_fd_pr__pfet_01v8 w=18.6 l=17 ad=5.394 as=5.394 pd=37.78 ps=37.78 $ 1.45 uA into the sink diode
 xpnrefc ngatemid2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=18.6 l=17 ad=5.394 as=5.394 pd=37.78 ps=37.78 $ 1.45 uA into the sink diode
@@ -31,13 +31,22 @@ xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=12.2 l=4 ad=3.538 as=3.538 pd
 xinp foldp inp tail vss sky130_fd_pr__nfet_01v8 w=200 l=4 nf=10 ad=29 as=34.8 pd=102.9 ps=123.48 $ 800 um2 for matching, weak inversion
 xinn foldn inn tail vss sky130_fd_pr__nfet_01v8 w=200 l=4 nf=10 ad=29 as=34.8 pd=102.9 ps=123.48 $ 800 um2 for matching, weak inversion
 
+* DM trim pair
+* An eighth of the input pair at its density and length, so it moves the input-referred offset
+* by Vt/8 whatever the corner. Its gates sit on vcm at code 0.
+xdmtail dmtail nbias vss vss sky130_fd_pr__nfet_01v8 w=1.525 l=4 ad=0.4423 as=0.4423 pd=3.63 ps=3.63 $ 0.91 uA, an eighth of xtail
+xdmp foldp dmp dmtail vss sky130_fd_pr__nfet_01v8 w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ an eighth of xinp
+xdmn foldn dmn dmtail vss sky130_fd_pr__nfet_01v8 w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ an eighth of xinn
+
 * folding sources and PMOS cascodes
-xfoldpa foldp pgate foldpmid1 vdd sky130_fd_pr__pfet_01v8 w=79 l=17 nf=4 ad=11.46 as=17.18 pd=40.66 ps=60.99 $ 6 uA, 4029 um2 in three
-xfoldpb foldpmid1 pgate foldpmid2 vdd sky130_fd_pr__pfet_01v8 w=79 l=17 nf=4 ad=11.46 as=17.18 pd=40.66 ps=60.99 $ 6 uA, 4029 um2 in three
-xfoldpc foldpmid2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=79 l=17 nf=4 ad=11.46 as=17.18 pd=40.66 ps=60.99 $ 6 uA, 4029 um2 in three
-xfoldna foldn pgate foldnmid1 vdd sky130_fd_pr__pfet_01v8 w=79 l=17 nf=4 ad=11.46 as=17.18 pd=40.66 ps=60.99 $ 6 uA, 4029 um2 in three
-xfoldnb foldnmid1 pgate foldnmid2 vdd sky130_fd_pr__pfet_01v8 w=79 l=17 nf=4 ad=11.46 as=17.18 pd=40.66 ps=60.99 $ 6 uA, 4029 um2 in three
-xfoldnc foldnmid2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=79 l=17 nf=4 ad=11.46 as=17.18 pd=40.66 ps=60.99 $ 6 uA, 4029 um2 in three
+* Each source carries half of the DM trim tail on top of its 6 uA, so the controlled sinks keep
+* their share of the branch.
+xfoldpa foldp pgate foldpmid1 vdd sky130_fd_pr__pfet_01v8 w=85 l=17 nf=4 ad=12.33 as=18.49 pd=43.75 ps=65.62 $ 6.46 uA, 4335 um2 in three
+xfoldpb foldpmid1 pgate foldpmid2 vdd sky130_fd_pr__pfet_01v8 w=85 l=17 nf=4 ad=12.33 as=18.49 pd=43.75 ps=65.62 $ 6.46 uA, 4335 um2 in three
+xfoldpc foldpmid2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=85 l=17 nf=4 ad=12.33 as=18.49 pd=43.75 ps=65.62 $ 6.46 uA, 4335 um2 in three
+xfoldna foldn pgate foldnmid1 vdd sky130_fd_pr__pfet_01v8 w=85 l=17 nf=4 ad=12.33 as=18.49 pd=43.75 ps=65.62 $ 6.46 uA, 4335 um2 in three
+xfoldnb foldnmid1 pgate foldnmid2 vdd sky130_fd_pr__pfet_01v8 w=85 l=17 nf=4 ad=12.33 as=18.49 pd=43.75 ps=65.62 $ 6.46 uA, 4335 um2 in three
+xfoldnc foldnmid2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=85 l=17 nf=4 ad=12.33 as=18.49 pd=43.75 ps=65.62 $ 6.46 uA, 4335 um2 in three
 xpcasp firstp pcas foldp vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide, so the source gets 0.3 V
 xpcasn firstn pcas foldn vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide, so the source gets 0.3 V
 
@@ -106,6 +115,18 @@ xriso cmsense cmslow vss sky130_fd_pr__res_xhigh_po w=0.69 l=315 $ 1 MOhm, keeps
 xa1tail a1tail nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.24 uA
 xa1sen a1dsen cmslow a1tail vss sky130_fd_pr__nfet_01v8 w=100 l=10 nf=10 ad=14.5 as=17.4 pd=52.9 ps=63.48 $ 1000 um2 for matching, deep weak inversion
 xa1ref a1dref vcm a1tail vss sky130_fd_pr__nfet_01v8 w=100 l=10 nf=10 ad=14.5 as=17.4 pd=52.9 ps=63.48 $ as xa1sen
+
+* CM trim pair
+* A fifth of the preamplifier at its density and length. cmp sits on the reference side, so a
+* positive Vt acts as a higher reference and raises the output common mode. Its tail is a stack
+* of five of xa1tail's device, so the ratio holds at every corner.
+xcmttail1 cmtm1 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 48 nA through the stack
+xcmttail2 cmtm2 nbias cmtm1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcmttail3 cmtm3 nbias cmtm2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcmttail4 cmtm4 nbias cmtm3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcmttail5 cmttail nbias cmtm4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcmtp a1dref cmp cmttail vss sky130_fd_pr__nfet_01v8 w=20 l=10 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ a fifth of xa1ref
+xcmtn a1dsen cmn cmttail vss sky130_fd_pr__nfet_01v8 w=20 l=10 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ a fifth of xa1sen
 xr1sen vdd a1dsen vss sky130_fd_pr__res_xhigh_po w=0.69 l=1800 $ 5.7 MOhm, 0.7 V drop for a gain near 17, the steering tail keeps 0.22 V at slow_cold
 xr1ref vdd a1dref vss sky130_fd_pr__res_xhigh_po w=0.69 l=1800 $ as xr1sen
 xcaux a1dsen a1dref sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, dominant pole of the slow path, slow enough to ride out start-up

@@ -1,0 +1,108 @@
+* thamax_trim, offset trim DACs and the hold-pin inverters
+
+.subckt thamax_trim_dac vdd vss vcm pbias sign b5 b4 b3 b2 b1 b0 tp tn
+
+* reference into the unit diode
+* A stack of four W = 1, L = 1 devices holds its current to pbias's ratio within 3 % over the
+* corners, where a single long device drifted by 25 %. The diode is as large as bit 5, so the
+* unit line's 25 pF settles with a time constant near 3 us.
+xref0 refm1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 250 nA through the stack
+xref1 refm2 pbias refm1 vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xref2 refm3 pbias refm2 vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xref3 unit pbias refm3 vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdiode unit unit vss vss sky130_fd_pr__nfet_01v8 w=64 l=20 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 32 units, 7.8 nA each
+
+* start-up kick for the unit line
+* From the supply ramp the reference alone took about 100 us to charge the unit line. While
+* the line is low, xksense is off and xkick pulls the line up. xksense switches 50 to 85 mV
+* below the line's working level at every corner, so the kick is off in operation and the
+* diode settles the rest.
+xkload sense pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 30 to 50 nA
+xksense sense unit vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ low density, so it switches below the units' VGS
+xkinvp kick sense vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkinvn kick sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkick unit kick vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a few uA while kick is low
+
+* binary units, W = 2 um and L = 20 um a unit
+* 40 um2 a unit gives a current sigma near 1.6 %, so the carry into bit 5 (63 units) has a
+* DNL sigma near 0.13 LSB. Every unit conducts at every code and a PMOS pair steers its drain
+* to the sum or to vcm, because switching the units' sources kicked the unit line by tens of
+* mV and it took tens of us to settle.
+xbit5 d5 unit vss vss sky130_fd_pr__nfet_01v8 w=64 l=20 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 32 units
+xbit4 d4 unit vss vss sky130_fd_pr__nfet_01v8 w=32 l=20 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 16 units
+xbit3 d3 unit vss vss sky130_fd_pr__nfet_01v8 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 8 units
+xbit2 d2 unit vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 units
+xbit1 d1 unit vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 units
+xbit0 d0 unit vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 unit
+
+* drain steering
+* The sum and vcm both sit near 1 V, where an NMOS switch would be off at the slow corner. The
+* switches are PMOS, each group in a well of its own tied to its source (sum or vcm), because
+* with the well on vdd the body effect left bits 4 and 5 starved at 60 nA.
+xinv5p b5_n b5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv5n b5_n b5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xon5 d5 b5_n sum sum sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff5 d5 b5 vcm vcm sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv4p b4_n b4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv4n b4_n b4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xon4 d4 b4_n sum sum sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff4 d4 b4 vcm vcm sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv3p b3_n b3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv3n b3_n b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xon3 d3 b3_n sum sum sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff3 d3 b3 vcm vcm sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv2p b2_n b2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv2n b2_n b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xon2 d2 b2_n sum sum sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff2 d2 b2 vcm vcm sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv1p b1_n b1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv1n b1_n b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xon1 d1 b1_n sum sum sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff1 d1 b1 vcm vcm sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv0p b0_n b0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv0n b0_n b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xon0 d0 b0_n sum sum sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff0 d0 b0 vcm vcm sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* step resistors
+* The current of the units that are on flows in xrsum, and xrquiet never carries any, so code 0
+* leaves both gate nodes on vcm. xrquiet is there to give both gates the same source resistance.
+xrsum vcm sum vss sky130_fd_pr__res_xhigh_po w=0.69 l=17 $ 54 kOhm, 0.42 mV a unit
+xrquiet vcm quiet vss sky130_fd_pr__res_xhigh_po w=0.69 l=17 $ as xrsum
+
+* sign
+* The swap carries no dc current. Its PMOS sit in wells on tp and tn, clear of the body effect,
+* so it still settles in well under a microsecond at the slow corner.
+* sign low: tp on quiet, tn on sum, so tp - tn is positive.
+xsinvp sign_n sign vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinvn sign_n sign vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtpqn tp sign_n quiet vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtpqp tp sign quiet tp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtnsn tn sign_n sum vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtnsp tn sign sum tn sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtpsn tp sign sum vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtpsp tp sign_n sum tp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtnqn tn sign quiet vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtnqp tn sign_n quiet tn sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends thamax_trim_dac
+
+.subckt thamax_trim vdd vss vcm nbias pbias trim_dm6 trim_dm5 trim_dm4 trim_dm3 trim_dm2 trim_dm1 trim_dm0
++ trim_cm6 trim_cm5 trim_cm4 trim_cm3 trim_cm2 trim_cm1 trim_cm0 hold_a hold_b dmp dmn cmp cmn holda_n holdb_n
+
+* DACs
+xdm vdd vss vcm pbias trim_dm6 trim_dm5 trim_dm4 trim_dm3 trim_dm2 trim_dm1 trim_dm0 dmp dmn thamax_trim_dac
+xcm vdd vss vcm pbias trim_cm6 trim_cm5 trim_cm4 trim_cm3 trim_cm2 trim_cm1 trim_cm0 cmp cmn thamax_trim_dac
+
+* hold gates, active low at the core
+xhainvp holda_n hold_a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhainvn holda_n hold_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhbinvp holdb_n hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhbinvn holdb_n hold_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* wire estimates
+cw_dmp dmp vss 20f $ wire estimate, runs to the splitter
+cw_dmn dmn vss 20f $ wire estimate
+cw_cmp cmp vss 20f $ wire estimate
+cw_cmn cmn vss 20f $ wire estimate
+.ends thamax_trim
