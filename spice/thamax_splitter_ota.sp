@@ -32,21 +32,22 @@ xinp foldp inp tail vss sky130_fd_pr__nfet_01v8 w=200 l=4 nf=10 ad=29 as=34.8 pd
 xinn foldn inn tail vss sky130_fd_pr__nfet_01v8 w=200 l=4 nf=10 ad=29 as=34.8 pd=102.9 ps=123.48 $ 800 um2 for matching, weak inversion
 
 * DM trim pair
-* An eighth of the input pair at its density and length, so it moves the input-referred offset
-* by Vt/8 whatever the corner. Its gates sit on vcm at code 0.
-xdmtail dmtail nbias vss vss sky130_fd_pr__nfet_01v8 w=1.525 l=4 ad=0.4423 as=0.4423 pd=3.63 ps=3.63 $ 0.91 uA, an eighth of xtail
-xdmp foldp dmp dmtail vss sky130_fd_pr__nfet_01v8 w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ an eighth of xinp
-xdmn foldn dmn dmtail vss sky130_fd_pr__nfet_01v8 w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ an eighth of xinn
+* 0.13 of the input pair at its density and length, so it moves the input-referred offset by
+* 0.13 Vt whatever the corner, less its tanh compression near full code (about 5 % at -20 C).
+* Its gates sit on vcm at code 0.
+xdmtail dmtail nbias vss vss sky130_fd_pr__nfet_01v8 w=1.586 l=4 ad=0.46 as=0.46 pd=3.75 ps=3.75 $ 0.95 uA, 0.13 of xtail
+xdmp foldp dmp dmtail vss sky130_fd_pr__nfet_01v8 w=26 l=4 ad=7.54 as=7.54 pd=52.58 ps=52.58 $ 0.13 of xinp
+xdmn foldn dmn dmtail vss sky130_fd_pr__nfet_01v8 w=26 l=4 ad=7.54 as=7.54 pd=52.58 ps=52.58 $ 0.13 of xinn
 
 * folding sources and PMOS cascodes
 * Each source carries half of the DM trim tail on top of its 6 uA, so the controlled sinks keep
 * their share of the branch.
-xfoldpa foldp pgate foldpmid1 vdd sky130_fd_pr__pfet_01v8 w=85 l=17 nf=4 ad=12.33 as=18.49 pd=43.75 ps=65.62 $ 6.46 uA, 4335 um2 in three
-xfoldpb foldpmid1 pgate foldpmid2 vdd sky130_fd_pr__pfet_01v8 w=85 l=17 nf=4 ad=12.33 as=18.49 pd=43.75 ps=65.62 $ 6.46 uA, 4335 um2 in three
-xfoldpc foldpmid2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=85 l=17 nf=4 ad=12.33 as=18.49 pd=43.75 ps=65.62 $ 6.46 uA, 4335 um2 in three
-xfoldna foldn pgate foldnmid1 vdd sky130_fd_pr__pfet_01v8 w=85 l=17 nf=4 ad=12.33 as=18.49 pd=43.75 ps=65.62 $ 6.46 uA, 4335 um2 in three
-xfoldnb foldnmid1 pgate foldnmid2 vdd sky130_fd_pr__pfet_01v8 w=85 l=17 nf=4 ad=12.33 as=18.49 pd=43.75 ps=65.62 $ 6.46 uA, 4335 um2 in three
-xfoldnc foldnmid2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=85 l=17 nf=4 ad=12.33 as=18.49 pd=43.75 ps=65.62 $ 6.46 uA, 4335 um2 in three
+xfoldpa foldp pgate foldpmid1 vdd sky130_fd_pr__pfet_01v8 w=85 l=17 nf=4 ad=12.33 as=18.49 pd=43.75 ps=65.62 $ 6.48 uA, 4335 um2 in three
+xfoldpb foldpmid1 pgate foldpmid2 vdd sky130_fd_pr__pfet_01v8 w=85 l=17 nf=4 ad=12.33 as=18.49 pd=43.75 ps=65.62 $ 6.48 uA, 4335 um2 in three
+xfoldpc foldpmid2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=85 l=17 nf=4 ad=12.33 as=18.49 pd=43.75 ps=65.62 $ 6.48 uA, 4335 um2 in three
+xfoldna foldn pgate foldnmid1 vdd sky130_fd_pr__pfet_01v8 w=85 l=17 nf=4 ad=12.33 as=18.49 pd=43.75 ps=65.62 $ 6.48 uA, 4335 um2 in three
+xfoldnb foldnmid1 pgate foldnmid2 vdd sky130_fd_pr__pfet_01v8 w=85 l=17 nf=4 ad=12.33 as=18.49 pd=43.75 ps=65.62 $ 6.48 uA, 4335 um2 in three
+xfoldnc foldnmid2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=85 l=17 nf=4 ad=12.33 as=18.49 pd=43.75 ps=65.62 $ 6.48 uA, 4335 um2 in three
 xpcasp firstp pcas foldp vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide, so the source gets 0.3 V
 xpcasn firstn pcas foldn vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide, so the source gets 0.3 V
 
