@@ -367,6 +367,50 @@ The bench then runs the transistors' rectify deck and the model at 100 mV and 10
 
 A 5 % long Rf on the outn side (``tests/faults/rf_long.patch``) moved the transistors' error at tt from -0.21 % to +3.06 %, and the fitted gain from 1.0147 to 1.0477 (``signoff sim signoff/thamax.toml model --corner tt`` on a patched copy). That is twice the 1.5 % estimated by hand in the design review, because the long Rf raises the gain of the whole differential loop and not only of outn.
 
+Offset trim
+-----------
+
+Each trim is a DAC of a sign and a 6-bit magnitude (``thamax_trim_dac`` in ``spice/thamax_trim.sp``) that sets the gate difference Vt of an auxiliary pair. The DM pair sits beside the splitter's input pair on the folding nodes, and the CM pair beside the slow CM correction's preamplifier. Each pair is a fraction of the pair it trims, at the same density and length, so the correction is that fraction of Vt at every corner. The DM pair is 0.13 of the input pair (W = 26, L = 4, 0.95 uA of tail), and both folding sources carry half of its tail more, so the controlled sinks keep their share. The CM pair is a fifth of the preamplifier (W = 20, L = 10, nf = 2), with a tail of five of the preamplifier's tail devices in series (48 nA). Its drain current takes about 0.14 V more from the preamplifier's 5.7 MOhm loads, which the steering pair's tail still clears at slow_cold.
+
+Vt is the current of the units that are on times a 54 kOhm resistor of res_xhigh_po, so it follows the resistor's corner (and in silicon its temperature coefficient, which ngspice drops). A unit is an nfet_01v8 of W = 2 and L = 20 at 7.8 nA, and bit k is one device of 2^k units. The units' gates hang on a diode of 32 units fed with 250 nA from a stack of four W = 1, L = 1 pfets on pbias. In a sweep of the bias alone at the four corners that stack stayed within 3 % of its tt current, while a single W = 0.42, L = 20 device on pbias moved from 30 to 49 nA. Every unit conducts at every code. A PMOS pair steers its drain to the sum node, whose current flows from vcm through the step resistor, or straight to vcm. The sign swaps which of the sum node and a quiet node (its own 54 kOhm to vcm, never any current) drives each output. At code 0 no current reaches either resistor, so both outputs sit on vcm (Vt read 0.002 uV at tt). The vcm pin supplies 63 units (0.49 uA) for each DAC at every code.
+
+A unit of 40 um2 has a current sigma near 1.6 %, so the carry from 31 to 32, with 63 units' mismatch in it, has a DNL sigma near 0.13 LSB. The trim_dac bench steps both DACs through all 127 codes in one transient and reads Vt at the end of each 2 us code. Over 30 samples at tt the least step read 303 uV for DM and 318 uV for CM, against a mean step of 390 to 478 uV (``signoff sim signoff/thamax.toml trim_dac --corner tt --samples 30``). The mean step's own sigma is 4 % across samples, mostly the reference stack's mismatch, which the trim search measures on each die.
+
+The step at out was read from a short deck of the whole circuit at x = 0 with hold_b high, stepping code +63, -63 and +1 of each trim after the 90 us settling:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - DM range (mV)
+     - DM mean step (uV)
+     - CM range (mV)
+     - CM mean step (uV)
+   * - tt
+     - +4.03 / -4.03
+     - 64.0
+     - +3.90 / -3.90
+     - 61.9
+   * - slow_cold
+     - +4.08 / -4.05
+     - 64.5
+     - +4.31 / -4.29
+     - 68.3
+   * - fast_hot
+     - +3.87 / -3.87
+     - 61.4
+     - +3.34 / -3.34
+     - 53.1
+   * - slow_passives_low
+     - +3.03 / -3.03
+     - 48.1
+     - +3.18 / -3.18
+     - 50.5
+
+These ranges are from the DM pair at an eighth of the input pair, before it grew to 0.13. The pair's tanh compression takes about 5 % off the full-code step at -20 C, so the step near code 0 is larger than the mean. slow_cold and slow_passives_low differ only in the resistors (2300 against 1700 ohm/sq), so the window between the 80 uV step and the 3 mV range is set by that ratio and the compression together.
+
+At code 0 the pairs add their own mismatch. The DM pair's 0.47 mV of gate difference sigma moves each path by about 0.16 of it, 0.075 mV at out, and d by as much, so path_offset gains 0.15 mV in quadrature with 0.83 mV (0.84 mV). The CM pair's 0.34 mV moves c by about 0.15 of it, 0.05 mV in quadrature with 0.45 mV (0.453 mV).
+
 Design failures
 ---------------
 
@@ -577,6 +621,15 @@ The locked corners pair slow with cold and low supply, and fast with hot and hig
      - -4.8 %
 
 ``make crossings`` exits with an error because ``signoff sim --corner`` holds every row at the corners it is given, and supply_power, which the specification sets at tt alone, misses at ff with 1.98 V and the passives high (246 uW against 240 uW, at the highest supply and temperature). The first pass, on the previous sizes, found the splitter's DM margin at 49.8 deg at ss, -20 C, 1.62 V with the passives low. It was mended (see the design failures), and that corner is kept in ``signoff/thamax.toml`` as slow_passives_low, so every row is held there in CI. With the L = 0.15 output device the 10 mV figures at the fast crossings read +8.5 and +16.6 %, from a common offset of +0.56 and +1.02 mV there. With the L = 0.18 device every crossing is within the stretch row's 5 %, which the specification sets at tt only. The figures are from one ``make crossings`` on commit b9c8100, the locked corner's from the sign-off run in the README, the 10 mV figure at slow_passives_low from ``signoff sim signoff/thamax.toml rectify --corner slow_passives_low --at amp=0.01 --at freq=1000``, and the common offsets at the crossings from ``signoff sim crossings/thamax.toml offset --corner fast_hot_low,fast_passives_high --samples 0``, all on the same netlists.
+Trim units switched at their sources
+    The first DAC turned each bit on and off by an NMOS switch under its units' sources. Each change of code kicked the shared gate line of 25 pF, and the 62 nA diode then took tens of microseconds to settle it, so the trim_dac bench read steps of -4 mV at tt. The units now conduct at every code and their drains are steered, which leaves the gate line still.
+
+Trim switches starved by the body effect
+    The steering switches sit near 1 V. With their wells on vdd, bits 4 and 5 passed about 60 nA each at tt, and their steps read half their weight. Each group of switches now has its own well on its source (the sum node or vcm). At ss and -20 C a 1 um switch with its 1 V of VSG still passed under 100 nA, and bit 5's drain fell to 15 mV. Each switch is now 1 um wide a unit.
+
+Slow start of the trim's unit line
+    From the supply ramp the reference alone took about 100 us to charge the unit line, so a trimmed die would have started outside the start-up row. A sense device of low density on the line turns off a kick pfet once the line is within 50 to 85 mV of its level. The line is now up in about 8 us and settled by about 30 us at tt (trim_dac bench).
+
 
 Numerical convergence
 ---------------------
