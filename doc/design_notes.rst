@@ -409,6 +409,8 @@ The step at out was read from a short deck of the whole circuit at x = 0 with ho
 
 These ranges are from the DM pair at an eighth of the input pair, before it grew to 0.13. The pair's tanh compression takes about 5 % off the full-code step at -20 C, so the step near code 0 is larger than the mean. slow_cold and slow_passives_low differ only in the resistors (2300 against 1700 ohm/sq), so the window between the 80 uV step and the 3 mV range is set by that ratio and the compression together.
 
+From vdd the two DACs take 0.29 uA each (the reference stack and the kick's sense leg), and the pairs 0.95 and 0.05 uA, about 1.6 uA in all at every code. The rectify bench at tt on the schematic reads 220.2 uW against 217.5 uW before.
+
 At code 0 the pairs add their own mismatch. The DM pair's 0.47 mV of gate difference sigma moves each path by about 0.16 of it, 0.075 mV at out, and d by as much, so path_offset gains 0.15 mV in quadrature with 0.83 mV (0.84 mV). The CM pair's 0.34 mV moves c by about 0.15 of it, 0.05 mV in quadrature with 0.45 mV (0.453 mV).
 
 Design failures
