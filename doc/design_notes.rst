@@ -387,27 +387,27 @@ The step at out was read from a short deck of the whole circuit at x = 0 with ho
      - CM range (mV)
      - CM mean step (uV)
    * - tt
-     - +4.03 / -4.03
-     - 64.0
+     - +4.22 / -4.22
+     - 67.0
      - +3.90 / -3.90
      - 61.9
    * - slow_cold
-     - +4.08 / -4.05
-     - 64.5
+     - +4.28 / -4.26
+     - 67.8
      - +4.31 / -4.29
      - 68.3
    * - fast_hot
-     - +3.87 / -3.87
-     - 61.4
+     - +4.04 / -4.04
+     - 64.1
      - +3.34 / -3.34
      - 53.1
    * - slow_passives_low
-     - +3.03 / -3.03
-     - 48.1
+     - +3.19 / -3.18
+     - 50.5
      - +3.18 / -3.18
      - 50.5
 
-These ranges are from the DM pair at an eighth of the input pair, before it grew to 0.13. The pair's tanh compression takes about 5 % off the full-code step at -20 C, so the step near code 0 is larger than the mean. slow_cold and slow_passives_low differ only in the resistors (2300 against 1700 ohm/sq), so the window between the 80 uV step and the 3 mV range is set by that ratio and the compression together.
+The mean step is the span from -63 to +63 over 126 codes. The pair's tanh compression takes about 5 % off the full-code step at -20 C, so the step near code 0 is larger than the mean. slow_cold and slow_passives_low differ only in the resistors (2300 against 1700 ohm/sq), so the window between the 80 uV step and the 3 mV range is set by that ratio and the compression together. With about 5 % of compression at -20 C the step near code 0 at slow_cold is near 71 uV for DM and 72 uV for CM by hand, and the range at slow_passives_low holds 6 % above 3 mV.
 
 From vdd the two DACs take 0.29 uA each (the reference stack and the kick's sense leg), and the pairs 0.95 and 0.05 uA, about 1.6 uA in all at every code. The rectify bench at tt on the schematic reads 220.2 uW against 217.5 uW before.
 
