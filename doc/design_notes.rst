@@ -630,7 +630,7 @@ Trim switches starved by the body effect
     The steering switches sit near 1 V. With their wells on vdd, bits 4 and 5 passed about 60 nA each at tt, and their steps read half their weight. Each group of switches now has its own well on its source (the sum node or vcm). At ss and -20 C a 1 um switch with its 1 V of VSG still passed under 100 nA, and bit 5's drain fell to 15 mV. Each switch is now 1 um wide a unit.
 
 Slow start of the trim's unit line
-    From the supply ramp the reference alone took about 100 us to charge the unit line, so a trimmed die would have started outside the start-up row. A sense device of low density on the line turns off a kick pfet once the line is within 50 to 85 mV of its level. The line is now up in about 8 us and settled by about 30 us at tt (trim_dac bench).
+    From the supply ramp the reference alone took about 100 us to charge the unit line, so a trimmed die would have started outside the start-up row. A sense device of low density on the line turns off a kick pfet once the line is within 40 to 75 mV of its level. The line is now up in about 8 us and settled by about 30 us at tt (trim_dac bench). The sense leg's load is a pfet of W = 0.55 and L = 20, because at W = 0.42 the ss model card has a negative pclm, which ngspice accepts only under ng_nomodcheck (as signoff runs it) and the model bench's own runs would refuse.
 
 
 Numerical convergence

@@ -14,10 +14,10 @@ xdiode unit unit vss vss sky130_fd_pr__nfet_01v8 w=64 l=20 ad=18.56 as=18.56 pd=
 
 * start-up kick for the unit line
 * From the supply ramp the reference alone took about 100 us to charge the unit line. While
-* the line is low, xksense is off and xkick pulls the line up. xksense switches 50 to 85 mV
+* the line is low, xksense is off and xkick pulls the line up. xksense switches 40 to 75 mV
 * below the line's working level at every corner, so the kick is off in operation and the
 * diode settles the rest.
-xkload sense pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 30 to 50 nA
+xkload sense pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ 40 to 65 nA; at W = 0.42 the ss model card has a negative pclm, which plain ngspice refuses
 xksense sense unit vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ low density, so it switches below the units' VGS
 xkinvp kick sense vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkinvn kick sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
