@@ -68,16 +68,21 @@ def param_line(params):
     return ".param " + " ".join(f"{key}={value}" for key, value in params.items())
 
 
-def transistor_deck(deck, header, netlist, params):
-    """A bench deck with the sign-off header and netlist in place of our own cells."""
+def transistor_deck(deck, header, netlist, params, text=None, temp=None):
+    """A bench deck with the sign-off header and netlist in place of our own cells.
+
+    text, when given, stands for the deck file's contents, and temp replaces the corner's temperature.
+    """
     netlist_text = Path(netlist).read_text()
     cells = f".include {header}\n.include {netlist}\n{parents(netlist_text)}"
     lines = []
-    for line in Path(deck).read_text().splitlines():
+    for line in (Path(deck).read_text() if text is None else text).splitlines():
         if line.strip() in (PARENT_INCLUDE, BIAS_INCLUDE):
             lines.append(cells)
         elif line.strip().lower() == ".end":
             lines.append(param_line(params))
+            if temp is not None:
+                lines.append(f".temp {temp:g}")
             lines.append(line)
         else:
             lines.append(line)

@@ -1,0 +1,2 @@
+* test header
+.include models_resistors.spice

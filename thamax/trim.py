@@ -1,0 +1,410 @@
+"""The trim search, run as a production tester would run it on each die.
+
+One transient at x = 0 holds each follower off in turn and steps both trims to their full codes, which
+gives the paths' offsets oa and ob at out and each trim's step and range. The codes that null the common
+offset c and the difference d follow from those readings, and a second run with the codes applied reads
+what is left of c and d. The trim_rectify bench then rectifies a small signal with the same codes.
+"""
+
+import ast
+import math
+import operator
+import os
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from thamax import measure
+from thamax.measure import MeasureError, integrate
+from thamax.model import ROOT, SimulationError, simulate, transistor_deck
+
+SEARCH_DECK = ROOT / "benches" / "trim.sp"
+RECTIFY_DECK = ROOT / "benches" / "trim_rectify.sp"
+FULL_CODE = 63
+DM_PINS = tuple(f"trim_dm{bit}" for bit in range(6, -1, -1))
+CM_PINS = tuple(f"trim_cm{bit}" for bit in range(6, -1, -1))
+HOLD_PINS = ("hold_a", "hold_b")
+PINS = DM_PINS + CM_PINS + HOLD_PINS
+
+# Pin drive and schedule (s)
+RAMP = 10e-6
+EDGE = 10e-9
+PIN_RESISTANCE = "1k"
+HOLD_AT = 20e-6
+WINDOW = 10e-6
+MAX_STEP = 1e-6
+
+# A window's two halves may differ by this much (V) before the plateau counts as unsettled:
+# a twentieth of a step.
+DRIFT_LIMIT = 3e-6
+
+# Temperatures of the residual runs (C); the kit's resistor model is referred to TNOM
+COLD, HOT, TRIM_TEMP = -20.0, 85.0, 27.0
+RECTIFY_AMP, RECTIFY_FREQ = 0.01, 1e3
+RESISTOR_MODELS = "models_resistors.spice"
+RESISTOR_CELL = "sky130_fd_pr__res_xhigh_po"
+SHEET_PARAMETER = "sw_sky130_fd_pr__res_xhigh_po_rs"
+OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv, ast.Pow: operator.pow}
+
+
+@dataclass(frozen=True)
+class Plateau:
+    """One state of the pins, held for length; out - vcm is read over its last WINDOW."""
+    name: str
+    length: float
+    hold: str
+    dm: int = 0
+    cm: int = 0
+
+
+# The first plateau opens at HOLD_AT and runs to 100 us: the slow CM correction settles about
+# 60 us after the supply ramp, as in the offset bench. Swapping the holds drops out by about
+# 0.1 V for a microsecond and kicks the splitter's common mode by about 1 mV, which the slow CM
+# correction takes out with a time constant near 6 us at tt, so the plateau after the one swap
+# lasts 40 us. A DM code settles on the fast loops. A CM code moves the slow CM correction
+# itself; 80 us is about ten time constants, or 1 uV left of a 7.6 mV step.
+SEARCH = (
+    Plateau("ob", 80e-6, "a"),
+    Plateau("oa", 40e-6, "b"),
+    Plateau("oa_dm_up", 30e-6, "b", dm=FULL_CODE),
+    Plateau("oa_dm_down", 30e-6, "b", dm=-FULL_CODE),
+    Plateau("oa_cm_up", 80e-6, "b", cm=FULL_CODE),
+    Plateau("oa_cm_down", 80e-6, "b", cm=-FULL_CODE),
+)
+
+
+def residual_plateaus(dm, cm):
+    return (Plateau("ob", 80e-6, "a", dm, cm), Plateau("oa", 40e-6, "b", dm, cm))
+
+
+# codes and pins
+
+def bits(code):
+    """Sign and magnitude bits of a code, bit 6 first."""
+    if not isinstance(code, (int, np.integer)) or abs(code) > FULL_CODE:
+        raise ValueError(f"code {code!r} is not an integer within +/-{FULL_CODE}")
+    magnitude = abs(int(code))
+    return (1 if code < 0 else 0,) + tuple((magnitude >> bit) & 1 for bit in range(5, -1, -1))
+
+
+def pin_levels(dm, cm, hold=None):
+    levels = dict(zip(DM_PINS, bits(dm))) | dict(zip(CM_PINS, bits(cm)))
+    levels.update({"hold_a": int(hold == "a"), "hold_b": int(hold == "b")})
+    return levels
+
+
+def seconds(value):
+    return f"{value * 1e6:.6g}u"
+
+
+def pin_sources(plateaus, start=None):
+    """PWL sources for every pin: the first plateau's codes from power-up, then each plateau's levels.
+
+    A high pin follows the supply ramp. Holds stay off until the first plateau, which opens at HOLD_AT.
+    """
+    start = start or pin_levels(plateaus[0].dm, plateaus[0].cm)
+    schedule, time = [], HOLD_AT
+    for plateau in plateaus:
+        schedule.append((time, pin_levels(plateau.dm, plateau.cm, plateau.hold)))
+        time += plateau.length
+    lines = []
+    for pin in PINS:
+        level = start[pin]
+        points = ["0 0", f"{seconds(RAMP)} {'{vdd}' if level else 0}"]
+        for time, levels in schedule:
+            if levels[pin] != level:
+                points += [f"{seconds(time)} {'{vdd}' if level else 0}", f"{seconds(time + EDGE)} {'{vdd}' if levels[pin] else 0}"]
+                level = levels[pin]
+        lines.append(f"vpin_{pin} drive_{pin} 0 pwl({' '.join(points)})")
+        lines.append(f"rpin_{pin} drive_{pin} {pin} {PIN_RESISTANCE}")
+    return "\n".join(lines)
+
+
+def windows(plateaus):
+    """Name, start and end of each plateau's reading window."""
+    found, time = [], HOLD_AT
+    for plateau in plateaus:
+        time += plateau.length
+        found.append((plateau.name, time - WINDOW, time))
+    return found
+
+
+def search_deck(plateaus):
+    # The run goes one step past the last window, so the record covers it whatever step ends it.
+    stop = HOLD_AT + sum(plateau.length for plateau in plateaus) + MAX_STEP
+    text = SEARCH_DECK.read_text()
+    for key, value in (("$PINS", pin_sources(plateaus)), ("$STOP", seconds(stop)), ("$MAX_STEP", seconds(MAX_STEP))):
+        text = text.replace(key, value)
+    return text
+
+
+def rectify_deck(dm, cm):
+    levels = pin_levels(dm, cm)
+    return RECTIFY_DECK.read_text().replace("$PINS", pin_sources((Plateau("codes", 0.0, None, dm, cm),), levels))
+
+
+# readings
+
+def readings(columns, plateaus):
+    """out - vcm averaged over each plateau's window, with each window read twice, half by half."""
+    time, level = columns["time"], columns["level"]
+    found = {}
+    for name, start, stop in windows(plateaus):
+        if time[0] > start or time[-1] < stop:
+            raise MeasureError(f"the record ({time[0]:.3g} to {time[-1]:.3g} s) does not cover {name}'s window {start:.3g} to {stop:.3g} s")
+        middle = (start + stop) / 2
+        early = integrate(time, level, start, middle) / (middle - start)
+        late = integrate(time, level, middle, stop) / (stop - middle)
+        if abs(late - early) > DRIFT_LIMIT:
+            raise MeasureError(f"{name}: out moves {1e6 * (late - early):.3g} uV across its window, so the plateau has not settled")
+        found[name] = (early + late) / 2
+    return found
+
+
+def rounded(value):
+    """Nearest integer, halves away from zero."""
+    return int(math.copysign(math.floor(abs(value) + 0.5), value))
+
+
+def code_for(shift, step):
+    """The code whose steps move a quantity by shift, clipped to the full code."""
+    if not math.isfinite(step) or step == 0:
+        raise MeasureError(f"a trim step of {step:.4g} V gives no code")
+    return max(-FULL_CODE, min(FULL_CODE, rounded(shift / step)))
+
+
+def search_figures(read):
+    """Offsets, steps, ranges and codes from the search's readings (V)."""
+    missing = [plateau.name for plateau in SEARCH if plateau.name not in read]
+    if missing:
+        raise MeasureError(f"no reading of {', '.join(missing)}")
+    oa, ob = read["oa"], read["ob"]
+    dm_step = (read["oa_dm_up"] - read["oa_dm_down"]) / (2 * FULL_CODE)
+    cm_step = (read["oa_cm_up"] - read["oa_cm_down"]) / (2 * FULL_CODE)
+    common, difference = (oa + ob) / 2, (ob - oa) / 2
+    # A DM code raises oa and lowers ob, so it lowers d by its steps; a CM code raises c.
+    return {
+        "oa": oa,
+        "ob": ob,
+        "dm_step": dm_step,
+        "cm_step": cm_step,
+        "dm_range": min(read["oa_dm_up"] - oa, oa - read["oa_dm_down"]),
+        "cm_range": min(read["oa_cm_up"] - oa, oa - read["oa_cm_down"]),
+        "dm_code": code_for(difference, dm_step),
+        "cm_code": code_for(-common, cm_step),
+    }
+
+
+def residual(read):
+    """What is left of c and d after the trim (V)."""
+    missing = [name for name in ("oa", "ob") if name not in read]
+    if missing:
+        raise MeasureError(f"no reading of {', '.join(missing)}")
+    return (read["oa"] + read["ob"]) / 2, (read["ob"] - read["oa"]) / 2
+
+
+# the kit's resistor coefficient
+
+def evaluate(expression, names):
+    """Value of a SPICE parameter expression of numbers, + - * / ** and the given names."""
+    def value(node):
+        if isinstance(node, ast.Expression):
+            return value(node.body)
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+            return float(node.value)
+        if isinstance(node, ast.Name) and node.id in names:
+            return float(names[node.id])
+        if isinstance(node, ast.UnaryOp) and isinstance(node.op, (ast.UAdd, ast.USub)):
+            return value(node.operand) * (-1 if isinstance(node.op, ast.USub) else 1)
+        if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
+            left, right = value(node.left), value(node.right)
+            if isinstance(node.op, ast.Div) and right == 0:
+                raise MeasureError(f"'{expression}' divides by zero")
+            return OPERATORS[type(node.op)](left, right)
+        raise MeasureError(f"'{expression}' is not a plain expression of numbers and {', '.join(sorted(names)) or 'no names'}")
+    try:
+        tree = ast.parse(expression.strip().replace("{", "(").replace("}", ")"), mode="eval")
+    except SyntaxError:
+        raise MeasureError(f"'{expression}' does not parse") from None
+    return value(tree)
+
+
+def header_parameters(header):
+    """Plain .param values and .include paths of the sign-off header, relative ones taken from its folder."""
+    values, includes = {}, []
+    for line in Path(header).read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".include":
+            includes.append(Path(header).parent / words[1].strip("\"'"))
+        elif words[0].lower() == ".param":
+            for name, number in re.findall(r"(\w+)\s*=\s*([-+0-9.eE]+)(?=\s|$)", line[len(words[0]):]):
+                try:
+                    values[name] = float(number)
+                except ValueError:
+                    pass
+    return values, includes
+
+
+def parameter_expression(text, name):
+    """The braced expression of `.param name = {...}` in a kit file."""
+    match = re.search(rf"(?im)^\.param\s+{re.escape(name)}\s*=\s*\{{([^}}]*)\}}", text)
+    if not match:
+        raise MeasureError(f"no .param {name} = {{...}}")
+    return match[1]
+
+
+def body_coefficients(text, sheet):
+    """tc1, tc2 and tnom of res_xhigh_po's body model in the kit's resistor file, at this sheet resistance."""
+    cell = re.search(rf"(?ims)^\.subckt\s+{RESISTOR_CELL}\b(.*?)^\.ends\b", text)
+    if not cell:
+        raise MeasureError(f"no subcircuit {RESISTOR_CELL} in the kit's resistor models")
+    card = re.search(r"(?im)^\.model\s+resbody\s+r\s+(.*)$", cell[1])
+    if not card:
+        raise MeasureError(f"{RESISTOR_CELL} has no .model resbody card")
+    fields = dict(re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", card[1]))
+    missing = [key for key in ("tc1", "tc2", "tnom") if key not in fields]
+    if missing:
+        raise MeasureError(f"the resbody card of {RESISTOR_CELL} has no {', '.join(missing)}")
+    names = {SHEET_PARAMETER: sheet}
+    return tuple(evaluate(fields[key], names) for key in ("tc1", "tc2", "tnom"))
+
+
+def kit_coefficients(header):
+    """tc1, tc2 and tnom of the resistor body, with the sheet resistance of this header's corner."""
+    values, includes = header_parameters(header)
+    models = [path for path in includes if path.name == RESISTOR_MODELS]
+    if not models:
+        pdk = os.environ.get("PDK_ROOT")
+        found = sorted(Path(pdk, "sky130A", "libs.tech", "combined").rglob(RESISTOR_MODELS)) if pdk else []
+        if not found:
+            raise MeasureError(f"no {RESISTOR_MODELS} in the header or under $PDK_ROOT/sky130A/libs.tech/combined")
+        models = found[:1]
+    sheet = None
+    for path in includes:
+        if path.is_file() and path.name.startswith("parameters_res"):
+            text = path.read_text()
+            if SHEET_PARAMETER in text:
+                sheet = evaluate(parameter_expression(text, SHEET_PARAMETER), values)
+    if sheet is None:
+        raise MeasureError(f"the header sets no {SHEET_PARAMETER}")
+    if not models[0].is_file():
+        raise MeasureError(f"{models[0]}: no such file")
+    return body_coefficients(models[0].read_text(), sheet)
+
+
+def resistor_ratio(temp, coefficients, reference=TRIM_TEMP):
+    """R(temp) / R(reference) of a resistor body."""
+    tc1, tc2, tnom = coefficients
+    def factor(t):
+        return 1 + tc1 * (t - tnom) + tc2 * (t - tnom) ** 2
+    return factor(temp) / factor(reference)
+
+
+def scaled_residual(common, difference, found, ratio):
+    """c and d with the applied correction scaled by R(T)/R(27 C), which ngspice leaves out.
+
+    The DAC's voltage is a unit current through a resistor, so the correction follows the resistor.
+    """
+    gain = ratio - 1
+    return (common + found["cm_code"] * found["cm_step"] * gain,
+            difference - found["dm_code"] * found["dm_step"] * gain)
+
+
+# runs
+
+def run(folder, name, header, netlist, vdd, plateaus, temp=None):
+    text = search_deck(plateaus)
+    simulate(folder, name, transistor_deck(SEARCH_DECK, header, netlist, {"vdd": vdd}, text=text, temp=temp))
+    return readings(measure.read_table(Path(folder) / "trim.dat", ("level",)), plateaus)
+
+
+def search(folder, header, netlist, vdd):
+    return search_figures(run(Path(folder) / "search", "trim search", header, netlist, vdd, SEARCH))
+
+
+def residual_run(folder, header, netlist, vdd, found, temp=None):
+    plateaus = residual_plateaus(found["dm_code"], found["cm_code"])
+    label = "trim residual" + (f" at {temp:g} C" if temp is not None else "")
+    return residual(run(folder, label, header, netlist, vdd, plateaus, temp))
+
+
+def figures_of(found):
+    return {
+        "oa_mv": found["oa"] * 1e3,
+        "ob_mv": found["ob"] * 1e3,
+        "dm_step_uv": found["dm_step"] * 1e6,
+        "cm_step_uv": found["cm_step"] * 1e6,
+        "dm_range_mv": found["dm_range"] * 1e3,
+        "cm_range_mv": found["cm_range"] * 1e3,
+        "dm_code": found["dm_code"],
+        "cm_code": found["cm_code"],
+    }
+
+
+def trim_bench(folder, header, netlist, vdd, temperatures):
+    """The trim bench: search, residual, and at the temperatures given, the residual there."""
+    folder = Path(folder)
+    found = search(folder, header, netlist, vdd)
+    figures = figures_of(found)
+    common, difference = residual_run(folder / "residual", header, netlist, vdd, found)
+    figures.update(residual_c_mv=common * 1e3, residual_d_mv=difference * 1e3)
+    if temperatures:
+        coefficients = kit_coefficients(header)
+        for label, temp in temperatures:
+            common, difference = residual_run(folder / f"residual_{label}", header, netlist, vdd, found, temp)
+            scaled = scaled_residual(common, difference, found, resistor_ratio(temp, coefficients))
+            figures.update({f"residual_c_{label}_mv": common * 1e3, f"residual_d_{label}_mv": difference * 1e3,
+                            f"residual_c_{label}_scaled_mv": scaled[0] * 1e3, f"residual_d_{label}_scaled_mv": scaled[1] * 1e3})
+    return figures
+
+
+def rectify_bench(folder, header, netlist, vdd, amp=RECTIFY_AMP, freq=RECTIFY_FREQ):
+    """The search, then a rectify run with its codes."""
+    folder = Path(folder)
+    found = search(folder, header, netlist, vdd)
+    text = rectify_deck(found["dm_code"], found["cm_code"])
+    params = {"vdd": vdd, "amp": amp, "freq": freq}
+    simulate(folder / "rectify", "trimmed rectify", transistor_deck(RECTIFY_DECK, header, netlist, params, text=text))
+    rectified = measure.rectify(folder / "rectify")
+    return {"error_pct": rectified["error_pct"], "lobe_mismatch_pct": rectified["lobe_mismatch_pct"],
+            "split_mismatch_pct": rectified["split_mismatch_pct"], "dm_code": found["dm_code"], "cm_code": found["cm_code"]}
+
+
+USAGE = "usage: python3 -m thamax.trim search|rectify [AMP FREQ]  (run by signoff as a command bench, with SIGNOFF_* set)"
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv or argv[0] not in ("search", "rectify") or (argv[0] == "search" and len(argv) != 1) \
+            or (argv[0] == "rectify" and len(argv) not in (1, 3)):
+        print(USAGE, file=sys.stderr)
+        return 2
+    names = ("SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        print(f"trim: {', '.join(missing)} not set", file=sys.stderr)
+        return 1
+    folder, header, netlist = (os.environ[name] for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        if argv[0] == "search":
+            # The temperature residuals are read on the nominal die at tt alone.
+            nominal = os.environ["SIGNOFF_CORNER"] == "tt" and not os.environ.get("SIGNOFF_SEED")
+            figures = trim_bench(folder, header, netlist, vdd, (("cold", COLD), ("hot", HOT)) if nominal else ())
+        else:
+            amp, freq = (float(argv[1]), float(argv[2])) if len(argv) == 3 else (RECTIFY_AMP, RECTIFY_FREQ)
+            figures = rectify_bench(folder, header, netlist, vdd, amp, freq)
+    except (MeasureError, SimulationError, ValueError) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+    measure.print_figures(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
