@@ -11,8 +11,28 @@ vsup vdd 0 pwl(0 0 10u {vdd})
 vref vcm 0 1.0
 rsrc src in 10k
 ibias vdd ibias pwl(0 0 10u 5u)
-ndut vdd 0 in vcm ibias out $MODEL
+ndut vdd 0 in vcm ibias out trim_dm6 trim_dm5 trim_dm4 trim_dm3 trim_dm2 trim_dm1 trim_dm0
++ trim_cm6 trim_cm5 trim_cm4 trim_cm3 trim_cm2 trim_cm1 trim_cm0 hold_a hold_b $MODEL
 cload out 0 10p
+
+* trim and hold pins at code 0, holds off, each through 1 kOhm
+vpins pins 0 0
+rpin_trim_dm6 pins trim_dm6 1k
+rpin_trim_dm5 pins trim_dm5 1k
+rpin_trim_dm4 pins trim_dm4 1k
+rpin_trim_dm3 pins trim_dm3 1k
+rpin_trim_dm2 pins trim_dm2 1k
+rpin_trim_dm1 pins trim_dm1 1k
+rpin_trim_dm0 pins trim_dm0 1k
+rpin_trim_cm6 pins trim_cm6 1k
+rpin_trim_cm5 pins trim_cm5 1k
+rpin_trim_cm4 pins trim_cm4 1k
+rpin_trim_cm3 pins trim_cm3 1k
+rpin_trim_cm2 pins trim_cm2 1k
+rpin_trim_cm1 pins trim_cm1 1k
+rpin_trim_cm0 pins trim_cm0 1k
+rpin_hold_a pins hold_a 1k
+rpin_hold_b pins hold_b 1k
 
 .save v(src) v(vcm) v(out)
 .options reltol=1e-5 abstol=1e-13 vntol=1e-8 method=gear

@@ -22,6 +22,8 @@ set num_threads=1
 * Nothing moves inside a plateau, so the step may grow long there; every pin edge is a breakpoint.
 tran 20n $STOP 0 $MAX_STEP uic
 let level = v(out) - v(vcm)
+* Edges take steps finer than wrdata prints, so the record goes on the 20 ns grid first.
+linearize level
 set wr_singlescale
 set wr_vecnames
 wrdata trim.dat level

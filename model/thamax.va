@@ -2,9 +2,15 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module thamax(vdd, vss, in, vcm, ibias, out);
+module thamax(vdd, vss, in, vcm, ibias, out,
+              trim_dm6, trim_dm5, trim_dm4, trim_dm3, trim_dm2, trim_dm1, trim_dm0,
+              trim_cm6, trim_cm5, trim_cm4, trim_cm3, trim_cm2, trim_cm1, trim_cm0, hold_a, hold_b);
     inout vdd, vss, in, vcm, ibias, out;
+    input trim_dm6, trim_dm5, trim_dm4, trim_dm3, trim_dm2, trim_dm1, trim_dm0;
+    input trim_cm6, trim_cm5, trim_cm4, trim_cm3, trim_cm2, trim_cm1, trim_cm0, hold_a, hold_b;
     electrical vdd, vss, in, vcm, ibias, out;
+    electrical trim_dm6, trim_dm5, trim_dm4, trim_dm3, trim_dm2, trim_dm1, trim_dm0;
+    electrical trim_cm6, trim_cm5, trim_cm4, trim_cm3, trim_cm2, trim_cm1, trim_cm0, hold_a, hold_b;
     electrical splitter, node_a, node_b, follow;
 
     // splitter
@@ -21,6 +27,10 @@ module thamax(vdd, vss, in, vcm, ibias, out);
     parameter real rate = 14e6 from (0:inf);
     parameter real travel = 0.1 from (0:inf);
 
+    // trims, each step at out
+    parameter real step_dm = 60e-6;
+    parameter real step_cm = 60e-6;
+
     // pins
     parameter real supply_current = 120e-6;
     parameter real r_bias = 100e3 from (0:inf);
@@ -32,11 +42,14 @@ module thamax(vdd, vss, in, vcm, ibias, out);
     parameter real stiffness = 1e10 from (0:inf);
     parameter real knee = 1e-3 from (0:inf);
     parameter real smooth = 100 from (0:inf);
+    // A CMOS pin's level turns from 0 to 1 over about this much either side of vdd/2, without events.
+    parameter real logic_width = 20e-3 from (0:inf);
 
     (*desc="splitter output a", units="V"*) real splitter_a;
     (*desc="splitter output b", units="V"*) real splitter_b;
     real x, in_a, in_b, rate_a, rate_b, on_a, on_b, drive_a, drive_b, drive;
     real stop_a, stop_b;
+    real half, code_dm, code_cm, trim_a, trim_b, held_a, held_b;
 
     analog function real first_stage;
         input vid, rise, fall, gm;
@@ -63,7 +76,55 @@ module thamax(vdd, vss, in, vcm, ibias, out);
         end
     endfunction
 
+    analog function real level;
+        input pin, half, width;
+        real pin, half, width;
+        begin
+            level = 0.5 * (1 + tanh((pin - half) / width));
+        end
+    endfunction
+
+    analog function real code;
+        input sign, b5, b4, b3, b2, b1, b0;
+        real sign, b5, b4, b3, b2, b1, b0;
+        begin
+            code = (1 - 2 * sign) * (32 * b5 + 16 * b4 + 8 * b3 + 4 * b2 + 2 * b1 + b0);
+        end
+    endfunction
+
     analog begin
+        // trim and hold pins
+        half = V(vdd, vss) / 2;
+        code_dm = code(level(V(trim_dm6, vss), half, logic_width), level(V(trim_dm5, vss), half, logic_width),
+                       level(V(trim_dm4, vss), half, logic_width), level(V(trim_dm3, vss), half, logic_width),
+                       level(V(trim_dm2, vss), half, logic_width), level(V(trim_dm1, vss), half, logic_width),
+                       level(V(trim_dm0, vss), half, logic_width));
+        code_cm = code(level(V(trim_cm6, vss), half, logic_width), level(V(trim_cm5, vss), half, logic_width),
+                       level(V(trim_cm4, vss), half, logic_width), level(V(trim_cm3, vss), half, logic_width),
+                       level(V(trim_cm2, vss), half, logic_width), level(V(trim_cm1, vss), half, logic_width),
+                       level(V(trim_cm0, vss), half, logic_width));
+        held_a = level(V(hold_a, vss), half, logic_width);
+        held_b = level(V(hold_b, vss), half, logic_width);
+        // A DM code raises path a and lowers path b; a CM code raises both.
+        trim_a = code_dm * step_dm + code_cm * step_cm;
+        trim_b = -code_dm * step_dm + code_cm * step_cm;
+        I(trim_dm6, vss) <+ V(trim_dm6, vss) * 1e-12;
+        I(trim_dm5, vss) <+ V(trim_dm5, vss) * 1e-12;
+        I(trim_dm4, vss) <+ V(trim_dm4, vss) * 1e-12;
+        I(trim_dm3, vss) <+ V(trim_dm3, vss) * 1e-12;
+        I(trim_dm2, vss) <+ V(trim_dm2, vss) * 1e-12;
+        I(trim_dm1, vss) <+ V(trim_dm1, vss) * 1e-12;
+        I(trim_dm0, vss) <+ V(trim_dm0, vss) * 1e-12;
+        I(trim_cm6, vss) <+ V(trim_cm6, vss) * 1e-12;
+        I(trim_cm5, vss) <+ V(trim_cm5, vss) * 1e-12;
+        I(trim_cm4, vss) <+ V(trim_cm4, vss) * 1e-12;
+        I(trim_cm3, vss) <+ V(trim_cm3, vss) * 1e-12;
+        I(trim_cm2, vss) <+ V(trim_cm2, vss) * 1e-12;
+        I(trim_cm1, vss) <+ V(trim_cm1, vss) * 1e-12;
+        I(trim_cm0, vss) <+ V(trim_cm0, vss) * 1e-12;
+        I(hold_a, vss) <+ V(hold_a, vss) * 1e-12;
+        I(hold_b, vss) <+ V(hold_b, vss) * 1e-12;
+
         // input resistor to the summing node, which sits at vcm
         x = V(in, vcm);
         I(in, vss) <+ x / r_in;
@@ -75,17 +136,17 @@ module thamax(vdd, vss, in, vcm, ibias, out);
         I(splitter) <+ scale * (V(splitter) - x + ddt(V(splitter)) / (`M_TWO_PI * pole));
         splitter_a = V(vcm) + vcm_error + gain * V(splitter);
         splitter_b = V(vcm) + vcm_error - gain * V(splitter);
-        in_a = splitter_a + offset_a;
-        in_b = splitter_b + offset_b;
+        in_a = splitter_a + offset_a + trim_a;
+        in_b = splitter_b + offset_b + trim_b;
 
         // first stages
         rate_a = first_stage(in_a - V(follow), slew_rise, slew_fall, rate);
         rate_b = first_stage(in_b - V(follow), slew_rise, slew_fall, rate);
 
-        // A follower drives out once its node has travelled from the clamp to turn-on.
-        // With neither on, the sink pulls out down.
-        on_a = turned_on(V(node_a), travel, knee);
-        on_b = turned_on(V(node_b), travel, knee);
+        // A follower drives out once its node has travelled from the clamp to turn-on, and
+        // never while it is held. With neither on, the sink pulls out down.
+        on_a = turned_on(V(node_a), travel, knee) * (1 - held_a);
+        on_b = turned_on(V(node_b), travel, knee) * (1 - held_b);
         drive_a = on_a * rate_a - (1 - on_a) * slew_fall;
         drive_b = on_b * rate_b - (1 - on_b) * slew_fall;
         drive = 0.5 * (drive_a + drive_b + sqrt((drive_a - drive_b) * (drive_a - drive_b) + smooth * smooth));

@@ -63,7 +63,9 @@ def test_project_rows_and_their_netlists():
     core = spec.read(ROOT / "signoff/thamax_core.toml")
     limits = spec.read(ROOT / "signoff/thamax.limits.toml")
     assert [row.name for row in whole.rows] == [row.name for row in limits.rows] + \
-        ["startup_vcm_late", "common_offset_sigma", "common_offset", "balance_spread", "model_constants"]
+        ["startup_vcm_late", "common_offset_sigma", "common_offset", "balance_spread", "model_constants",
+         "trim_residual_c", "trim_residual_d", "trim_range_dm", "trim_range_cm", "trim_step_dm", "trim_step_cm",
+         "trimmed_small_signal"]
     assert [row.name for row in core.rows] == ["follower_win_phase_drawn"]
     assert whole.corners == ["tt", "slow_cold", "fast_hot", "slow_passives_low"]
     simulated = {row.name: characteristics.simulated(whole, row) for row in whole.rows}

@@ -38,6 +38,8 @@ CONSTANTS = {
     "rate": ("1/us", 1e6),
     "travel": ("mV", 1e-3),
     "supply_current": ("uA", 1e-6),
+    "step_dm": ("uV", 1e-6),
+    "step_cm": ("uV", 1e-6),
 }
 
 

@@ -7,7 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from thamax import fit, measure
+from thamax import fit, measure, trim
 from thamax.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -91,8 +91,8 @@ def transistor_deck(deck, header, netlist, params, text=None, temp=None):
     return "\n".join(lines) + "\n"
 
 
-def model_deck(deck, constants_file, model, params, periods=PERIODS):
-    text = Path(deck).read_text()
+def model_deck(deck, constants_file, model, params, periods=PERIODS, text=None):
+    text = Path(deck).read_text() if text is None else text
     for key, value in (("$CONSTANTS", constants_file), ("$MODEL", model), ("$OSDI", OSDI), ("$PERIODS", periods)):
         text = text.replace(key, str(value))
     lines = text.splitlines()
@@ -168,11 +168,20 @@ def fit_corner(folder, header, netlist, vdd):
     constants.update({key: core[key] for key in ("slew_rise", "slew_fall", "rate")})
     constants["travel"] = fit.bisect(lambda travel: crossing_deficit(folder / "crossing", constants, travel, core["crossing_amplitude"]),
                                      core["crossing_deficit"], *TRAVEL_RANGE)
+    found = trim.search(folder / "trim", header, netlist, vdd)
+    constants.update(step_dm=found["dm_step"], step_cm=found["cm_step"])
     return constants, core
 
 
+def model_trim(folder, constants_file, model, vdd):
+    """The trim search on the model, whose steps should read as its constants."""
+    text = trim.search_deck(trim.SEARCH, ROOT / "benches" / "model_trim.sp")
+    simulate(folder, f"model {model}, trim search", model_deck(ROOT / "benches" / "model_trim.sp", constants_file, model, {"vdd": vdd}, text=text))
+    return trim.search_figures(trim.readings(measure.read_table(Path(folder) / "trim.dat", ("level",)), trim.SEARCH))
+
+
 # Offsets and the common-mode error sit near zero, so their gaps are shown in mV and not ranked here
-RANKED = ("r_in", "gain", "pole", "slew_rise", "slew_fall", "rate", "travel", "supply_current")
+RANKED = ("r_in", "gain", "pole", "slew_rise", "slew_fall", "rate", "travel", "supply_current", "step_dm", "step_cm")
 
 
 def gaps(fitted, committed):
@@ -221,6 +230,9 @@ def bench(folder, corner, header, netlist, vdd, constants_file=CONSTANTS_FILE):
     figures["refit_error_pct"] = refit["error_pct"]
     figures["agreement_pct"] = shipped["error_pct"] - transistors["error_pct"]
     figures["refit_agreement_pct"] = refit["error_pct"] - transistors["error_pct"]
+    searched = model_trim(folder / "model_trim", constants_file, model, vdd)
+    figures["model_dm_step_uV"] = searched["dm_step"] / 1e-6
+    figures["model_cm_step_uV"] = searched["cm_step"] / 1e-6
     return figures
 
 

@@ -17,10 +17,10 @@ from pathlib import Path
 
 import numpy as np
 
-from thamax import measure
+from thamax import measure, model
 from thamax.measure import MeasureError, integrate
-from thamax.model import ROOT, SimulationError, simulate, transistor_deck
 
+ROOT = Path(__file__).resolve().parent.parent
 SEARCH_DECK = ROOT / "benches" / "trim.sp"
 RECTIFY_DECK = ROOT / "benches" / "trim_rectify.sp"
 FULL_CODE = 63
@@ -132,10 +132,10 @@ def windows(plateaus):
     return found
 
 
-def search_deck(plateaus):
+def search_deck(plateaus, deck=SEARCH_DECK):
     # The run goes one step past the last window, so the record covers it whatever step ends it.
     stop = HOLD_AT + sum(plateau.length for plateau in plateaus) + MAX_STEP
-    text = SEARCH_DECK.read_text()
+    text = Path(deck).read_text()
     for key, value in (("$PINS", pin_sources(plateaus)), ("$STOP", seconds(stop)), ("$MAX_STEP", seconds(MAX_STEP))):
         text = text.replace(key, value)
     return text
@@ -319,7 +319,7 @@ def scaled_residual(common, difference, found, ratio):
 
 def run(folder, name, header, netlist, vdd, plateaus, temp=None):
     text = search_deck(plateaus)
-    simulate(folder, name, transistor_deck(SEARCH_DECK, header, netlist, {"vdd": vdd}, text=text, temp=temp))
+    model.simulate(folder, name, model.transistor_deck(SEARCH_DECK, header, netlist, {"vdd": vdd}, text=text, temp=temp))
     return readings(measure.read_table(Path(folder) / "trim.dat", ("level",)), plateaus)
 
 
@@ -369,7 +369,7 @@ def rectify_bench(folder, header, netlist, vdd, amp=RECTIFY_AMP, freq=RECTIFY_FR
     found = search(folder, header, netlist, vdd)
     text = rectify_deck(found["dm_code"], found["cm_code"])
     params = {"vdd": vdd, "amp": amp, "freq": freq}
-    simulate(folder / "rectify", "trimmed rectify", transistor_deck(RECTIFY_DECK, header, netlist, params, text=text))
+    model.simulate(folder / "rectify", "trimmed rectify", model.transistor_deck(RECTIFY_DECK, header, netlist, params, text=text))
     rectified = measure.rectify(folder / "rectify")
     return {"error_pct": rectified["error_pct"], "lobe_mismatch_pct": rectified["lobe_mismatch_pct"],
             "split_mismatch_pct": rectified["split_mismatch_pct"], "dm_code": found["dm_code"], "cm_code": found["cm_code"]}
@@ -399,7 +399,7 @@ def main(argv=None):
         else:
             amp, freq = (float(argv[1]), float(argv[2])) if len(argv) == 3 else (RECTIFY_AMP, RECTIFY_FREQ)
             figures = rectify_bench(folder, header, netlist, vdd, amp, freq)
-    except (MeasureError, SimulationError, ValueError) as error:
+    except (MeasureError, model.SimulationError, ValueError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
     measure.print_figures(figures)

@@ -1,0 +1,32 @@
+thamax model_trim, the Verilog-A model at x = 0 while a tester steps its trim and hold pins
+.param vdd=1.8
+.include $CONSTANTS
+
+* as benches/trim.sp
+vsup vdd 0 pwl(0 0 10u {vdd})
+vref vcm 0 1.0
+rsrc vcm in 10k
+ibias vdd ibias pwl(0 0 10u 5u)
+ndut vdd 0 in vcm ibias out trim_dm6 trim_dm5 trim_dm4 trim_dm3 trim_dm2 trim_dm1 trim_dm0
++ trim_cm6 trim_cm5 trim_cm4 trim_cm3 trim_cm2 trim_cm1 trim_cm0 hold_a hold_b $MODEL
+cload out 0 10p
+
+* trim and hold pins through 1 kOhm, each plateau's levels written by thamax/trim.py
+$PINS
+
+.options reltol=1e-5 abstol=1e-13 vntol=1e-8 method=gear
+.save v(vcm) v(out)
+
+.control
+pre_osdi $OSDI
+set num_threads=1
+* Nothing moves inside a plateau, so the step may grow long there; every pin edge is a breakpoint.
+tran 20n $STOP 0 $MAX_STEP uic
+let level = v(out) - v(vcm)
+* Edges take steps finer than wrdata prints, so the record goes on the 20 ns grid first.
+linearize level
+set wr_singlescale
+set wr_vecnames
+wrdata trim.dat level
+.endc
+.end
