@@ -95,14 +95,22 @@ sweep: setup layout model
 
 # Rectify spread across mismatch, outside CI. A shorter trial run takes, for example,
 # make yield SPREAD_SAMPLES=3 SPREAD_CORNERS=tt. Failed runs are listed in the table and fail the target.
+# The trimmed spread runs the trim search on each sample first (make yield SPREAD_BENCHES=trim_rectify_spread
+# runs it alone), and its table goes beside the untrimmed one.
 SPREAD_SAMPLES ?= 30
 SPREAD_CORNERS ?= tt,slow_cold
+SPREAD_BENCHES ?= rectify_spread trim_rectify_spread
 SPREAD_RUNS := build/spread
 yield: setup layout
-	signoff sim -j $(JOBS) --out $(SPREAD_RUNS) --samples $(SPREAD_SAMPLES) --corner $(SPREAD_CORNERS) spread/thamax.toml rectify_spread \
+	signoff sim -j $(JOBS) --out $(SPREAD_RUNS) --samples $(SPREAD_SAMPLES) --corner $(SPREAD_CORNERS) spread/thamax.toml $(SPREAD_BENCHES) \
 		|| echo "yield: signoff sim exited non-zero; every sample is checked below"
-	$(PYTHON) -m thamax.spread spread/thamax.toml $(SPREAD_RUNS)/spec/rectify_spread doc/rectify_spread.rst doc/rectify_spread.png \
-		--samples $(SPREAD_SAMPLES) --corner $(SPREAD_CORNERS)
+	status=0; \
+	for bench in $(SPREAD_BENCHES); do \
+	  case $$bench in rectify_spread) doc=doc/rectify_spread;; trim_rectify_spread) doc=doc/rectify_spread_trimmed;; *) echo "yield: no table for $$bench" >&2; exit 1;; esac; \
+	  $(PYTHON) -m thamax.spread spread/thamax.toml $(SPREAD_RUNS)/spec/$$bench $$doc.rst $$doc.png \
+	    --samples $(SPREAD_SAMPLES) --corner $(SPREAD_CORNERS) --bench $$bench || status=1; \
+	done; \
+	exit $$status
 
 emg: setup model
 	$(PYTHON) -m thamax.emg build/emg doc/emg.png

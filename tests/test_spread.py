@@ -141,3 +141,22 @@ def test_command_with_no_runs_fails_for_every_sample(tmp_path):
     done = command(tmp_path / "none", tmp_path)
     assert done.returncode == 1
     assert "6 of 6 runs failed" in done.stderr
+
+
+def test_trimmed_samples_are_read_from_the_command_and_its_rectify_folder(tmp_path):
+    folder = spread.run_folder(tmp_path, "tt", TEN, 1)
+    write_run(folder / "rectify", TEN, (0.5, -0.2, 0.1))
+    (folder / "rectify" / "post.log").unlink()
+    (folder / "command.log").write_text("error_pct = 0.5\nlobe_mismatch_pct = -0.2\nsplit_mismatch_pct = 0.1\n"
+                                        "dm_code = -7\ncm_code = 3\n")
+    assert spread.read_sample(folder, TEN, "trim_rectify_spread") == \
+        {"error_pct": 0.5, "lobe_mismatch_pct": -0.2, "split_mismatch_pct": 0.1}
+    (folder / "command.log").unlink()
+    with pytest.raises((spread.MeasureError, spread.SpecError)):
+        spread.read_sample(folder, TEN, "trim_rectify_spread")
+
+
+def test_configuration_gives_the_trimmed_spread_the_same_plan():
+    chosen = spread.plan(CONFIGURATION, bench="trim_rectify_spread")
+    assert [(condition.amp, condition.freq) for condition in chosen.conditions] == [(0.1, 10e3), (0.01, 1e3)]
+    assert (chosen.count, chosen.corners) == (30, ["tt", "slow_cold"])

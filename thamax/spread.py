@@ -1,4 +1,4 @@
-"""Spread of the rectify bench across mismatch: every sample's figures, their statistics, a table and a plot."""
+"""Spread of the rectify bench across mismatch, untrimmed or trimmed: every sample's figures, their statistics, a table and a plot."""
 
 import argparse
 import math
@@ -17,6 +17,23 @@ from thamax.measure import MeasureError  # noqa: E402
 from thamax.spec import SpecError  # noqa: E402
 
 BENCH = "rectify_spread"
+
+
+@dataclass(frozen=True)
+class Layout:
+    """Where a spread bench leaves its record and its figures in a sample's folder, and how its table names it."""
+    record: str
+    log: str
+    title: str
+    ran: str
+
+
+# The trimmed bench is a command: its rectify run sits in a folder of its own, and it prints its figures itself.
+LAYOUTS = {
+    "rectify_spread": Layout("", "post.log", "Rectify spread across mismatch", "The rectify bench ran"),
+    "trim_rectify_spread": Layout("rectify", "command.log", "Trimmed rectify spread across mismatch",
+                                  "The trim search, then the rectify bench with its codes, ran"),
+}
 FIGURES = ("error_pct", "lobe_mismatch_pct", "split_mismatch_pct")
 STATISTICS = ("mean", "sigma", "least", "greatest")
 # benches/rectify.sp runs four whole periods past settling and start-up
@@ -60,11 +77,11 @@ class Plan:
     count: int
 
 
-def plan(configuration, count=None, corners=None):
+def plan(configuration, count=None, corners=None, bench=BENCH):
     """Conditions, corners and sample count of the configuration's rows on the spread bench, with overrides."""
-    rows = [row for row in spec.read(configuration).rows if row.bench == BENCH]
+    rows = [row for row in spec.read(configuration).rows if row.bench == bench]
     if not rows:
-        raise SpecError(f"{configuration}: no row on bench {BENCH}")
+        raise SpecError(f"{configuration}: no row on bench {bench}")
     conditions = []
     for row in rows:
         if set(row.at) != {"amp", "freq"}:
@@ -73,7 +90,7 @@ def plan(configuration, count=None, corners=None):
         if condition not in conditions:
             conditions.append(condition)
     if len({row.samples for row in rows}) != 1 or len({tuple(row.corners) for row in rows}) != 1:
-        raise SpecError(f"{configuration}: the rows on bench {BENCH} differ in samples or corners")
+        raise SpecError(f"{configuration}: the rows on bench {bench} differ in samples or corners")
     count = count or rows[0].samples
     if not count or count < 2:
         raise SpecError(f"a spread needs at least two samples, not {count}")
@@ -86,11 +103,14 @@ def run_folder(root, corner, condition, number):
     return Path(root) / re.sub(r"[^\w.+-]", "_", point)
 
 
-def read_sample(folder, condition):
-    """The figures that the post script printed, once the run is shown to be whole."""
+def read_sample(folder, condition, bench=BENCH):
+    """The figures that the post script or the command printed, once the run is shown to be whole."""
+    layout = LAYOUTS[bench]
     folder = Path(folder)
     if not folder.is_dir():
         raise MeasureError(f"no run folder {folder.name}")
+    figure_log = folder / layout.log
+    folder = folder / layout.record
     log = folder / "run.log"
     if not log.is_file():
         raise MeasureError("no run.log")
@@ -104,17 +124,17 @@ def read_sample(folder, condition):
     periods = round((stop - start) * freq)
     if periods != WINDOW_PERIODS:
         raise MeasureError(f"the record holds {periods} whole periods after start-up, not {WINDOW_PERIODS}")
-    return {name: samples.read_figure(folder / "post.log", name) for name in FIGURES}
+    return {name: samples.read_figure(figure_log, name) for name in FIGURES}
 
 
-def collect(root, chosen):
+def collect(root, chosen, bench=BENCH):
     found = []
     for corner in chosen.corners:
         for condition in chosen.conditions:
             for number in range(1, chosen.count + 1):
                 sample = Sample(corner, condition, number)
                 try:
-                    sample.figures = read_sample(run_folder(root, corner, condition, number), condition)
+                    sample.figures = read_sample(run_folder(root, corner, condition, number), condition, bench)
                 except (MeasureError, SpecError) as error:
                     sample.failure = str(error).replace(str(root) + "/", "")
                 found.append(sample)
@@ -155,25 +175,26 @@ def csv_cell(text):
     return '"' + str(text).replace('"', '""') + '"' if re.search(r'[,"]', str(text)) else str(text)
 
 
-def table(found, chosen, command):
+def table(found, chosen, command, bench=BENCH, image="rectify_spread.png"):
+    layout = LAYOUTS[bench]
     entries = summary(found, chosen)
     failed = [sample for sample in found if sample.failure]
     corners = chosen.corners[0] if len(chosen.corners) == 1 else "each of " + ", ".join(chosen.corners[:-1]) + " and " + chosen.corners[-1]
     lines = [
         f".. Generated by {command}; do not edit.",
         "",
-        "Rectify spread across mismatch",
-        "==============================",
+        layout.title,
+        "=" * len(layout.title),
         "",
-        f"The rectify bench ran {chosen.count} mismatch samples at {corners}, "
+        f"{layout.ran} {chosen.count} mismatch samples at {corners}, "
         f"at {' and at '.join(condition.label for condition in chosen.conditions)}, with the core extracted "
-        f"(``signoff sim spread/thamax.toml {BENCH}``). Every figure is in %, and none is gated.",
+        f"(``signoff sim spread/thamax.toml {bench}``). Every figure is in %, and none is gated.",
         "",
     ]
     if failed:
         lines += [f"{len(failed)} of {len(found)} runs failed. They are listed as failed below, "
                   "and the statistics are taken over the other runs.", ""]
-    lines += [".. image:: rectify_spread.png", "", "Statistics", "----------", "",
+    lines += [f".. image:: {image}", "", "Statistics", "----------", "",
               ".. csv-table::", "   :header: Corner, Condition, Figure, Samples, Mean, Sigma, Least, Greatest", ""]
     for entry in entries:
         cells = [entry["corner"], entry["condition"].label, entry["figure"], f"{entry['ran']} of {entry['of']}",
@@ -235,21 +256,22 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     parser = argparse.ArgumentParser(prog="python3 -m thamax.spread", description="the rectify spread's table and plot")
     parser.add_argument("configuration")
-    parser.add_argument("runs", help=f"signoff's folder of bench {BENCH}, spec/{BENCH} in the --out folder")
+    parser.add_argument("runs", help="signoff's folder of the bench, spec/BENCH in the --out folder")
     parser.add_argument("table")
     parser.add_argument("png")
     parser.add_argument("--samples", type=int, help="samples a corner, in place of the rows'")
     parser.add_argument("--corner", help="corners, with commas between them, in place of the rows'")
+    parser.add_argument("--bench", default=BENCH, choices=sorted(LAYOUTS), help=f"the spread bench, {BENCH} by default")
     arguments = parser.parse_args(argv)
     command = "make yield (python3 -m thamax.spread " + " ".join(argv) + ")"
     try:
-        chosen = plan(arguments.configuration, arguments.samples, arguments.corner and arguments.corner.split(","))
+        chosen = plan(arguments.configuration, arguments.samples, arguments.corner and arguments.corner.split(","), arguments.bench)
     except SpecError as error:
         print(f"spread: {error}", file=sys.stderr)
         return 1
-    found = collect(arguments.runs, chosen)
+    found = collect(arguments.runs, chosen, arguments.bench)
     Path(arguments.table).parent.mkdir(parents=True, exist_ok=True)
-    Path(arguments.table).write_text(table(found, chosen, command))
+    Path(arguments.table).write_text(table(found, chosen, command, arguments.bench, Path(arguments.png).name))
     plot(found, chosen, arguments.png, command)
     print("\n".join(report(found, chosen)))
     failed = sum(1 for sample in found if sample.failure)

@@ -375,13 +375,12 @@ def rectify_bench(folder, header, netlist, vdd, amp=RECTIFY_AMP, freq=RECTIFY_FR
             "split_mismatch_pct": rectified["split_mismatch_pct"], "dm_code": found["dm_code"], "cm_code": found["cm_code"]}
 
 
-USAGE = "usage: python3 -m thamax.trim search|rectify [AMP FREQ]  (run by signoff as a command bench, with SIGNOFF_* set)"
+USAGE = "usage: python3 -m thamax.trim search|rectify  (run by signoff as a command bench, with SIGNOFF_* set)"
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if not argv or argv[0] not in ("search", "rectify") or (argv[0] == "search" and len(argv) != 1) \
-            or (argv[0] == "rectify" and len(argv) not in (1, 3)):
+    if len(argv) != 1 or argv[0] not in ("search", "rectify"):
         print(USAGE, file=sys.stderr)
         return 2
     names = ("SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
@@ -397,7 +396,9 @@ def main(argv=None):
             nominal = os.environ["SIGNOFF_CORNER"] == "tt" and not os.environ.get("SIGNOFF_SEED")
             figures = trim_bench(folder, header, netlist, vdd, (("cold", COLD), ("hot", HOT)) if nominal else ())
         else:
-            amp, freq = (float(argv[1]), float(argv[2])) if len(argv) == 3 else (RECTIFY_AMP, RECTIFY_FREQ)
+            # A row's at = {amp, freq} reaches a command as SIGNOFF_AMP and SIGNOFF_FREQ.
+            amp = float(os.environ.get("SIGNOFF_AMP") or RECTIFY_AMP)
+            freq = float(os.environ.get("SIGNOFF_FREQ") or RECTIFY_FREQ)
             figures = rectify_bench(folder, header, netlist, vdd, amp, freq)
     except (MeasureError, model.SimulationError, ValueError) as error:
         print(f"trim: {error}", file=sys.stderr)
