@@ -11,7 +11,7 @@ ndut vdd 0 in vcm ibias out trim_dm6 trim_dm5 trim_dm4 trim_dm3 trim_dm2 trim_dm
 cload out 0 10p
 
 * trim and hold pins at code 0, holds off, each through 1 kOhm
-vpins pins 0 0
+vpins pins 0 pwl(0 0 10n 0)
 rpin_trim_dm6 pins trim_dm6 1k
 rpin_trim_dm5 pins trim_dm5 1k
 rpin_trim_dm4 pins trim_dm4 1k
