@@ -97,7 +97,7 @@ def test_every_pin_has_a_source_and_a_resistor_with_10_ns_edges():
         assert f"vpin_{pin} drive_{pin} 0 pwl(0 0 10u " in text
         assert f"rpin_{pin} drive_{pin} {pin} 1k" in text
     hold_b = next(line for line in text.splitlines() if line.startswith("vpin_hold_b"))
-    assert "100u 0 100.01u {vdd}" in hold_b
+    assert "130u 0 130.01u {vdd}" in hold_b
 
 
 def test_codes_from_power_up_follow_the_supply_ramp():

@@ -60,14 +60,17 @@ class Plateau:
     cm: int = 0
 
 
-# The first plateau opens at HOLD_AT and runs to 100 us: the slow CM correction settles about
-# 60 us after the supply ramp, as in the offset bench. Swapping the holds drops out by about
-# 0.1 V for a microsecond and kicks the splitter's common mode by about 1 mV, which the slow CM
-# correction takes out with a time constant near 6 us at tt, so the plateau after the one swap
-# lasts 40 us. A DM code settles on the fast loops. A CM code moves the slow CM correction
-# itself; 80 us is about ten time constants, or 1 uV left of a 7.6 mV step.
+# The first plateau opens at HOLD_AT and runs to 130 us. After the supply ramp the slow CM
+# correction comes in with a time constant near 7 us, and at 85 C it was still 4 uV short at
+# 100 us, where the offset bench's windows end. Swapping the holds drops out by about 0.1 V for a
+# microsecond and kicks the splitter's common mode by about 1 mV, which the slow CM correction
+# takes out again, so the plateau after the one swap lasts 40 us. A DM code settles on the fast
+# loops. A CM code moves the slow CM correction itself; 80 us is about ten time constants, or
+# 1 uV left of a 7.6 mV step.
+START_UP = 110e-6
+
 SEARCH = (
-    Plateau("ob", 80e-6, "a"),
+    Plateau("ob", START_UP, "a"),
     Plateau("oa", 40e-6, "b"),
     Plateau("oa_dm_up", 30e-6, "b", dm=FULL_CODE),
     Plateau("oa_dm_down", 30e-6, "b", dm=-FULL_CODE),
@@ -77,7 +80,7 @@ SEARCH = (
 
 
 def residual_plateaus(dm, cm):
-    return (Plateau("ob", 80e-6, "a", dm, cm), Plateau("oa", 40e-6, "b", dm, cm))
+    return (Plateau("ob", START_UP, "a", dm, cm), Plateau("oa", 40e-6, "b", dm, cm))
 
 
 # codes and pins
