@@ -1,10 +1,4 @@
-"""The trim search, run as a production tester would run it on each die.
-
-One transient at x = 0 holds each follower off in turn and steps both trims to their full codes, which
-gives the paths' offsets oa and ob at out and each trim's step and range. The codes that null the common
-offset c and the difference d follow from those readings, and a second run with the codes applied reads
-what is left of c and d. The trim_rectify bench then rectifies a small signal with the same codes.
-"""
+"""The trim search of a production tester: both paths read at x = 0, the codes that null c and d, and what is left."""
 
 import ast
 import math
