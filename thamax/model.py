@@ -166,10 +166,10 @@ def fit_corner(folder, header, netlist, vdd):
     simulate(folder / "core", "transistors, core alone", transistor_deck(ROOT / "benches" / "model_core.sp", header, netlist, params))
     core = fit.core(measure.read_table(folder / "core" / "model_core.dat", ("ina", "inb", "out")))
     constants.update({key: core[key] for key in ("slew_rise", "slew_fall", "rate")})
-    constants["travel"] = fit.bisect(lambda travel: crossing_deficit(folder / "crossing", constants, travel, core["crossing_amplitude"]),
-                                     core["crossing_deficit"], *TRAVEL_RANGE)
     found = trim.search(folder / "trim", header, netlist, vdd)
     constants.update(step_dm=found["dm_step"], step_cm=found["cm_step"])
+    constants["travel"] = fit.bisect(lambda travel: crossing_deficit(folder / "crossing", constants, travel, core["crossing_amplitude"]),
+                                     core["crossing_deficit"], *TRAVEL_RANGE)
     return constants, core
 
 
