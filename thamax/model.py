@@ -7,7 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from thamax import fit, measure
+from thamax import fit, measure, trim
 from thamax.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -68,16 +68,21 @@ def param_line(params):
     return ".param " + " ".join(f"{key}={value}" for key, value in params.items())
 
 
-def transistor_deck(deck, header, netlist, params):
-    """A bench deck with the sign-off header and netlist in place of our own cells."""
+def transistor_deck(deck, header, netlist, params, text=None, temp=None):
+    """A bench deck with the sign-off header and netlist in place of our own cells.
+
+    text, when given, stands for the deck file's contents, and temp replaces the corner's temperature.
+    """
     netlist_text = Path(netlist).read_text()
     cells = f".include {header}\n.include {netlist}\n{parents(netlist_text)}"
     lines = []
-    for line in Path(deck).read_text().splitlines():
+    for line in (Path(deck).read_text() if text is None else text).splitlines():
         if line.strip() in (PARENT_INCLUDE, BIAS_INCLUDE):
             lines.append(cells)
         elif line.strip().lower() == ".end":
             lines.append(param_line(params))
+            if temp is not None:
+                lines.append(f".temp {temp:g}")
             lines.append(line)
         else:
             lines.append(line)
@@ -86,8 +91,8 @@ def transistor_deck(deck, header, netlist, params):
     return "\n".join(lines) + "\n"
 
 
-def model_deck(deck, constants_file, model, params, periods=PERIODS):
-    text = Path(deck).read_text()
+def model_deck(deck, constants_file, model, params, periods=PERIODS, text=None):
+    text = Path(deck).read_text() if text is None else text
     for key, value in (("$CONSTANTS", constants_file), ("$MODEL", model), ("$OSDI", OSDI), ("$PERIODS", periods)):
         text = text.replace(key, str(value))
     lines = text.splitlines()
@@ -161,13 +166,22 @@ def fit_corner(folder, header, netlist, vdd):
     simulate(folder / "core", "transistors, core alone", transistor_deck(ROOT / "benches" / "model_core.sp", header, netlist, params))
     core = fit.core(measure.read_table(folder / "core" / "model_core.dat", ("ina", "inb", "out")))
     constants.update({key: core[key] for key in ("slew_rise", "slew_fall", "rate")})
+    found = trim.search(folder / "trim", header, netlist, vdd)
+    constants.update(step_dm=found["dm_step"], step_cm=found["cm_step"])
     constants["travel"] = fit.bisect(lambda travel: crossing_deficit(folder / "crossing", constants, travel, core["crossing_amplitude"]),
                                      core["crossing_deficit"], *TRAVEL_RANGE)
     return constants, core
 
 
+def model_trim(folder, constants_file, model, vdd):
+    """The trim search on the model, whose steps should read as its constants."""
+    text = trim.search_deck(trim.SEARCH, ROOT / "benches" / "model_trim.sp")
+    simulate(folder, f"model {model}, trim search", model_deck(ROOT / "benches" / "model_trim.sp", constants_file, model, {"vdd": vdd}, text=text))
+    return trim.search_figures(trim.readings(measure.read_table(Path(folder) / "trim.dat", ("level",)), trim.SEARCH))
+
+
 # Offsets and the common-mode error sit near zero, so their gaps are shown in mV and not ranked here
-RANKED = ("r_in", "gain", "pole", "slew_rise", "slew_fall", "rate", "travel", "supply_current")
+RANKED = ("r_in", "gain", "pole", "slew_rise", "slew_fall", "rate", "travel", "supply_current", "step_dm", "step_cm")
 
 
 def gaps(fitted, committed):
@@ -216,6 +230,9 @@ def bench(folder, corner, header, netlist, vdd, constants_file=CONSTANTS_FILE):
     figures["refit_error_pct"] = refit["error_pct"]
     figures["agreement_pct"] = shipped["error_pct"] - transistors["error_pct"]
     figures["refit_agreement_pct"] = refit["error_pct"] - transistors["error_pct"]
+    searched = model_trim(folder / "model_trim", constants_file, model, vdd)
+    figures["model_dm_step_uV"] = searched["dm_step"] / 1e-6
+    figures["model_cm_step_uV"] = searched["cm_step"] / 1e-6
     return figures
 
 
