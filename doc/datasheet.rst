@@ -1,7 +1,7 @@
 thamax datasheet
 ================
 
-thamax is a full-wave precision rectifier without diodes, for the EMG envelope channel of a wearable biopotential chip in SKY130 (sky130A). It takes a single-ended input x around a 1.0 V common mode and drives vcm + \|x\| into 10 pF. Inputs from 10 to 300 mV peak and up to 10 kHz are rectified through a 10 kOhm source, from a supply of 1.62 to 1.98 V and over -20 to 85 C. Offsets are untrimmed.
+thamax is a full-wave precision rectifier without diodes, for the EMG envelope channel of a wearable biopotential chip in SKY130 (sky130A). It takes a single-ended input x around a 1.0 V common mode and drives vcm + \|x\| into 10 pF. Inputs from 10 to 300 mV peak and up to 10 kHz are rectified through a 10 kOhm source, from a supply of 1.62 to 1.98 V and over -20 to 85 C. The offsets of each die are nulled at test by two on-chip trim DACs, whose codes the chip's register file holds.
 
 A fully differential splitter turns the input into an antiphase pair, outp = vcm + x and outn = vcm - x. A winner-takes-all core of two NMOS-input Miller followers passes the higher of the two to one output, so the output is vcm + \|x\|. The loser's first stage is held by a clamp close to turn-on, so that it takes over quickly at each zero crossing.
 
@@ -16,6 +16,9 @@ Block diagram
                                       | OTA, CT-CMFB,   |----------------->+-- follower b --+-- PMOS CS --+
                                       | Rf || Cf        |                     thamax_core      shared NMOS sink
                                       +-----------------+
+                                      | trim pairs      |                     hold_a, hold_b
+                                      +--------+--------+
+   thamax_trim: two DACs, sign + 6 bits <-- trim_dm[6:0], trim_cm[6:0]; inverters for hold_a, hold_b
    ibias 5 uA --> thamax_bias --> nbias, ncas, pbias, pcas, vclamp to every block
 
 .. list-table:: Blocks
@@ -26,7 +29,9 @@ Block diagram
    * - thamax_bias
      - reference diode for the 5 uA input, wide-swing cascode bias lines, and the clamp reference line
    * - thamax_splitter_ota
-     - fully differential two-stage OTA: NMOS-input folded cascode, NMOS common-source outputs, Miller capacitors with zero resistors, continuous-time CMFB sensed through res_xhigh_po
+     - fully differential two-stage OTA: NMOS-input folded cascode, NMOS common-source outputs, Miller capacitors with zero resistors, continuous-time CMFB sensed through res_xhigh_po with a slow CM correction, and the DM and CM trim pairs
+   * - thamax_trim
+     - two DACs of a sign and a 6-bit magnitude that set the trim pairs' gate differences, and the inverters of the hold pins
    * - thamax_splitter_res
      - Rin (450 kOhm), Rref (460 kOhm), two Rf (920 kOhm) and two Cf (0.78 pF)
    * - thamax_core
@@ -57,7 +62,7 @@ Pins
    * - vcm
      - input
      - 1.0 V
-     - reference arm and CMFB reference, no dc current
+     - reference arm, CMFB reference and the trim resistors' reference; sources 0.98 uA of dc current into the trim DACs
    * - ibias
      - input
      - 5 uA into the pin
@@ -66,6 +71,18 @@ Pins
      - output
      - vcm to vcm + 0.3 V
      - into 10 pF
+   * - trim_dm[6:0]
+     - CMOS input
+     - 0 or vdd
+     - DM trim code, bit 6 the sign (high is negative), 0 untrimmed; a positive code raises outp and lowers outn
+   * - trim_cm[6:0]
+     - CMOS input
+     - 0 or vdd
+     - CM trim code of the same form; a positive code raises both
+   * - hold_a, hold_b
+     - CMOS input
+     - 0 or vdd
+     - test modes, high holds that follower's output device off; low in operation
 
 Operating conditions
 --------------------
