@@ -128,12 +128,12 @@ xcmttail4 cmtm4 nbias cmtm3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.6 ad=0.1218 a
 xcmttail5 cmttail nbias cmtm4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcmtp a1dref cmp cmttail vss sky130_fd_pr__nfet_01v8 w=20 l=10 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ a fifth of xa1ref
 xcmtn a1dsen cmn cmttail vss sky130_fd_pr__nfet_01v8 w=20 l=10 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ a fifth of xa1sen
-xr1sen vdd a1dsen vss sky130_fd_pr__res_xhigh_po w=0.69 l=1800 $ 5.7 MOhm, 0.7 V drop for a gain near 17, the steering tail keeps 0.22 V at slow_cold
-xr1ref vdd a1dref vss sky130_fd_pr__res_xhigh_po w=0.69 l=1800 $ as xr1sen
+xr1sen vdd a1dsen vss sky130_fd_pr__res_xhigh_po w=0.69 l=1650 $ 5.2 MOhm, 0.7 V drop with the CM trim pair's current, gain near 16
+xr1ref vdd a1dref vss sky130_fd_pr__res_xhigh_po w=0.69 l=1650 $ as xr1sen
 xcaux a1dsen a1dref sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, dominant pole of the slow path, slow enough to ride out start-up
 xcortail cortail nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.15 uA, a sixth of the fast pair's tail
-xcorsen cmpsensrc a1dref cortail vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ on the cascode sources, so it stays saturated
-xcorref cmprefsrc a1dsen cortail vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xcorsen
+xcorsen cmpsensrc a1dref cortail vss sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide for a low VGS, so the tail keeps its VDSAT at slow_cold with the resistors' coefficient
+xcorref cmprefsrc a1dsen cortail vss sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as xcorsen
 
 * CM loop lag-lead
 xrcz cmfb cmzero vss sky130_fd_pr__res_xhigh_po w=0.69 l=25.4 $ 80 kOhm, sets the CM crossover

@@ -55,26 +55,40 @@ def test_a_poly_resistor_without_length_fails():
         tc.scaled_line("xr a b vss sky130_fd_pr__res_xhigh_po w=0.69", 1.1)
 
 
-def test_tail_voltages_from_a_raw_file():
-    assert tc.tail_headroom(CASES / "settled.raw") == {"xa1tail": 0.428, "xcortail": 0.062}
+def test_tail_deck_adds_an_operating_point_before_the_end():
+    deck = tc.tail_deck((CASES / "settled.sp").read_text())
+    assert deck.count(".end\n") == 1 and deck.rstrip().endswith(".end")
+    assert deck.index(".nodeset") < deck.index(".control") < deck.index("op\n")
+    assert "print v(xota.cortail) @m.xota.xcortail.msky130_fd_pr__nfet_01v8[vdsat]" in deck
 
 
-def test_tail_check_fails_on_a_tail_out_of_saturation(tmp_path):
-    folder = tmp_path / "slow_cold"
-    folder.mkdir()
-    (folder / "settled.raw").write_text((CASES / "settled.raw").read_text())
+def test_tail_headroom_from_a_log():
+    found = tc.tail_headroom((CASES / "tails.log").read_text())
+    assert found == {"xa1tail": (0.4268548, 0.1072236), "xcortail": (0.09793892, 0.1139645)}
+
+
+def test_a_tail_under_its_vdsat_fails_the_check(tmp_path, monkeypatch):
+    monkeypatch.setattr(tc, "check_tails", lambda folder: tc.tail_headroom((CASES / "tails.log").read_text()))
     assert tc.main(["tc", "tails", str(tmp_path), "slow_cold"]) == 1
 
 
-def test_a_raw_file_without_the_tails_fails(tmp_path):
-    raw = tmp_path / "settled.raw"
-    raw.write_text((CASES / "settled.raw").read_text().replace("xota.cortail", "xota.other"))
-    with pytest.raises(tc.TcError):
-        tc.tail_headroom(raw)
+def test_tails_in_saturation_pass(tmp_path, monkeypatch):
+    monkeypatch.setattr(tc, "check_tails", lambda folder: {"xa1tail": (0.43, 0.11), "xcortail": (0.15, 0.11)})
+    assert tc.main(["tc", "tails", str(tmp_path), "slow_cold"]) == 0
 
 
-def test_a_truncated_raw_file_fails(tmp_path):
-    raw = tmp_path / "settled.raw"
-    raw.write_text((CASES / "settled.raw").read_text().rsplit("0.062", 1)[0])
+def test_a_log_without_a_tail_fails():
+    text = (CASES / "tails.log").read_text().replace("xota.cortail", "xota.other")
     with pytest.raises(tc.TcError):
-        tc.tail_headroom(raw)
+        tc.tail_headroom(text)
+
+
+def test_a_garbled_value_fails():
+    text = (CASES / "tails.log").read_text().replace("1.139645e-01", "1.13x9645")
+    with pytest.raises(tc.TcError):
+        tc.tail_headroom(text)
+
+
+def test_a_missing_run_fails(tmp_path):
+    with pytest.raises(OSError):
+        tc.check_tails(tmp_path)

@@ -1,5 +1,5 @@
 """Netlist copies with res_xhigh_po lengths scaled by the kit's temperature coefficient, and the
-slow CM path's tail headroom read from the runs made on them (make tc-crossings).
+slow CM path's tails' VDS against their VDSAT in the runs made on them (make tc-crossings).
 
 ngspice drops the coefficient of the kit's resistor card, so every resistor simulates at its
 25 C value. A copy scales each body length by R(T)/R(25 C) at its corner's temperature and sheet
@@ -11,6 +11,7 @@ resistance, which the corner's own simulation then sees as the right resistance.
 
 import os
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -21,10 +22,10 @@ DEVICE = "sky130_fd_pr__res_xhigh_po"
 LENGTH_LOSS = 0.0592
 SHEET_FILES = {"high": "parameters_res_high.spice", "low": "parameters_res_low.spice", None: "parameters_res_nom.spice"}
 
-# slow CM path's tails, with the headroom a long device in weak inversion needs
+# slow CM path's tails, read from an operating point of splitter_loops' settled deck
 TAILS = {"xa1tail": "a1tail", "xcortail": "cortail"}
 TAIL_PREFIX = "xota."
-SATURATION_V = 0.1
+MOSFET = "msky130_fd_pr__nfet_01v8"
 
 
 class TcError(Exception):
@@ -152,29 +153,40 @@ def write_copies(config, out, corners, sources=None, kit=KIT, root=spec.ROOT):
     return factors
 
 
-def node_voltages(raw):
-    """Names and first values of the variables of an ascii raw file."""
-    text = Path(raw).read_text(errors="replace")
-    names = re.findall(r"^\s*\d+\s+(\S+)\s+\S+\s*$", text.split("Values:", 1)[0].split("Variables:", 1)[-1], re.M)
-    values_text = text.split("Values:", 1)
-    if not names or len(values_text) < 2:
-        raise TcError(f"{raw}: no variables or no values")
-    numbers = values_text[1].split()
-    if len(numbers) < len(names) + 1:
-        raise TcError(f"{raw}: fewer values than variables")
-    values = [float(number) for number in numbers[1:len(names) + 1]]
-    return dict(zip((name.lower() for name in names), values))
+def tail_deck(settled_text):
+    """The settled deck with an operating point that prints each tail's VDS and VDSAT."""
+    lines = [line for line in settled_text.splitlines() if line.strip().lower() != ".end"]
+    prints = []
+    for device, node in TAILS.items():
+        prints.append(f"print v({TAIL_PREFIX}{node}) @m.{TAIL_PREFIX}{device}.{MOSFET}[vdsat]")
+    return "\n".join(lines + [".control", "set num_threads=1", "op", *prints, ".endc", ".end", ""])
 
 
-def tail_headroom(raw):
-    voltages = node_voltages(raw)
+def tail_headroom(log_text):
+    """VDS and VDSAT of each tail from the log of a tail deck."""
     found = {}
     for device, node in TAILS.items():
-        key = f"v({TAIL_PREFIX}{node})"
-        if key not in voltages:
-            raise TcError(f"{raw}: no {key}")
-        found[device] = voltages[key]
+        vds = re.search(rf"^v\({re.escape(TAIL_PREFIX + node)}\)\s*=\s*(\S+)", log_text, re.M | re.I)
+        vdsat = re.search(rf"^@m\.{re.escape(TAIL_PREFIX + device)}\.{MOSFET}\[vdsat\]\s*=\s*(\S+)", log_text, re.M | re.I)
+        if not vds or not vdsat:
+            raise TcError(f"no VDS or VDSAT of {device} in the log")
+        try:
+            found[device] = (float(vds.group(1)), float(vdsat.group(1)))
+        except ValueError:
+            raise TcError(f"{device}: unreadable VDS or VDSAT") from None
     return found
+
+
+def check_tails(folder):
+    """Runs the tail deck beside a splitter_loops run's settled deck and reads it."""
+    folder = Path(folder)
+    deck = folder / "tails.sp"
+    deck.write_text(tail_deck((folder / "settled.sp").read_text()))
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=600)
+    (folder / "tails.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise TcError(f"{deck}: ngspice exited with {result.returncode}")
+    return tail_headroom(result.stdout)
 
 
 def main(argv):
@@ -187,10 +199,10 @@ def main(argv):
     if len(argv) >= 4 and argv[1] == "tails":
         status = 0
         for corner in argv[3:]:
-            for device, voltage in tail_headroom(Path(argv[2]) / corner / "settled.raw").items():
-                verdict = "saturated" if voltage >= SATURATION_V else "OUT OF SATURATION"
-                print(f"{corner}: {device} drain at {1000 * voltage:.0f} mV, {verdict}")
-                status |= voltage < SATURATION_V
+            for device, (vds, vdsat) in check_tails(Path(argv[2]) / corner).items():
+                verdict = "saturated" if vds >= vdsat else "OUT OF SATURATION"
+                print(f"{corner}: {device} VDS {1000 * vds:.0f} mV, VDSAT {1000 * vdsat:.0f} mV, {verdict}")
+                status |= vds < vdsat
         return status
     print(__doc__.split("\n\n")[-1], file=sys.stderr)
     return 2
