@@ -426,13 +426,13 @@ A 5 % long Rf on the outn side (``tests/faults/rf_long.patch``) moved the transi
 Offset trim
 -----------
 
-Each trim is a DAC of a sign and a 6-bit magnitude (``thamax_trim_dac`` in ``spice/thamax_trim.sp``) that sets the gate difference Vt of an auxiliary pair. The DM pair sits beside the splitter's input pair on the folding nodes, and the CM pair beside the slow CM correction's preamplifier. Each pair is a fraction of the pair it trims, at the same density and length, so the correction is that fraction of Vt at every corner. The DM pair is 0.13 of the input pair (W = 26, L = 4, 0.95 uA of tail), and both folding sources carry half of its tail more, so the controlled sinks keep their share. The CM pair is a fifth of the preamplifier (W = 20, L = 10, nf = 2), with a tail of five of the preamplifier's tail devices in series (48 nA). Its drain current takes about 0.14 V more from the preamplifier's 5.7 MOhm loads, which the steering pair's tail still clears at slow_cold.
+Each trim is a DAC of a sign and a 6-bit magnitude (``thamax_trim_dac`` in ``spice/thamax_trim.sp``) that sets the gate difference Vt of an auxiliary pair. The DM pair sits beside the splitter's input pair on the folding nodes, and the CM pair beside the slow CM correction's preamplifier. Each pair is a fraction of the pair it trims, at the same density and length, so the correction is that fraction of Vt at every corner. The DM pair is 0.13 of the input pair (W = 26, L = 4, 0.95 uA of tail), and both folding sources carry half of its tail more, so the controlled sinks keep their share. The CM pair is a fifth of the preamplifier (W = 20, L = 10, nf = 2), with a tail of five of the preamplifier's tail devices in series (48 nA). Its drain current adds a fifth to the current in the preamplifier's loads, which are 5.2 MOhm (from 5.7) so that their drop stays near 0.7 V, and the steering pair is 40/4 (from 4/4) for a lower VGS. Both changes came from ``make tc-crossings`` (see the design failures).
 
 Vt is the current of the units that are on times a 54 kOhm resistor of res_xhigh_po, so it follows the resistor's corner (and in silicon its temperature coefficient, which ngspice drops). A unit is an nfet_01v8 of W = 2 and L = 20 at 7.8 nA, and bit k is one device of 2^k units. The units' gates hang on a diode of 32 units fed with 250 nA from a stack of four W = 1, L = 1 pfets on pbias. In a sweep of the bias alone at the four corners that stack stayed within 3 % of its tt current, while a single W = 0.42, L = 20 device on pbias moved from 30 to 49 nA. Every unit conducts at every code. A PMOS pair steers its drain to the sum node, whose current flows from vcm through the step resistor, or straight to vcm. The sign swaps which of the sum node and a quiet node (its own 54 kOhm to vcm, never any current) drives each output. At code 0 no current reaches either resistor, so both outputs sit on vcm (Vt read 0.002 uV at tt). The vcm pin supplies 63 units (0.49 uA) for each DAC at every code.
 
 A unit of 40 um2 has a current sigma near 1.6 %, so the carry from 31 to 32, with 63 units' mismatch in it, has a DNL sigma near 0.13 LSB. The trim_dac bench steps both DACs through all 127 codes in one transient and reads Vt at the end of each 2 us code. Over 30 samples at tt the least step read 303 uV for DM and 318 uV for CM, against a mean step of 390 to 478 uV (``signoff sim signoff/thamax.toml trim_dac --corner tt --samples 30``). The mean step's own sigma is 4 % across samples, mostly the reference stack's mismatch, which the trim search measures on each die.
 
-The step at out was read from a short deck of the whole circuit at x = 0 with hold_b high, stepping code +63, -63 and +1 of each trim after the 90 us settling:
+The step and range at out come from the trim bench of the sign-off run of commit 16f8049, which reads codes +63 and -63 of each trim on the nominal die (next section):
 
 .. list-table::
    :header-rows: 1
@@ -443,31 +443,79 @@ The step at out was read from a short deck of the whole circuit at x = 0 with ho
      - CM range (mV)
      - CM mean step (uV)
    * - tt
-     - +4.22 / -4.22
-     - 67.0
-     - +3.90 / -3.90
-     - 61.9
+     - 4.22
+     - 66.9
+     - 3.95
+     - 62.7
    * - slow_cold
-     - +4.28 / -4.26
+     - 4.27
      - 67.8
-     - +4.31 / -4.29
-     - 68.3
+     - 4.44
+     - 70.6
    * - fast_hot
-     - +4.04 / -4.04
+     - 4.04
      - 64.1
-     - +3.34 / -3.34
-     - 53.1
+     - 3.37
+     - 53.5
    * - slow_passives_low
-     - +3.19 / -3.18
+     - 3.18
      - 50.5
-     - +3.18 / -3.18
-     - 50.5
+     - 3.22
+     - 51.2
 
-The mean step is the span from -63 to +63 over 126 codes. The pair's tanh compression takes about 5 % off the full-code step at -20 C, so the step near code 0 is larger than the mean. slow_cold and slow_passives_low differ only in the resistors (2300 against 1700 ohm/sq), so the window between the 80 uV step and the 3 mV range is set by that ratio and the compression together. With about 5 % of compression at -20 C the step near code 0 at slow_cold is near 71 uV for DM and 72 uV for CM by hand, and the range at slow_passives_low holds 6 % above 3 mV.
+The range is the lesser of the two half spans, and the mean step is the span from -63 to +63 over 126 codes. The pair's tanh compression takes about 5 % off the full-code step at -20 C, so the step near code 0 is larger than the mean. slow_cold and slow_passives_low differ only in the resistors (2300 against 1700 ohm/sq), so the window between the 80 uV step and the 3 mV range is set by that ratio and the compression together. With about 5 % of compression at -20 C the step near code 0 at slow_cold is near 71 uV for DM and 74 uV for CM by hand, and the range at slow_passives_low holds 6 % above 3 mV.
 
 From vdd the two DACs take 0.29 uA each (the reference stack and the kick's sense leg), and the pairs 0.95 and 0.05 uA, about 1.6 uA in all at every code. The rectify bench at tt on the schematic reads 220.2 uW against 217.5 uW before.
 
 At code 0 the pairs add their own mismatch. The DM pair's 0.47 mV of gate difference sigma moves each path by about 0.16 of it, 0.075 mV at out, and d by as much, so path_offset gains 0.15 mV in quadrature with 0.83 mV (0.84 mV). The CM pair's 0.34 mV moves c by about 0.15 of it, 0.05 mV in quadrature with 0.45 mV (0.453 mV).
+
+Trim search
+-----------
+
+The trim bench (``thamax/trim.py``, a command bench of signoff/thamax.toml) is the test program of a production tester. It runs its decks through signoff's header and netlist, so each sample keeps its own mismatch. One transient of the whole circuit at x = 0 (in at vcm through 10 kOhm, 10 pF on out, the offset bench's supply ramp and bias) steps through six states and averages out - vcm over the last 10 us of each plateau. hold_a comes first, to 130 us, and reads ob. hold_b follows for 40 us and reads oa. With hold_b held, DM +63 and -63 get 30 us each and CM +63 and -63 get 80 us each, because a CM code moves the slow CM correction, whose closed-loop time constant is about 6 us. Each window is read as two halves, and the run fails if they differ by more than 3 uV (a twentieth of a step). A dc reading takes a maximum time step of 1 us, which gave the same readings as 100 ns to 1e-8 V.
+
+From the readings, c = (oa + ob)/2 and d = (ob - oa)/2, and each step is its span over 126 codes. The codes are -c over the CM step and d over the DM step, rounded and clipped to +/-63. A second run with those codes reads the residual c and d from one hold_a and one hold_b plateau. At tt on the nominal die the residual run is repeated at -20 and 85 C with the codes found at 27 C, once as simulated and once with the applied correction scaled by R(T)/R(27 C) - 1 from the kit's resbody card (tc1 = -2470 ppm/K and tc2 = 2.7e-6 at the nominal sheet resistance), which ngspice drops.
+
+A hold reads a path's offset with the other follower's output device off, so its winner carries the whole sink, as at the offset bench's x = +/-20 mV. In normal play at x = 0 the clamped loser still carries 4 to 8 uA, and the hold bench reads out within 16 to 45 uV of the plain winner (see above). That gap is part of what the residual rows hold.
+
+In the sign-off run of commit 16f8049 the nominal die's residuals are within 0.01 mV at every corner. Over the 30 samples at tt the residual c spans -0.044 to +0.055 mV and d -0.045 to +0.048 mV, against 0.1 mV. The codes found span -18 to +10 for DM and -13 to +18 for CM, and the steps read on each die 61 to 72 uV for DM and 54 to 74 uV for CM. The residual c exceeds half a step on several samples (0.055 mV at most, against about 0.03 mV), because the DAC's steps near code 0 differ from the mean step that the search divides by, and because a hold reads each path with the whole sink. A second step of the search from the residual run would pull it in, at the cost of a third run a sample. On the nominal die the trim at 27 C moves by +0.015 mV of c at -20 C and -0.017 mV at 85 C once the coefficient is applied (as simulated, +0.003 and +0.041 mV). The nominal die's correction is only two codes. For a correction of k codes the coefficient moves out by k times the step times R(T)/R(27 C) - 1, +11.7 % at -20 C and -13.4 % at 85 C with the nominal sheet, so a full-range correction of 3 mV drifts by about 0.4 mV over the temperature range. The datasheet states this.
+
+trim_rectify repeats the search on the nominal die at each corner and then rectifies at 10 mV and 1 kHz with those codes. The error reads -0.20 to +0.23 % (sign-off run of commit 16f8049), against -1.6 % untrimmed at tt, because c is nulled.
+
+Resistor coefficient at the locked extremes
+-------------------------------------------
+
+ngspice drops res_xhigh_po's temperature coefficient, and the locked corners pair res high with cold and res low with hot, where the coefficient adds to the corner. ``make tc-crossings`` writes netlist copies (``thamax/tc.py``) in which every res_xhigh_po body is lengthened by R(T)/R(25 C) at the corner's temperature and sheet resistance, from the kit's resbody card: 1.1234 at slow_cold and 0.8705 at fast_hot. The core's copy is made from signoff's extraction of its GDS, so the drawn core and its zero resistors are in it. tc/thamax.toml then runs splitter_loops, core_loops, offset and startup on those copies, and the tails of the slow CM path are checked against their VDSAT at splitter_loops' settled operating point. The figures below are from one ``make tc-crossings`` on commit 16f8049 (16 min on 8 cores, with a sign-off run beside it).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow_cold with the coefficient
+     - fast_hot with the coefficient
+   * - splitter_loops dm / cm margin (deg)
+     - 86.3 / 59.5
+     - 54.4 / 54.4
+   * - core_loops win / cross margin, extracted core (deg)
+     - 61.0 / 61.4
+     - 51.7 / 54.5
+   * - startup settle_us, vcm first / vcm late
+     - 21.0 / 48.2
+     - 34.5 / 45.5
+   * - common offset c, nominal die (mV)
+     - -0.282
+     - +0.196
+   * - c sigma and dc balance, 30 samples
+     - 0.52 mV, -0.16 to +0.22 %
+     - 0.66 mV, -0.18 to +0.25 %
+   * - path_offset sigma, 30 samples (mV)
+     - 1.00
+     - 1.14
+   * - slow CM path tails, VDS against VDSAT (mV)
+     - xa1tail 427 / 107, xcortail 152 / 114
+     - xa1tail 531 / 152, xcortail 696 / 155
+
+Every margin stays above 50 deg and start-up under 100 us. The first run, before the slow path's loads and steering pair were resized, found xcortail out of saturation at slow_cold (see the design failures). The mean error itself was not rerun here, and the datasheet keeps its hand estimate of the coefficient's effect on the input divider.
 
 Design failures
 ---------------
@@ -639,6 +687,15 @@ Sense divider at 284 kOhm with 3000 um2
 
 Hold switch too narrow
     At 20/0.5 in two fingers the held first-stage node sat 7.4 mV below vdd at slow_cold (5.96 mV at tt), under the tail and the clamp, which is more than the few mV that the hold was meant to take. The switch is now 40/0.5 in eight fingers, 3.7 mV at slow_cold, and its off leakage stays near 1 pA at fast_hot.
+
+Slow CM path's tail out of saturation with the coefficient
+    The CM trim pair's 48 nA adds a fifth to the preamplifier's load current, so the loads dropped about 0.84 V at tt and 1.08 V at slow_cold once ``make tc-crossings`` lengthened them by 12 %. The steering pair's gates then sat at 0.56 V and its tail xcortail at 35 mV of VDS against a VDSAT of 114 mV, and across 30 samples the dc balance spread to -1.9 to +2.3 % and c to a sigma of 0.82 mV. A wider steering pair alone (40/1) reached only 99 mV. The loads are now 5.2 MOhm, which gives back the drop of the design before the trim, and the steering pair is 40/4, which holds 152 mV at slow_cold with the coefficient. The preamplifier's gain fell from about 17 to 16, and c's sigma on the same draw went from 0.59 to 0.57 mV, because the larger steering pair matches better.
+
+A hold swap inside one search transient
+    Swapping the holds dips out by about 0.1 V for about 1 us, which kicks the splitter's common mode by about 1.3 mV, and the slow CM correction then needed about 25 us to recover, so the plateau after the swap failed the bench's settling check. The search makes one swap, from hold_a to hold_b, followed by a 40 us plateau.
+
+Search readings before the slow path settled at 85 C
+    At 85 C the slow CM correction was still 4 uV short at 100 us, where the offset bench's windows end. The search's first plateau runs to 130 us.
 
 Corner crossings
 ----------------

@@ -147,3 +147,53 @@ With the specification met on the nominal die, the circuit was run across mismat
      - moderate
      - The notes now say what that spread cost the mean.
      - the common-mode section of the design notes.
+
+Fourth round: the trim and the hold modes
+-----------------------------------------
+
+The fourth revision of the plan added the offset trim, the hold modes, the envelope filter, power-down and the splitter's layout. A reader who had no part in it worked its cases by hand against the netlists. The findings below are those on the trim and the hold modes, with the third round's findings on the trim that this revision builds. The envelope's findings (22, 28 to 30) and the buffer's half of 27 come with the envelope filter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A 6-bit sign-magnitude code cannot give +/-2.5 mV in 80 uV steps: 31 steps of 80 uV are 2.48 mV nominal and 1.83 mV with the resistors low and hot.
+     - serious
+     - Each trim is a sign and a 6-bit magnitude (63 steps a side), about 62 uV nominal, and its range is at least +/-3 mV at every corner.
+     - trim_range_dm, trim_range_cm, trim_step_dm and trim_step_cm at every corner, from the trim bench.
+   * - The trim search across 30 samples would push CI past 30 min at about 180 s a sample.
+     - serious
+     - One stepped transient and one residual run a sample (the trim bench), the trimmed rectify on the nominal die at each corner (trim_rectify), and the trimmed rectify across samples as a make target.
+     - the CI time of the clean-clone run, named in the README, and ``make yield``.
+   * - The trim's temperature drift is hidden by the resistor coefficient that ngspice drops: a 1.5 mV correction from I_unit R loses about 0.22 mV at 85 C.
+     - moderate
+     - The trim bench prints the residual at -20 and 85 C of a trim made at 27 C, as simulated and with the correction scaled by the kit's coefficient, and the datasheet states the drift. The form I_unit R was kept (see the design notes).
+     - the trim bench's residual_*_cold_mv and residual_*_hot_mv figures at tt, with their _scaled forms.
+   * - The DM trim pair's tail drains the controlled sinks: 0.3 uA of auxiliary tail takes them from 0.81 to 0.66 uA, under a third of the branch.
+     - moderate
+     - Both folding sources carry half of the auxiliary tail more (W = 85 against 79).
+     - path_offset, common_offset_sigma and balance_spread at tt and slow_cold, and common_offset at every corner.
+   * - Nulling c at the envelope's output puts the buffer's offset on out and beyond trim_cm's range.
+     - serious
+     - The search nulls c and d at out, and trim_cm's range is +/-3 mV. The buffer's own trim comes with the envelope filter.
+     - trim_residual_c and trim_residual_d over 30 samples at tt, and trim_range_cm at every corner.
+   * - A trim search that waits for env would push CI past 25 min.
+     - serious
+     - c and d are read at out in every sample, and each dc reading takes a long maximum time step.
+     - the CI time of the clean-clone run.
+   * - Binary-weighted units are not monotonic by construction: the carry at the top bit has a DNL sigma of about 8 units' mismatch.
+     - moderate
+     - Units of 40 um2 (DNL sigma near 0.13 LSB at the carry from 31 to 32), shown on the DAC alone. A bit 5 drawn at the weight of bit 4 is the planted fault.
+     - trim_monotonic_dm and trim_monotonic_cm over 30 samples at tt, and ``tests/faults/trim_weight.patch`` (caught by trim_monotonic_dm).
+   * - The hold switch's off rule compared the wrong currents. Leakage into the first-stage node is an offset of I/gm1, and 1 nA is 45 uV of c at 85 C.
+     - moderate
+     - L is 0.5 um, the drain is the inner diffusion, and the off current at fast_hot is read at the VSD the switch sees in operation (1.3 pA).
+     - common_offset at fast_hot, and the hold bench of signoff/thamax_core.toml (design notes).
+   * - The resistor coefficient paired with the res corners was never simulated, so its effect on the margins was not known from a run.
+     - moderate
+     - ``make tc-crossings`` runs the loop, offset and start-up benches at slow_cold and fast_hot on netlist copies whose poly resistors carry the coefficient. It found the slow CM path's steering tail out of saturation at slow_cold, which was mended.
+     - ``make tc-crossings``, recorded in the design notes.

@@ -1,65 +1,82 @@
 # thamax
 
-thamax is a diode-less full-wave precision rectifier for the EMG envelope channel of a wearable biopotential chip, in SKY130 (sky130A). A fully differential splitter turns the single-ended input into an antiphase pair around vcm, and a winner-takes-all core of two NMOS-input Miller followers passes the higher of the pair to one output. The output is vcm + |x| into 10 pF, for x up to 300 mV peak and up to 10 kHz through a 10 kOhm source.
+thamax is a diode-less full-wave precision rectifier for the EMG envelope channel of a wearable biopotential chip, in SKY130 (sky130A). A fully differential splitter turns the single-ended input into an antiphase pair around vcm, and a winner-takes-all core of two NMOS-input Miller followers passes the higher of the pair to one output. The output is vcm + |x| into 10 pF, for x up to 300 mV peak and up to 10 kHz through a 10 kOhm source. Two on-chip trim DACs null the offsets of each die at test, and two hold modes let the tester read each path alone.
 
 ```
  vs = vcm + x --10 kOhm-- in --Rin--+----------------+  outp = vcm + x   +-- follower a (fba) --+
                                     | thamax_splitter +----------------->|                      +-- PMOS CS --+
  vcm --------------------Rref-------+ FD two-stage    |  outn = vcm - x  |                      |             +-- out = vcm + |x|, 10 pF
                                     | OTA, CT-CMFB,   +----------------->+-- follower b (fbb) --+-- PMOS CS --+
-                                    | Rf || Cf        |                     thamax_core          shared NMOS sink
-                                    +----------------+
+                                    | Rf || Cf,       |                     thamax_core          shared NMOS sink
+                                    | DM and CM trim  |                     hold switches
+                                    +-------+--------+
+ thamax_trim: two DACs (sign + 6 bits) <-- trim_dm[6:0], trim_cm[6:0]; inverters for hold_a, hold_b
  ibias 5 uA --> thamax_bias --> nbias, ncas, pbias, pcas, vclamp to every block
 ```
 
-The whole circuit is built at transistor level, and the follower core is drawn, checked and extracted. A Verilog-A model with committed constants for every corner runs the records that are too long for transistors. Every row of the specification is met at every corner, with the core extracted wherever the specification asks for it. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
+The whole circuit is built at transistor level, and the follower core is drawn, checked and extracted. A Verilog-A model with committed constants for every corner runs the records that are too long for transistors. Every row of the specification is met at every corner, with the core extracted wherever the specification asks for it, and after the trim search every one of 30 dies holds its residual common offset and path difference within 0.1 mV. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
+
+## Trim and hold modes
+
+Write the two paths' offsets at out as oa and ob. The output is c + |x - d|, with the common offset c = (oa + ob)/2 and the difference d = (ob - oa)/2, so the mean follows c and the lobes follow d. The DM trim moves outp up and outn down, which moves d. The CM trim moves both, which moves c. Each trim is an auxiliary NMOS pair beside the pair it trims (the splitter's input pair, and the slow CM correction's preamplifier), whose gate difference is set by a DAC of a sign and a 6-bit magnitude in thamax_trim. A DAC's output is a unit current times a res_xhigh_po resistor, so its step follows the resistor's corner and, in silicon, its temperature coefficient. Code 0 leaves both gates on vcm, so the untrimmed rows are unchanged.
+
+hold_b high turns follower b's output device off, so out - vcm = oa at x = 0, and hold_a high gives ob. The trim bench is the test program: one transient at x = 0 reads ob, oa and codes +63 and -63 of each trim, computes the codes that null c and d, and a second run reads the residual. The chip's register file holds the codes.
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/thamax.toml` and one of `signoff run signoff/thamax_core.toml` (signoff 1.6c, through `make signoff`) on 2026-12-25, of commit b9c8100. Both runs end with SIGNOFF PASS, and together they took 10 min on 8 cores. Later commits changed documents, comments in the splitter netlist and the offset deck, the datasheet table's script with its tests, and the pending list, and `bash .ci/run` on a clean clone of commit 28abd53, with HOME empty, gave every value of signoff's table again to the printed digit and ended with SIGNOFF PASS on both configurations and 193 passed tests, in 10 min 17 s on 8 cores. The splitter and the bias are simulated as schematics with estimated wire loads, and the core as extracted by Magic from its GDS (capacitance only). The core's own configuration passes DRC (KLayout's deck and Magic's rules), LVS, extraction, its planted fault and its row. The offset rows are simulated with the extracted core too, where each drawn finger takes its own mismatch draw. The specification asks for path_offset on the schematic. signoff's own table labels every row of the models configuration "on the schematic", including the rows that simulate the extracted core.
+Every figure below comes from one run of `signoff run signoff/thamax.toml` and one of `signoff run signoff/thamax_core.toml` (signoff 1.6c, through `make signoff`) on 2026-12-25, of commit 16f8049. Both runs end with SIGNOFF PASS. They took 26 min on 8 cores with `make tc-crossings` running beside them. A run of commit 41c5238, before the slow CM path's last resize, took 16 min 27 s alone. CI_RUN_PLACEHOLDER The splitter, the bias and the trim DACs are simulated as schematics with estimated wire loads, and the core as extracted by Magic from its GDS (capacitance only). The core's own configuration passes DRC (KLayout's deck and Magic's rules), LVS, extraction, its planted fault and its row. The offset rows are simulated with the extracted core too, where each drawn finger takes its own mismatch draw. The specification asks for path_offset on the schematic. signoff's own table labels every row of the models configuration "on the schematic", including the rows that simulate the extracted core.
 
 | row | limit | tt | slow_cold | fast_hot | slow_passives_low | status |
 |---|---|---|---|---|---|---|
-| mean_error (A = 100 mV, 10 kHz, extracted core) | within 2 % | -0.74 % | -1.03 % | -0.47 % | -1.26 % | met |
-| lobe_balance (extracted core) | within 1 % | -0.100 % | -0.157 % | -0.070 % | -0.110 % | met |
-| path_offset (sigma, 30 seeds) | at most 1.5 mV | 0.83 mV | 0.78 mV |  |  | met |
-| splitter_balance | within 0.5 % | -0.110 % | -0.173 % | -0.079 % | -0.120 % | met |
-| splitter_dm_phase | at least 50 deg | 72.8 deg | 80.3 deg | 62.3 deg | 58.9 deg | met |
-| splitter_cm_phase | at least 50 deg | 60.1 deg | 61.3 deg | 57.3 deg | 56.0 deg | met |
-| follower_a_win_phase (extracted core) | at least 50 deg | 56.3 deg | 60.5 deg | 52.0 deg | 53.2 deg | met |
-| follower_b_win_phase (extracted core) | at least 50 deg | 56.3 deg | 60.5 deg | 51.9 deg | 53.3 deg | met |
-| follower_a_cross_phase (extracted core) | at least 50 deg | 57.5 deg | 61.0 deg | 54.2 deg | 55.6 deg | met |
-| follower_b_cross_phase (extracted core) | at least 50 deg | 57.5 deg | 61.0 deg | 54.2 deg | 55.6 deg | met |
-| startup | at most 100 us | 42.6 us | 43.5 us | 45.2 us | 49.6 us | met |
-| startup_vcm_late (the project's own row) | at most 100 us | 42.6 us | 43.5 us | 45.2 us | 49.6 us | met |
-| supply_power | at most 240 uW | 217.5 uW |  |  |  | met |
-| function_typical (A = 300 mV) | within 2 % | -0.323 % |  |  |  | met |
-| function_corners (A = 300 mV) | within 2 % | -0.323 % | -0.417 % | -0.382 % | -0.714 % | met |
-| small_signal_error (A = 10 mV, 1 kHz, stretch) | within 5 % | -1.56 % |  |  |  | met (stretch) |
-| model_agreement (Verilog-A model against transistors) | within 0.5 % | -0.022 % | -0.025 % | -0.010 % | -0.011 % | met |
-| common_offset_sigma (the project's own row, sigma of c, 30 seeds) | at most 0.7 mV | 0.45 mV | 0.42 mV |  |  | met |
-| common_offset (the project's own row, c on the nominal die) | within 0.3 mV | -0.082 mV | -0.279 mV | 0.193 mV | -0.272 mV | met |
-| balance_spread (the project's own row, dc balance in every one of 30 seeds) | within 0.5 % | -0.198 to 0.273 % | -0.199 to 0.273 % |  |  | met |
-| model_constants (the project's own row, largest fitted-to-committed gap) | at most 1 % | 0.0003 % | 0.0005 % | 0.0003 % | 0.0004 % | met |
-| follower_win_phase_drawn (thamax_core.toml, core alone, extracted) | at least 50 deg | 57.8 deg | 61.9 deg | 53.7 deg | | met |
+| mean_error (A = 100 mV, 10 kHz, extracted core) | within 2 % | -0.74 % | -1.04 % | -0.48 % | -1.27 % | met |
+| lobe_balance (extracted core) | within 1 % | -0.093 % | -0.146 % | -0.067 % | -0.100 % | met |
+| path_offset (sigma, 30 seeds) | at most 1.5 mV | 1.07 mV | 1.00 mV |  |  | met |
+| splitter_balance | within 0.5 % | -0.104 % | -0.162 % | -0.076 % | -0.110 % | met |
+| splitter_dm_phase | at least 50 deg | 72.1 deg | 79.5 deg | 61.5 deg | 58.0 deg | met |
+| splitter_cm_phase | at least 50 deg | 60.3 deg | 61.2 deg | 57.6 deg | 56.4 deg | met |
+| follower_a_win_phase (extracted core) | at least 50 deg | 56.2 deg | 60.3 deg | 51.9 deg | 53.2 deg | met |
+| follower_b_win_phase (extracted core) | at least 50 deg | 56.1 deg | 60.3 deg | 51.9 deg | 53.2 deg | met |
+| follower_a_cross_phase (extracted core) | at least 50 deg | 57.4 deg | 60.9 deg | 54.2 deg | 55.6 deg | met |
+| follower_b_cross_phase (extracted core) | at least 50 deg | 57.4 deg | 60.9 deg | 54.2 deg | 55.6 deg | met |
+| startup | at most 100 us | 45.7 us | 45.7 us | 43.7 us | 47.3 us | met |
+| startup_vcm_late (the project's own row) | at most 100 us | 45.7 us | 45.7 us | 43.7 us | 47.3 us | met |
+| supply_power | at most 240 uW | 220.2 uW |  |  |  | met |
+| function_typical (A = 300 mV) | within 2 % | -0.326 % |  |  |  | met |
+| function_corners (A = 300 mV) | within 2 % | -0.326 % | -0.421 % | -0.385 % | -0.718 % | met |
+| small_signal_error (A = 10 mV, 1 kHz, untrimmed, stretch) | within 5 % | -1.60 % |  |  |  | met (stretch) |
+| model_agreement (Verilog-A model against transistors) | within 0.5 % | -0.022 % | -0.027 % | -0.010 % | -0.013 % | met |
+| common_offset_sigma (the project's own row, sigma of c, 30 seeds, untrimmed) | at most 0.7 mV | 0.57 mV | 0.54 mV |  |  | met |
+| common_offset (the project's own row, c on the nominal die, untrimmed) | within 0.3 mV | -0.084 mV | -0.281 mV | 0.192 mV | -0.275 mV | met |
+| balance_spread (the project's own row, dc balance in every one of 30 seeds) | within 0.5 % | -0.169 to 0.234 % | -0.167 to 0.233 % |  |  | met |
+| model_constants (the project's own row, largest fitted-to-committed gap) | at most 1 % | 0.0002 % | 0.0004 % | 0.0005 % | 0.0005 % | met |
+| trim_monotonic_dm (the project's own row, least DAC step, every one of 30 seeds) | above 0 | 303 uV at the least |  |  |  | met |
+| trim_monotonic_cm (the project's own row, as above) | above 0 | 320 uV at the least |  |  |  | met |
+| trim_residual_c (the project's own row, c after the search, every one of 30 seeds) | within 0.1 mV | -0.044 to 0.055 mV |  |  |  | met |
+| trim_residual_d (the project's own row, d after the search, every one of 30 seeds) | within 0.1 mV | -0.045 to 0.048 mV |  |  |  | met |
+| trim_range_dm (the project's own row, at out) | at least 3 mV | 4.22 mV | 4.27 mV | 4.04 mV | 3.18 mV | met |
+| trim_range_cm (the project's own row, at out) | at least 3 mV | 3.95 mV | 4.44 mV | 3.37 mV | 3.22 mV | met |
+| trim_step_dm (the project's own row, mean step at out) | at most 80 uV | 66.9 uV | 67.8 uV | 64.1 uV | 50.5 uV | met |
+| trim_step_cm (the project's own row, mean step at out) | at most 80 uV | 62.7 uV | 70.6 uV | 53.5 uV | 51.2 uV | met |
+| trimmed_small_signal (the project's own row, A = 10 mV, 1 kHz after the search) | within 5 % | 0.23 % | 0.07 % | 0.20 % | -0.20 % | met |
+| follower_win_phase_drawn (thamax_core.toml, core alone, extracted) | at least 50 deg | 57.7 deg | 61.8 deg | 53.6 deg | | met |
 
-Blank cells are corners that the row does not ask for. slow_passives_low (ss, 1.62 V, -20 C, resistors and capacitors low) is a corner of the project's own, kept because the splitter's DM margin missed there once (see the design notes). Both planted faults of the models configuration are caught at every corner: the fast CMFB's sense polarity swapped (startup reads 120 us) and the Rf on the outn side drawn 5 % long (model_agreement reads -3.28 to -3.29 %). The core's configuration catches a finger of the input array wired to the wrong side (LVS). The plot below shows out against vcm + |x| at tt, from `make` (written by `thamax/plot.py`).
+Blank cells are corners that the row does not ask for. slow_passives_low (ss, 1.62 V, -20 C, resistors and capacitors low) is a corner of the project's own, kept because the splitter's DM margin missed there once (see the design notes). The planted faults of the models configuration are caught at every corner they run: the fast CMFB's sense polarity swapped (startup), the Rf on the outn side drawn 5 % long (model_agreement), and bit 5 of the DM DAC drawn at the weight of bit 4 (trim_monotonic_dm reads about -6 mV in every sample). The core's configuration catches a finger of the input array wired to the wrong side (LVS). The plot below shows out against vcm + |x| at tt, from `make` (written by `thamax/plot.py`).
 
 ![rectify at tt](doc/rectify_tt.png)
 
-Across mismatch the offsets are untrimmed, and one `make yield JOBS=6` on commit b9c8100 ran the rectify bench over 30 samples at tt and slow_cold with the core extracted (17 min 43 s on 8 cores). At 100 mV and 10 kHz the mean error has a sigma of 0.82 % at tt and 0.79 % at slow_cold (2.2 % before the slow CM correction), and lies beyond 2 % on 4 and 5 of the 30 samples. The lobes spread with a sigma near 1.2 % and exceed 1 % on 11 to 12 samples. At 10 mV and 1 kHz the error's sigma is 7.1 and 6.7 % (21 % before). The table is in doc/rectify_spread.rst and the datasheet. The trim of the next step nulls both offsets on each die.
+The new devices moved every sample's mismatch draw, so the untrimmed sigmas of this run are a fresh draw of the same spread (path_offset 0.83 mV and c 0.45 mV on the draw before). YIELD_PLACEHOLDER
 
-The core is drawn by `layout/thamax_core.py` (klayout.db) from the sizes in its netlist. Both followers' input pairs form one common-centroid array with dummies, and the mirrors another.
+The core is drawn by `layout/thamax_core.py` (klayout.db) from the sizes in its netlist. Both followers' input pairs form one common-centroid array with dummies, and the mirrors another. The hold switches sit beside the output cascodes.
 
 ![core layout](doc/thamax_core_layout.png)
 
 ## Model
 
-`model/thamax.va` is compiled by OpenVAF (`make model` writes build/model/thamax.osdi), and `model/corners.sp` holds one `.model` card a corner. That file is generated by `make model-fit`, which runs the model bench at the four corners and writes the constants it fitted from block simulations of the transistors. The model bench in sign-off fits the same constants again, prints them beside the committed ones, and computes agreement_pct from the committed ones alone, so a circuit change that is not refitted fails. `make sweep` runs the model from 10 to 300 mV at 1 and 10 kHz at every corner with 24 transistor points beside it, and `make emg` runs a synthetic EMG burst record at tt. Their results are in doc/model_records.rst and the datasheet. The model's equations and fit are described in the design notes.
+`model/thamax.va` is compiled by OpenVAF (`make model` writes build/model/thamax.osdi), and `model/corners.sp` holds one `.model` card a corner. It has the pins of thamax, trim and hold pins included: each pin is a smooth threshold against vdd/2, each code shifts the paths' offsets by its fitted step, and a hold removes a path. That file is generated by `make model-fit`, which runs the model bench at the four corners and writes the constants it fitted from block simulations of the transistors. The model bench in sign-off fits the same constants again, prints them beside the committed ones, and computes agreement_pct from the committed ones alone, so a circuit change that is not refitted fails. `make sweep` runs the model from 10 to 300 mV at 1 and 10 kHz at every corner with 24 transistor points beside it, and `make emg` runs a synthetic EMG burst record at tt. Their results are in doc/model_records.rst and the datasheet, from the model of commit b9c8100, and were not rerun on the trimmed design, whose code-0 constants moved by under 10 %. The model's equations and fit are described in the design notes.
 
 ## Open items
 
-`signoff/pending` is empty of rows. The untrimmed spread across mismatch is recorded by `make yield` below and in the datasheet, and its lobes follow the paths' offset difference d, which the next step's trim brings within 1 % on every die. The supply power reaches 246 uW at the fast crossing with the passives high (development run of `make crossings`), where the specification sets no power limit. ngspice drops the temperature coefficient of res_xhigh_po, and the datasheet gives its estimated effect.
+`signoff/pending` lists the envelope filter, which the specification names as later work and which is not built. Every row of the specification and of the project is met. The trim is made at 27 C, and its correction follows res_xhigh_po's temperature coefficient, about -13 % of the correction at 85 C, so a full-range trim of 3 mV drifts by about 0.4 mV over temperature (datasheet). The supply power reaches 246 uW at the fast crossing with the passives high (development run of `make crossings` on commit b9c8100), where the specification sets no power limit.
 
 ## Setting up and running
 
@@ -75,6 +92,8 @@ Both create a Python venv in `.venv` with numpy, scipy, pytest, matplotlib and k
 `make datasheet RUN_LABEL="signoff run, commit abc1234"` draws the datasheet's figures (doc/rectify_100_300.png and doc/offset_spread.png) and writes its table of electrical characteristics (doc/characteristics.rst) from the sign-off runs of both configurations that are already in `build/signoff`, and redraws the layout picture. It stops with a message when a run is missing. The label names those runs in the table.
 
 While designing, one bench at one corner is run with `signoff sim signoff/thamax.toml BENCH --corner tt`. `make sweep` and `make emg` run the model's long records outside CI, the amplitude sweep with transistor points beside it and a synthetic EMG burst record, and doc/model_records.rst holds their results. `make crossings` runs the shortest benches once at the corners outside the locked set (ff at 85 C and 1.62 V, and ff with the passives high), as recorded in the design notes.
+
+`make tc-crossings` runs splitter_loops, core_loops, offset and startup at slow_cold and fast_hot on netlist copies whose res_xhigh_po bodies carry the kit's temperature coefficient, which ngspice drops (`thamax/tc.py` writes them, the core's from its extraction, and reads the slow CM path's tails against their VDSAT). Its figures are in the design notes.
 
 `make yield` runs the rectify bench over 30 mismatch samples at tt and at slow_cold, at 100 mV, 10 kHz and at 10 mV, 1 kHz, with the core extracted, through `signoff sim` on spread/thamax.toml. That configuration includes signoff/thamax.toml and adds stretch rows on a second name of the rectify bench, so CI never runs it and nothing is gated by it. `thamax/spread.py` then reads every sample's run and writes doc/rectify_spread.rst (each sample's error_pct, lobe_mismatch_pct and split_mismatch_pct, with their mean, sigma, least and greatest) and doc/rectify_spread.png. A sample whose run failed is listed as failed, and the target fails. At tt a run took 46 to 53 s at either condition with two runs in parallel, so the 120 runs take about 100 core-minutes. `JOBS` sets the parallel runs (2 by default), and `make yield SPREAD_SAMPLES=3 SPREAD_CORNERS=tt` is a short trial.
 
@@ -94,10 +113,11 @@ While designing, one bench at one corner is run with `signoff sim signoff/thamax
 | path | contents |
 |---|---|
 | spice/thamax_bias.sp | bias distribution from the 5 uA, with wide-swing cascode gates and the clamp reference line |
-| spice/thamax_splitter_ota.sp | fully differential folded-cascode OTA with NMOS common-source outputs, Miller compensation, and a CT-CMFB with its slow correction path |
+| spice/thamax_splitter_ota.sp | fully differential folded-cascode OTA with NMOS common-source outputs, Miller compensation, a CT-CMFB with its slow correction path, and the DM and CM trim pairs |
 | spice/thamax_splitter_res.sp | Rin, Rref, the two Rf and their Cf, all res_xhigh_po and MIM |
 | spice/thamax_splitter.sp | the splitter, OTA and network with the CMFB tie |
-| spice/thamax_core.sp | the follower and the core: two followers with cascoded mirrors and current-steering clamps, and the shared sink |
+| spice/thamax_core.sp | the follower and the core: two followers with cascoded mirrors, current-steering clamps and hold switches, and the shared sink |
+| spice/thamax_trim.sp | the trim DAC (placed twice) and the inverters of the hold pins |
 | spice/thamax.sp | the top level |
 | layout/thamax_core.py | the core's layout in klayout.db, drawn from the sizes in spice/thamax_core.sp (`make layout`) |
 | layout/render.py | the PNG of a GDS (`make layout-png` writes doc/thamax_core_layout.png) |
@@ -114,6 +134,8 @@ While designing, one bench at one corner is run with `signoff sim signoff/thamax
 | thamax/spec.py | the rows, corners and drawn cells of a signoff configuration |
 | thamax/samples.py | a mismatch row's figure from each sample's log, and its sigma |
 | thamax/spread.py, doc/rectify_spread.rst, doc/rectify_spread.png | the rectify spread across mismatch (`make yield`), its table and its plot |
+| thamax/trim.py | the trim search and trimmed rectify command benches (decks benches/trim.sp, benches/trim_rectify.sp) |
+| thamax/tc.py, tc/ | the netlist copies and configuration of `make tc-crossings` |
 | thamax/characteristics.py | the datasheet's electrical characteristics table from signoff's values.csv |
 | tests/ | pytest tests of the measurement (on cases written by `tests/cases/make_cases.py`), of the datasheet's table and plots (on cases written by `tests/cases/make_sheet_cases.py`), of the nodeset writer (on the small files in `tests/cases/nodesets`) and of core_loops' device copies, of the rectify spread's reading and statistics, of the model's fit and bench, and of the sweep and EMG records (the sweep's bad records in `tests/cases/sweep`) |
 | signoff/ | the configurations (thamax.toml for the whole circuit, thamax_core.toml for the drawn core), the locked limits and the pending list |
@@ -124,7 +146,7 @@ While designing, one bench at one corner is run with `signoff sim signoff/thamax
 
 | bench | drives | prints |
 |---|---|---|
-| rectify | the whole circuit, vcm + amp sin(2 pi freq t) through 10 kOhm into 10 pF after a 10 us supply ramp, for two periods or 110 us, whichever is longer, and then four periods | error_pct, lobe_mismatch_pct, split_mismatch_pct, power_uw, recovery_us (by `thamax/measure.py`) |
+| rectify | the whole circuit (trim and hold pins low through 1 kOhm, as in every whole-circuit deck), vcm + amp sin(2 pi freq t) through 10 kOhm into 10 pF after a 10 us supply ramp, for two periods or 110 us, whichever is longer, and then four periods | error_pct, lobe_mismatch_pct, split_mismatch_pct, power_uw, recovery_us (by `thamax/measure.py`) |
 | offset | the whole circuit at x = +20 mV, then -20 mV, each read 90 us and more after the ramp's start, once the slow CM correction has settled | path_offset_mv, core_offset_mv, splitter_offset_mv, splitter_cm_mv, common_offset_mv, balance_dc_pct |
 | splitter_loops | OTA and network with the bias and the core as load, Tian probes at the outputs and at the CMFB tie | splitter_cm_mv, dm_pm_deg, cm_pm_deg |
 | core_loops | three copies of the whole circuit, a winning, b winning and both at crossover (3:1, 1:1, 1:3, found by a dc sweep of x), whose sink shares are read from copies of the output device | win_a_pm_deg, win_b_pm_deg, cross_a_pm_deg, cross_b_pm_deg |
@@ -133,5 +155,8 @@ While designing, one bench at one corner is run with `signoff sim signoff/thamax
 | hold (thamax_core.toml, run with `signoff sim`, no row reads it) | the core with its bias as in model_core at x = 0, +20 and -20 mV, with no hold, holdb_n low and holda_n low in turn, and bench copies of the output devices and of the switches | oa_mv, ob_mv, hold_a_match_uv, hold_b_match_uv, hold_a_drop_mv, hold_b_drop_mv, held_a_na, held_b_na, switch_vsd_v, loser_ua, off_leak_na |
 | startup | the whole circuit with a 10 us supply ramp at x = +50 mV, once with vcm and in present and once with both rising after vdd | vcm_first_us, vcm_late_us, settle_us |
 | model (a command bench, `python3 -m thamax.model`) | the block decks benches/model_dc.sp (whole circuit at x = +20 and -20 mV and a 50 kHz tone) and benches/model_core.sp (the core alone: steps and a 50 mV crossing sine), the model on benches/model_crossing.sp to fit travel, then benches/rectify.sp and the model on benches/model_rectify.sp at 100 mV, 10 kHz | agreement_pct, each constant fitted and committed with its gap, largest_gap_pct, transistor_error_pct, model_error_pct, refit_agreement_pct |
+| trim (a command bench, `python3 -m thamax.trim search`) | the whole circuit at x = 0 in one transient: hold_a, hold_b, then DM +63 and -63 and CM +63 and -63 with hold_b, each read at the end of its plateau and checked for settling; a residual run with the codes found; at tt on the nominal die the residual run at -20 and 85 C | oa_mv, ob_mv, dm_step_uv, cm_step_uv, dm_range_mv, cm_range_mv, dm_code, cm_code, residual_c_mv, residual_d_mv, and at tt residual_{c,d}_{cold,hot}_mv with their _scaled forms |
+| trim_rectify (a command bench, `python3 -m thamax.trim rectify`) | the search of the trim bench, then the rectify deck at 10 mV, 1 kHz with the codes found | error_pct, lobe_mismatch_pct, split_mismatch_pct, dm_code, cm_code |
+| trim_dac | thamax_trim alone, each DAC stepped through all 127 codes in sign-magnitude order, 2 us a code, from pins with 10 ns edges through 1 kOhm | dm_min_step_uv, cm_min_step_uv, dm_lsb_uv, cm_lsb_uv, dm_zero_uv, cm_zero_uv |
 
 error_pct is the mean of out - vcm over every whole period after the first two, against 2A/pi. Above about 18 kHz the window opens only 110 us into the record instead, which is the supply ramp and the start-up row's 100 us bound, so it never starts inside start-up. A period boundary that the record misses by less than one time step counts as reached. The lobes are split at the input's zero crossings, and lobe_mismatch_pct is their difference over their mean. split_mismatch_pct compares the fundamentals of outp and outn. recovery_us is the mean time from each crossing of outp and outn until out tracks their maximum again within 1 % of A.
