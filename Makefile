@@ -92,7 +92,7 @@ tc-crossings: setup layout
 	$(PYTHON) -m thamax.tc copies tc/thamax.toml build/tc tt $(TC_CORNERS) --from thamax_core=build/extracted/thamax_core.spice
 	status=0; \
 	signoff sim -j $$(nproc) --out build/tc_run tc/thamax.toml splitter_loops core_loops offset startup --corner $(subst $(space),$(comma),$(TC_CORNERS)) || status=1; \
-	signoff sim -j $$(nproc) --samples 0 --out build/tc_nominal tc/thamax.toml offset --corner $(subst $(space),$(comma),$(TC_CORNERS)) || status=1; \
+	signoff sim -j $$(nproc) --samples 0 --out build/tc_nominal tc/thamax.toml offset trim --corner $(subst $(space),$(comma),$(TC_CORNERS)) || status=1; \
 	$(PYTHON) -m thamax.tc tails build/tc_run/spec/splitter_loops $(TC_CORNERS) || status=1; \
 	exit $$status
 

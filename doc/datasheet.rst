@@ -156,47 +156,100 @@ Figures of the same run that no row reads:
      - fast_hot
      - slow_passives_low
    * - supply power at 100 mV (uW)
-     - 217.5
-     - 195.8
-     - 239.4
-     - 192.1
+     - 220.2
+     - 198.3
+     - 242.4
+     - 194.5
    * - supply power at 300 mV (uW)
-     - 219.4
-     - 197.5
-     - 241.8
-     - 193.8
+     - 222.1
+     - 200.0
+     - 244.7
+     - 196.2
    * - recovery after a zero crossing, 100 mV (us)
-     - 2.54
-     - 2.78
-     - 2.59
-     - 2.66
+     - 2.56
+     - 2.80
+     - 2.60
+     - 2.67
    * - recovery after a zero crossing, 300 mV (us)
-     - 1.55
+     - 1.56
      - 1.69
-     - 1.48
+     - 1.49
      - 1.47
    * - start-up with vcm present from the start (us)
-     - 29.3
-     - 24.8
-     - 34.4
-     - 36.5
+     - 34.1
+     - 31.1
+     - 33.2
+     - 34.8
    * - splitter DM loop crossover (MHz) and dc loop gain (dB)
-     - 1.46, 96.1
-     - 1.78, 100.7
-     - 1.14, 86.8
-     - 1.40, 89.7
+     - 1.45, 94.9
+     - 1.77, 99.6
+     - 1.12, 86.0
+     - 1.37, 88.7
    * - splitter CM loop crossover (kHz)
-     - 514
-     - 516
-     - 434
-     - 424
+     - 528
+     - 540
+     - 437
+     - 441
    * - follower loop crossover (MHz) and dc loop gain (dB), winning alone
-     - 1.15, 72.1
+     - 1.14, 72.1
      - 1.06, 73.9
-     - 1.16, 69.2
+     - 1.16, 69.1
      - 1.23, 73.9
 
-Note that the supply power exceeds 240 uW at fast_hot (1.98 V, 85 C) at 300 mV. The specification sets the power limit at typical only. The startup row reads the later of two cases, vcm present from the start and vcm arriving after the supply, so it equals startup_vcm_late. The normal start-up is the shorter figure in the table above. The recovery time runs from each crossing of outp and outn until out tracks their maximum within 1 % of A.
+Note that the supply power exceeds 240 uW at fast_hot (1.98 V, 85 C). The specification sets the power limit at typical only. The trim pairs and DACs add about 1.6 uA from vdd at every code, and the vcm pin sources 0.98 uA into the DACs. The startup row reads the later of two cases, vcm present from the start and vcm arriving after the supply, so it equals startup_vcm_late. The normal start-up is the shorter figure in the table above. The recovery time runs from each crossing of outp and outn until out tracks their maximum within 1 % of A.
+
+Offset trim
+-----------
+
+Each die is trimmed at test. The tester holds x at 0, reads out - vcm with hold_b high (oa) and with hold_a high (ob), and steps each trim to codes +63 and -63 to measure its step on that die. The codes that null the common offset c = (oa + ob)/2 and the difference d = (ob - oa)/2 are then
+
+   cm_code = round(-c / cm_step), dm_code = round(d / dm_step)
+
+clipped to +/-63, and a second reading checks the residual. The trim bench of the sign-off configuration is this program. The codes are static CMOS levels from the chip's register file.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, at out
+     - tt
+     - slow_cold
+     - fast_hot
+     - slow_passives_low
+     - Limit
+   * - DM range (mV)
+     - 4.22
+     - 4.27
+     - 4.04
+     - 3.18
+     - at least 3
+   * - CM range (mV)
+     - 3.95
+     - 4.44
+     - 3.37
+     - 3.22
+     - at least 3
+   * - DM mean step (uV)
+     - 66.9
+     - 67.8
+     - 64.1
+     - 50.5
+     - at most 80
+   * - CM mean step (uV)
+     - 62.7
+     - 70.6
+     - 53.5
+     - 51.2
+     - at most 80
+   * - error at 10 mV, 1 kHz after the search, nominal die (%)
+     - +0.23
+     - +0.07
+     - +0.20
+     - -0.20
+     - within 5
+
+The range is the lesser of the two half spans from code 0, and the mean step is the span from -63 to +63 over 126 codes. A code moves out by that step times the DAC's gate difference over its mean, and the pair's compression makes the steps near code 0 a few percent larger than the mean. Both DACs are monotonic over all 127 codes in every one of 30 mismatch samples at tt, on the DAC alone, with a least step of 303 uV (DM) and 320 uV (CM) of gate difference against a mean near 430 uV. Over the same 30 samples the search leaves c within -0.044 to +0.055 mV and d within -0.045 to +0.048 mV (limit 0.1 mV). Code 0 leaves both trim pairs' gates on vcm, so an untrimmed die is the circuit of the rows above.
+
+The DAC's output is a unit current from the bias times a res_xhigh_po resistor, so the step follows the resistor's corner (it spreads by 1.35 over the corners, as the table shows) and, in silicon, its temperature coefficient, which ngspice drops. A trim made at 27 C then moves out by k x step x (R(T)/R(27 C) - 1) for a code k, which is +11.7 % of the correction at -20 C and -13.4 % at 85 C with the nominal sheet (tc1 = -2470 ppm/K, tc2 = 2.7e-6 from the kit's resbody card). A full-range correction of 3 mV therefore drifts by about +0.35 and -0.40 mV at the ends of the temperature range, and a typical one of 0.6 mV (one sigma of c) by about 0.08 mV. The trim bench prints this on the nominal die at tt, whose correction is two CM codes: +0.015 mV of c at -20 C and -0.017 mV at 85 C with the coefficient applied, against +0.003 and +0.041 mV as simulated. A trim made from a resistor ratio of vcm would not drift this way, and was not chosen.
 
 Typical performance
 -------------------
@@ -271,43 +324,34 @@ Behavioural model
    openvaf model/thamax.va -o thamax.osdi
 
    .include model/corners.sp
-   nrect vdd vss in vcm ibias out thamax_tt
+   nrect vdd vss in vcm ibias out trim_dm6 trim_dm5 trim_dm4 trim_dm3 trim_dm2 trim_dm1 trim_dm0
+   + trim_cm6 trim_cm5 trim_cm4 trim_cm3 trim_cm2 trim_cm1 trim_cm0 hold_a hold_b thamax_tt
    .control
    pre_osdi thamax.osdi
    ...
 
-The model follows the circuit's equations. The in pin loads the source with the input resistance r_in. The splitter is vcm + vcm_error +/- gain x behind one pole. Each path adds its own offset. Each follower's first-stage node is a clamped integrator, moving at slew tanh(Vid rate / slew) against out between its clamp and its output device's turn-on (travel), and out follows the larger path whose node has turned on, at most at the measured slew rate. The supply pin draws the measured supply current. The design notes describe the equations and the fit in full.
+The model follows the circuit's equations. The in pin loads the source with the input resistance r_in. The splitter is vcm + vcm_error +/- gain x behind one pole. Each path adds its own offset. Each follower's first-stage node is a clamped integrator, moving at slew tanh(Vid rate / slew) against out between its clamp and its output device's turn-on (travel), and out follows the larger path whose node has turned on, at most at the measured slew rate. Each trim and hold pin is a smooth threshold against vdd/2, each code shifts the paths' offsets by the fitted steps (step_dm, step_cm), and a held path is removed. The supply pin draws the measured supply current. The design notes describe the equations and the fit in full.
 
 .. list-table:: Model against transistors, mean output at A = 100 mV, 10 kHz
    :header-rows: 1
 
    * - Corner
-     - Transistors, error of the mean (%)
-     - Model (%)
      - agreement_pct (%)
      - Largest constant gap (%)
    * - tt
-     - -0.736
-     - -0.758
      - -0.022
-     - 0.00026
+     - 0.00023
    * - slow_cold
-     - -1.031
-     - -1.056
-     - -0.025
-     - 0.00049
+     - -0.027
+     - 0.00036
    * - fast_hot
-     - -0.471
-     - -0.482
      - -0.010
-     - 0.00033
+     - 0.00047
    * - slow_passives_low
-     - -1.255
-     - -1.266
-     - -0.011
-     - 0.00038
+     - -0.013
+     - 0.00047
 
-The figures come from the model bench of the sign-off run of commit b9c8100, with the constants committed in ``model/corners.sp``. The limit on agreement_pct is 0.5 % of 2A/pi. A 5 % long Rf on the outn side, planted as a fault in the same run, moved the transistors' mean by about 3.3 % and failed the agreement at every corner (-3.28 to -3.29 %), while the model's fitted gain moved by the same share.
+The figures come from the model bench of the sign-off run of commit 16f8049, with the constants committed in ``model/corners.sp``. The limit on agreement_pct is 0.5 % of 2A/pi. A 5 % long Rf on the outn side, planted as a fault, moved the transistors' mean by about 3.3 % and failed the agreement at every corner (-3.28 to -3.29 % in the sign-off run of commit 16f8049), while the model's fitted gain moved by the same share.
 
 The model does not include the supply's effect on the output, noise, the output's limits near the rails, or the input range of the splitter beyond 300 mV. It holds one supply current, taken at dc.
 
@@ -331,4 +375,4 @@ Common-mode feedback
 What is not modelled
 --------------------
 
-ngspice drops the temperature coefficient of res_xhigh_po, which is about -2500 ppm/K in silicon. Every resistor of thamax is res_xhigh_po, so at 85 C each is about 14.5 % lower than simulated, and at -20 C about 12 % higher. The splitter's gain depends on the ratio of Rf to Rin and so does not move, but the 10 kOhm source is outside the chip. Its share of the input divider (about 2.2 %) then grows at 85 C and shrinks at -20 C, which moves the mean output by about -0.3 % at 85 C and +0.26 % at -20 C. By hand, on top of the res corners and the sign-off run of commit b9c8100, this puts the mean error near -0.8 % at fast_hot and at slow_cold and -1.0 % at slow_passives_low, all within the 2 % limit. The zero resistors of the followers and of the splitter, the CMFB's lag resistor, the slow CM path's load resistors (its dc gain) and the bias's drain resistor move by the same shares. The res corners (low and high, 15 %) cover each of these alone, but the corners pair res high with cold and res low with hot, which is where the temperature coefficient adds to them. Those combinations were not simulated, and their effect on the phase margins is not known from a run.
+ngspice drops the temperature coefficient of res_xhigh_po, which is about -2500 ppm/K in silicon. Every resistor of thamax is res_xhigh_po, so at 85 C each is about 14.5 % lower than simulated, and at -20 C about 12 % higher. The splitter's gain depends on the ratio of Rf to Rin and so does not move, but the 10 kOhm source is outside the chip. Its share of the input divider (about 2.2 %) then grows at 85 C and shrinks at -20 C, which moves the mean output by about -0.3 % at 85 C and +0.26 % at -20 C. By hand, on top of the res corners and the sign-off run of commit b9c8100, this puts the mean error near -0.8 % at fast_hot and at slow_cold and -1.0 % at slow_passives_low, all within the 2 % limit. The zero resistors of the followers and of the splitter, the CMFB's lag resistor, the slow CM path's load resistors (its dc gain), the bias's drain resistor and the trim DACs' resistors move by the same shares. The corners pair res high with cold and res low with hot, which is where the coefficient adds to the res corner. ``make tc-crossings`` simulates those two cases on netlist copies whose resistors carry the coefficient (12.3 % longer at slow_cold, 13.0 % shorter at fast_hot), the drawn core included. On commit 16f8049 every loop margin stays at or above 51.7 deg, start-up within 48.2 us, the nominal common offset within 0.29 mV and the slow CM path's tails in saturation (design notes). Its first run found the slow path's steering tail out of saturation at slow_cold, which was mended before that run. The trim bench on the same copies reads the CM trim's range at fast_hot as 2.88 mV, under its 3 mV, and its step at slow_cold as 79.0 uV, just inside 80 uV (DM: 3.51 mV and 75.7 uV). An I R step spreads by about 1.75 over the two extremes once the coefficient is added, more than the 1.68 that a 3 mV range and an 80 uV step allow together, so no scaling of the DAC holds both. A DAC whose output is a resistor ratio would not spread this way. This miss is listed in signoff/pending. The mean error was not simulated with the coefficient.

@@ -514,8 +514,14 @@ ngspice drops res_xhigh_po's temperature coefficient, and the locked corners pai
    * - slow CM path tails, VDS against VDSAT (mV)
      - xa1tail 427 / 107, xcortail 152 / 114
      - xa1tail 531 / 152, xcortail 696 / 155
+   * - trim range DM / CM (mV), nominal die
+     - 4.77 / 4.97
+     - 3.51 / **2.88**
+   * - trim mean step DM / CM (uV), nominal die
+     - 75.7 / 79.0
+     - 55.7 / 45.6
 
-Every margin stays above 50 deg and start-up under 100 us. The first run, before the slow path's loads and steering pair were resized, found xcortail out of saturation at slow_cold (see the design failures). The mean error itself was not rerun here, and the datasheet keeps its hand estimate of the coefficient's effect on the input divider.
+Every margin stays above 50 deg and start-up under 100 us. The trim does not hold its window with the coefficient: the CM range at fast_hot is 2.88 mV against 3 mV, and the CM step at slow_cold is 79.0 uV against 80 uV. The step is a unit current times a res_xhigh_po, and the coefficient widens its spread over the two extremes to about 1.75 (2300 x 1.123 against 1700 x 0.870 ohm/sq), while a 3 mV range in 63 codes and an 80 uV step leave room for 1.68 with the pair's compression. No scaling of the DAC holds both, so the miss stands in signoff/pending. A DAC whose output is a resistor ratio of a reference, with its unit current made from a voltage across a res_xhigh_po, would remove the resistor's corner and coefficient from the step. The trim figures come from ``signoff sim tc/thamax.toml trim --corner slow_cold,fast_hot --samples 0`` on the same copies, which ``make tc-crossings`` now runs too. The first run, before the slow path's loads and steering pair were resized, found xcortail out of saturation at slow_cold (see the design failures). The mean error itself was not rerun here, and the datasheet keeps its hand estimate of the coefficient's effect on the input divider.
 
 Design failures
 ---------------

@@ -84,7 +84,7 @@ The first cut showed the follower out of headroom at slow_cold full scale and a 
    * - A model-moving fault planted in the core's netlist never reaches the benches once the core is simulated extracted.
      - serious
      - The fault that must move a model figure goes into the splitter's Rf, which stays schematic.
-     - the planted fault ``tests/faults/rf_long.patch`` with fails = spec:model_agreement, caught at every corner (-3.28 to -3.29 % in the sign-off run of commit b9c8100). The transistors moved by about 3.3 %, not the 1.5 % estimated.
+     - the planted fault ``tests/faults/rf_long.patch`` with fails = spec:model_agreement, caught at every corner (-3.28 to -3.29 % in the sign-off runs of commits b9c8100 and 16f8049). The transistors moved by about 3.3 %, not the 1.5 % estimated.
    * - A fixed input cannot hold a crossover share, because 3:1 to 1:3 spans well under 1 mV of x.
      - moderate
      - core_loops sweeps x through the splitter on its crossover copy, takes each share from the sweep, and runs the ac at that sweep point from the nodesets of its exact dc solution. No margin is printed unless out tracks the larger splitter output within 2 mV and each splitter's common mode is within 10 mV of vcm.

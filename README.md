@@ -60,7 +60,7 @@ Every figure below comes from one run of `signoff run signoff/thamax.toml` and o
 | trimmed_small_signal (the project's own row, A = 10 mV, 1 kHz after the search) | within 5 % | 0.23 % | 0.07 % | 0.20 % | -0.20 % | met |
 | follower_win_phase_drawn (thamax_core.toml, core alone, extracted) | at least 50 deg | 57.7 deg | 61.8 deg | 53.6 deg | | met |
 
-Blank cells are corners that the row does not ask for. slow_passives_low (ss, 1.62 V, -20 C, resistors and capacitors low) is a corner of the project's own, kept because the splitter's DM margin missed there once (see the design notes). The planted faults of the models configuration are caught at every corner they run: the fast CMFB's sense polarity swapped (startup), the Rf on the outn side drawn 5 % long (model_agreement), and bit 5 of the DM DAC drawn at the weight of bit 4 (trim_monotonic_dm reads about -6 mV in every sample). The core's configuration catches a finger of the input array wired to the wrong side (LVS). The plot below shows out against vcm + |x| at tt, from `make` (written by `thamax/plot.py`).
+Blank cells are corners that the row does not ask for. slow_passives_low (ss, 1.62 V, -20 C, resistors and capacitors low) is a corner of the project's own, kept because the splitter's DM margin missed there once (see the design notes). The planted faults of the models configuration are caught at every corner they run: the fast CMFB's sense polarity swapped (startup reads 120 us), the Rf on the outn side drawn 5 % long (model_agreement reads -3.28 to -3.29 %), and bit 5 of the DM DAC drawn at the weight of bit 4 (trim_monotonic_dm reads -6.81 to -5.66 mV in all 30 samples). The core's configuration catches a finger of the input array wired to the wrong side (LVS). The plot below shows out against vcm + |x| at tt, from `make` (written by `thamax/plot.py`).
 
 ![rectify at tt](doc/rectify_tt.png)
 
@@ -76,7 +76,7 @@ The core is drawn by `layout/thamax_core.py` (klayout.db) from the sizes in its 
 
 ## Open items
 
-`signoff/pending` lists the envelope filter, which the specification names as later work and which is not built. Every row of the specification and of the project is met. The trim is made at 27 C, and its correction follows res_xhigh_po's temperature coefficient, about -13 % of the correction at 85 C, so a full-range trim of 3 mV drifts by about 0.4 mV over temperature (datasheet). The supply power reaches 246 uW at the fast crossing with the passives high (development run of `make crossings` on commit b9c8100), where the specification sets no power limit.
+`signoff/pending` lists the envelope filter, which the specification names as later work and which is not built, and one miss found outside CI. Every row of the specification and of the project is met as ngspice simulates it. With res_xhigh_po's temperature coefficient applied to the netlists (`make tc-crossings`), the CM trim's range at fast_hot reads 2.88 mV against its 3 mV, because an I R step spreads by 1.75 over the extremes, and the DAC needs a resistor-ratio output to hold its window there. The trim is made at 27 C, and its correction follows res_xhigh_po's temperature coefficient, about -13 % of the correction at 85 C, so a full-range trim of 3 mV drifts by about 0.4 mV over temperature (datasheet). The supply power reaches 246 uW at the fast crossing with the passives high (development run of `make crossings` on commit b9c8100), where the specification sets no power limit.
 
 ## Setting up and running
 
