@@ -142,6 +142,22 @@ Each netlist carries the reason for every size beside the device. The main choic
      - hold switch
      - pfet 40/0.5, nf = 8, drain on first
      - off, 0.73 pA into first; on, first 3.0 mV below vdd
+   * - splitter
+     - DM trim pair
+     - nfet 26/4 a side, tail 1.586/4
+     - 0.13 of the input pair, 0.95 uA of tail
+   * - splitter
+     - CM trim pair
+     - nfet 20/10, nf = 2, a side, tail of five 0.42/2.6 in series
+     - a fifth of the slow preamplifier, 48 nA of tail
+   * - splitter
+     - slow path loads and steering pair
+     - res_xhigh_po 5.2 MOhm, nfet 40/4
+     - 0.7 V drop, tail VDS above VDSAT at slow_cold with the coefficient
+   * - trim
+     - DAC unit and step resistor
+     - nfet 2/20 a unit, bit k one device of 2^k units, 54 kOhm
+     - 7.8 nA a unit, about 0.43 mV of Vt a code
 
 Cc is 0.22 CL and the zero sits at or above 10 GBW, as the specification gives them. A sizing with Cc at 2.7 pF and the zero at 6 GBW in the left half-plane had about 6 deg more margin (see the design failures), and was not kept.
 
