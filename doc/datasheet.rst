@@ -281,40 +281,40 @@ The core as drawn by ``layout/thamax_core.py`` and rendered by ``layout/render.p
 Spread across mismatch
 ----------------------
 
-Offsets are untrimmed, so each die carries its own common offset c and path difference d. The mean output follows c, and the lobes follow d. The table below gives the rectify bench over 30 mismatch samples at tt and at slow_cold, with the core extracted, from one ``make yield JOBS=6`` on commit b9c8100 (120 runs, 17 min 43 s on 8 cores). Every sample's run completed. The full table of samples is in ``rectify_spread.rst``.
+Each die carries its own common offset c and path difference d. The mean output follows c, and the lobes follow d, until the trim search nulls both at test. The table below gives the rectify bench over 30 mismatch samples at tt and at slow_cold, with the core extracted, untrimmed (all codes 0) and after the trim search on each sample at its own corner, from one ``make yield JOBS=8`` on commit 16f8049 (240 runs, 41 min on 8 cores). Every sample's run completed. The full tables are in ``rectify_spread.rst`` and ``rectify_spread_trimmed.rst``.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure (%)
-     - tt: mean, sigma
-     - tt: least, greatest
-     - slow_cold: mean, sigma
-     - slow_cold: least, greatest
-   * - error_pct at 100 mV, 10 kHz
-     - -1.13, 0.82
-     - -2.95, +0.76
-     - -1.38, 0.79
-     - -3.17, +0.42
-   * - lobe_mismatch_pct at 100 mV, 10 kHz
-     - +0.21, 1.26
-     - -2.81, +2.34
-     - +0.12, 1.19
-     - -2.67, +2.05
-   * - split_mismatch_pct at 100 mV, 10 kHz
-     - -0.08, 0.12
-     - -0.30, +0.17
-     - -0.14, 0.12
-     - -0.36, +0.11
-   * - error_pct at 10 mV, 1 kHz
-     - -6.2, 7.1
-     - -19.3, +6.5
-     - -8.8, 6.7
-     - -21.5, +3.1
+     - tt untrimmed: mean, sigma, least, greatest
+     - tt trimmed
+     - slow_cold untrimmed
+     - slow_cold trimmed
+   * - error_pct at 100 mV, 10 kHz (limit 2)
+     - -0.74, 0.85, -2.76, +0.52
+     - -0.54, 0.41, -1.19, +0.11
+     - -1.03, 0.80, -2.85, +0.21
+     - -0.54, 0.40, -1.20, +0.16
+   * - lobe_mismatch_pct at 100 mV, 10 kHz (limit 1)
+     - +0.35, 1.62, -2.08, +3.63
+     - -0.08, 0.13, -0.39, +0.13
+     - +0.25, 1.51, -2.14, +3.26
+     - -0.12, 0.16, -0.46, +0.24
+   * - split_mismatch_pct at 100 mV, 10 kHz (limit 0.5)
+     - -0.08, 0.11, -0.27, +0.13
+     - -0.08, 0.11, -0.28, +0.13
+     - -0.14, 0.11, -0.33, +0.07
+     - -0.14, 0.11, -0.33, +0.07
+   * - error_pct at 10 mV, 1 kHz (stretch limit 5)
+     - -1.6, 8.9, -19.5, +13.5
+     - +0.23, 0.65, -1.14, +1.50
+     - -4.5, 8.3, -20.4, +10.2
+     - +0.28, 0.75, -1.48, +1.87
 
-The nominal rows' limits do not hold on every die. At 100 mV and 10 kHz the mean error lies beyond 2 % on 4 of the 30 samples at tt and 5 at slow_cold, and the lobes differ by more than 1 % on 12 and 11. At 10 mV and 1 kHz the error lies beyond 5 % on 17 and 19 samples. The splitter's balance at 10 kHz stays within 0.36 % on every sample. Before the slow CM correction, 12 seeds at tt read the mean error at 100 mV between -5.5 and +1.2 % (sigma 2.2 %) and the 10 mV error at a sigma of 21 %. The offset trim of the next revision nulls c and d on each die.
+Untrimmed, the mean error at 100 mV lies beyond 2 % on 2 of the 30 samples at tt and 4 at slow_cold, the lobes differ by more than 1 % on 20 and 18, and the error at 10 mV lies beyond 5 % on 19 and 18. After the search every die holds all three. The mean error keeps a sigma near 0.4 % after the trim, which is the splitter's gain and the crossover loss rather than an offset, and the splitter's balance does not move with the trim. These samples are a fresh draw against the spread of the untrimmed design before the trim was added (sigma of 0.82 % at 100 mV and 7.1 % at 10 mV on commit b9c8100), because every new device moves the draws of the others.
 
-.. image:: rectify_spread.png
+.. image:: rectify_spread_trimmed.png
 
 Behavioural model
 -----------------

@@ -210,7 +210,7 @@ The steering pair has a sixth of the fast pair's tail, so by hand the slow path 
 
 The sense resistors set outp against outn (the dc gain on each side follows their ratio), so each is 3000 um2, which gives a balance sigma of 0.12 % at the kit's res_xhigh_po matching (4.64 % um over the square root of W L for one resistor). They are 100 kOhm, so that their own capacitance to the substrate (about 0.3 pF each) stays clear of the CM crossover. At 284 kOhm and 3000 um2 the CM loop fell into a limit cycle at slow_passives_low. The 100 kOhm load on each output lowered the DM loop's dc gain by about 6 dB (96 dB at tt), which moves the splitter's gain by far less than the mean error budget. The sign-off run reads balance_dc_pct within -0.20 and +0.27 % in every sample at tt and slow_cold, with a sigma of 0.11 to 0.12 %. Another draw of 30 samples on the same netlists (``signoff sim signoff/thamax.toml offset --corner tt,slow_cold --seed 3``) read a c sigma of 0.58 mV at tt and 0.54 mV at slow_cold, splitter_cm_mv at 0.42 and 0.40 mV, and balance_dc_pct within -0.28 and +0.25 %.
 
-``make yield`` ran the rectify bench over the same 30 samples at tt and slow_cold on commit b9c8100 (datasheet, and ``doc/rectify_spread.rst``). At 100 mV the mean error's sigma is 0.82 % at tt and 0.79 % at slow_cold, against 2.2 % on 12 seeds before, but 4 and 5 of the 30 samples still lie beyond 2 %, and 11 to 12 have lobes beyond 1 %. At 10 mV and 1 kHz the sigma is 7.1 and 6.7 %, and 17 and 19 samples lie beyond 5 %. The mean across the samples sits about 0.4 % below the nominal die's (-1.13 against -0.74 % at tt), and that shift has not been split into its causes. These are the untrimmed figures that the trim must null.
+``make yield`` ran the rectify bench over the same 30 samples at tt and slow_cold on commit b9c8100 (datasheet, and ``doc/rectify_spread.rst``). At 100 mV the mean error's sigma is 0.82 % at tt and 0.79 % at slow_cold, against 2.2 % on 12 seeds before, but 4 and 5 of the 30 samples still lie beyond 2 %, and 11 to 12 have lobes beyond 1 %. At 10 mV and 1 kHz the sigma is 7.1 and 6.7 %, and 17 and 19 samples lie beyond 5 %. The mean across the samples sits about 0.4 % below the nominal die's (-1.13 against -0.74 % at tt), and that shift has not been split into its causes. These are the untrimmed figures that the trim must null. On commit 16f8049, with the trim built and codes at 0, ``make yield`` drew the samples afresh and read a sigma of 0.85 and 0.80 % at 100 mV and 8.9 and 8.3 % at 10 mV. After the trim search on each sample every die holds the mean error within 2 %, the lobes within 0.46 % and the 10 mV error within 1.9 % (datasheet, and ``doc/rectify_spread_trimmed.rst``).
 
 At the signal frequency the slow path is not idle. By hand its gain at 10 kHz is about 2.2 at -48 deg beside the fast path, which turns the small common-mode residual that the single-ended drive leaves at the fundamental. The nominal splitter_balance at 10 kHz moved from +0.03 % to -0.11 % at tt and -0.17 % at slow_cold (sign-off run), against its 0.5 % limit. A development run at tt with the steering pair's tail off read +0.026 %, and one with the old 284 kOhm sense resistors read -0.112 %, so the resistors are not the cause.
 

@@ -64,7 +64,7 @@ Blank cells are corners that the row does not ask for. slow_passives_low (ss, 1.
 
 ![rectify at tt](doc/rectify_tt.png)
 
-The new devices moved every sample's mismatch draw, so the untrimmed sigmas of this run are a fresh draw of the same spread (path_offset 0.83 mV and c 0.45 mV on the draw before). YIELD_PLACEHOLDER
+The new devices moved every sample's mismatch draw, so the untrimmed sigmas of this run are a fresh draw of the same spread (path_offset 0.83 mV and c 0.45 mV on the draw before). One `make yield JOBS=8` on commit 16f8049 (41 min on 8 cores, 240 runs with the core extracted) ran the rectify bench over 30 samples at tt and slow_cold, untrimmed and after the trim search on each sample. Untrimmed, the mean error at 100 mV has a sigma of 0.85 % at tt and 0.80 % at slow_cold and lies beyond 2 % on 2 and 4 samples, the lobes have a sigma of 1.6 and 1.5 % and lie beyond 1 % on 20 and 18, and the error at 10 mV and 1 kHz has a sigma of 8.9 and 8.3 % and lies beyond 5 % on 19 and 18. Trimmed, every one of the 60 dies holds the mean error at 100 mV within -1.20 to +0.16 % (sigma 0.41 and 0.40 %), the lobes within -0.46 to +0.24 %, and the error at 10 mV within -1.5 to +1.9 %. The tables are doc/rectify_spread.rst and doc/rectify_spread_trimmed.rst, and the datasheet sets them side by side.
 
 The core is drawn by `layout/thamax_core.py` (klayout.db) from the sizes in its netlist. Both followers' input pairs form one common-centroid array with dummies, and the mirrors another. The hold switches sit beside the output cascodes.
 
@@ -95,7 +95,7 @@ While designing, one bench at one corner is run with `signoff sim signoff/thamax
 
 `make tc-crossings` runs splitter_loops, core_loops, offset and startup at slow_cold and fast_hot on netlist copies whose res_xhigh_po bodies carry the kit's temperature coefficient, which ngspice drops (`thamax/tc.py` writes them, the core's from its extraction, and reads the slow CM path's tails against their VDSAT). Its figures are in the design notes.
 
-`make yield` runs the rectify bench over 30 mismatch samples at tt and at slow_cold, at 100 mV, 10 kHz and at 10 mV, 1 kHz, with the core extracted, through `signoff sim` on spread/thamax.toml. That configuration includes signoff/thamax.toml and adds stretch rows on a second name of the rectify bench, so CI never runs it and nothing is gated by it. `thamax/spread.py` then reads every sample's run and writes doc/rectify_spread.rst (each sample's error_pct, lobe_mismatch_pct and split_mismatch_pct, with their mean, sigma, least and greatest) and doc/rectify_spread.png. A sample whose run failed is listed as failed, and the target fails. At tt a run took 46 to 53 s at either condition with two runs in parallel, so the 120 runs take about 100 core-minutes. `JOBS` sets the parallel runs (2 by default), and `make yield SPREAD_SAMPLES=3 SPREAD_CORNERS=tt` is a short trial.
+`make yield` runs the rectify bench over 30 mismatch samples at tt and at slow_cold, at 100 mV, 10 kHz and at 10 mV, 1 kHz, with the core extracted, through `signoff sim` on spread/thamax.toml, and then the same after the trim search on each sample (bench trim_rectify_spread), which writes doc/rectify_spread_trimmed.rst and .png. That configuration includes signoff/thamax.toml and adds stretch rows on a second name of the rectify bench, so CI never runs it and nothing is gated by it. `thamax/spread.py` then reads every sample's run and writes doc/rectify_spread.rst (each sample's error_pct, lobe_mismatch_pct and split_mismatch_pct, with their mean, sigma, least and greatest) and doc/rectify_spread.png. A sample whose run failed is listed as failed, and the target fails. The 240 runs of both spreads took 318 core-minutes (41 min at JOBS=8 on commit 16f8049). `JOBS` sets the parallel runs (2 by default), and `make yield SPREAD_SAMPLES=3 SPREAD_CORNERS=tt` is a short trial.
 
 ## Ports
 
