@@ -496,6 +496,8 @@ A hold reads a path's offset with the other follower's output device off, so its
 
 In the sign-off run of commit 16f8049 the nominal die's residuals are within 0.01 mV at every corner. Over the 30 samples at tt the residual c spans -0.044 to +0.055 mV and d -0.045 to +0.048 mV, against 0.1 mV. The codes found span -18 to +10 for DM and -13 to +18 for CM, and the steps read on each die 61 to 72 uV for DM and 54 to 74 uV for CM. The residual c exceeds half a step on several samples (0.055 mV at most, against about 0.03 mV), because the DAC's steps near code 0 differ from the mean step that the search divides by, and because a hold reads each path with the whole sink. A second step of the search from the residual run would pull it in, at the cost of a third run a sample. On the nominal die the trim at 27 C moves by +0.015 mV of c at -20 C and -0.017 mV at 85 C once the coefficient is applied (as simulated, +0.003 and +0.041 mV). The nominal die's correction is only two codes. For a correction of k codes the coefficient moves out by k times the step times R(T)/R(27 C) - 1, +11.7 % at -20 C and -13.4 % at 85 C with the nominal sheet, so a full-range correction of 3 mV drifts by about 0.4 mV over the temperature range. The datasheet states this.
 
+Another draw of 30 samples at tt (``signoff sim signoff/thamax.toml offset trim --corner tt --seed 3``, commit 16f8049) reads path_offset sigma 1.09 mV, c sigma 0.49 mV, the dc balance within -0.14 to +0.22 %, and the residuals within -0.041 to +0.068 mV for c and -0.046 to +0.046 mV for d.
+
 trim_rectify repeats the search on the nominal die at each corner and then rectifies at 10 mV and 1 kHz with those codes. The error reads -0.20 to +0.23 % (sign-off run of commit 16f8049), against -1.6 % untrimmed at tt, because c is nulled.
 
 Resistor coefficient at the locked extremes
