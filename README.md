@@ -24,7 +24,7 @@ hold_b high turns follower b's output device off, so out - vcm = oa at x = 0, an
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/thamax.toml` and one of `signoff run signoff/thamax_core.toml` (signoff 1.6c, through `make signoff`) on 2026-12-25, of commit 16f8049. Both runs end with SIGNOFF PASS. They took 26 min on 8 cores with `make tc-crossings` running beside them. A run of commit 41c5238, before the slow CM path's last resize, took 16 min 27 s alone. CI_RUN_PLACEHOLDER The splitter, the bias and the trim DACs are simulated as schematics with estimated wire loads, and the core as extracted by Magic from its GDS (capacitance only). The core's own configuration passes DRC (KLayout's deck and Magic's rules), LVS, extraction, its planted fault and its row. The offset rows are simulated with the extracted core too, where each drawn finger takes its own mismatch draw. The specification asks for path_offset on the schematic. signoff's own table labels every row of the models configuration "on the schematic", including the rows that simulate the extracted core.
+Every figure below comes from one run of `signoff run signoff/thamax.toml` and one of `signoff run signoff/thamax_core.toml` (signoff 1.6c, through `make signoff`) on 2026-12-25, of commit 16f8049. Both runs end with SIGNOFF PASS. They took 26 min on 8 cores with `make tc-crossings` running beside them. A run of commit 41c5238, before the slow CM path's last resize, took 16 min 27 s alone. Later commits changed documents only, and `bash .ci/run` on a clean clone of commit ec61f01, with HOME empty, gave every value of signoff's table again to the printed digit, ended with SIGNOFF PASS on both configurations and 248 passed tests, and took 22 min 1 s on 8 cores. The splitter, the bias and the trim DACs are simulated as schematics with estimated wire loads, and the core as extracted by Magic from its GDS (capacitance only). The core's own configuration passes DRC (KLayout's deck and Magic's rules), LVS, extraction, its planted fault and its row. The offset rows are simulated with the extracted core too, where each drawn finger takes its own mismatch draw. The specification asks for path_offset on the schematic. signoff's own table labels every row of the models configuration "on the schematic", including the rows that simulate the extracted core.
 
 | row | limit | tt | slow_cold | fast_hot | slow_passives_low | status |
 |---|---|---|---|---|---|---|
