@@ -236,20 +236,30 @@ def bench(folder, corner, header, netlist, vdd, constants_file=CONSTANTS_FILE):
     return figures
 
 
+SIGNOFF_NAMES = ("SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
+
+
+def signoff_environment():
+    """The variables that signoff gives a command bench; a missing one is an error."""
+    missing = [name for name in SIGNOFF_NAMES if not os.environ.get(name)]
+    if missing:
+        raise SimulationError(f"{', '.join(missing)} not set")
+    return {name: os.environ[name] for name in SIGNOFF_NAMES}
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if argv:
         print("usage: python3 -m thamax.model  (run by signoff as the model bench, with SIGNOFF_* set)", file=sys.stderr)
         return 2
-    names = ("SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        print(f"model: {', '.join(missing)} not set", file=sys.stderr)
+    try:
+        environment = signoff_environment()
+    except SimulationError as error:
+        print(f"model: {error}", file=sys.stderr)
         return 1
     if not OSDI.is_file():
         print(f"model: {OSDI} is not built (make model)", file=sys.stderr)
         return 1
-    environment = {name: os.environ[name] for name in names}
     try:
         figures = bench(environment["SIGNOFF_DIR"], environment["SIGNOFF_CORNER"], environment["SIGNOFF_HEADER"],
                         environment["SIGNOFF_NETLIST"], float(environment["SIGNOFF_VDD"]))

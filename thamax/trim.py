@@ -380,17 +380,17 @@ def main(argv=None):
     if len(argv) != 1 or argv[0] not in ("search", "rectify"):
         print(USAGE, file=sys.stderr)
         return 2
-    names = ("SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        print(f"trim: {', '.join(missing)} not set", file=sys.stderr)
-        return 1
-    folder, header, netlist = (os.environ[name] for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
     try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
+        environment = model.signoff_environment()
+    except model.SimulationError as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+    folder, header, netlist = (environment[name] for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+    try:
+        vdd = float(environment["SIGNOFF_VDD"])
         if argv[0] == "search":
             # The temperature residuals are read on the nominal die at tt alone.
-            nominal = os.environ["SIGNOFF_CORNER"] == "tt" and not os.environ.get("SIGNOFF_SEED")
+            nominal = environment["SIGNOFF_CORNER"] == "tt" and not os.environ.get("SIGNOFF_SEED")
             figures = trim_bench(folder, header, netlist, vdd, (("cold", COLD), ("hot", HOT)) if nominal else ())
         else:
             # A row's at = {amp, freq} reaches a command as SIGNOFF_AMP and SIGNOFF_FREQ.
