@@ -1,20 +1,25 @@
-"""Write a copy of a deck with bench copies of the follower's output device, sized as its xdrive line.
+"""Write a copy of a deck with bench copies of one of the follower's pfets, sized as its line in the netlist.
 
-    python3 drive_copies.py NETLIST DECK COPY NAME DRAIN GATE [NAME DRAIN GATE ...]
+    python3 drive_copies.py [--device NAME] [--circuit] NETLIST DECK COPY NAME DRAIN GATE [NAME DRAIN GATE ...]
 
-Each copy is the device of the one xdrive line in NETLIST with its parameters as written, its drain
-and gate on the nodes given and its source and bulk on vdd. The lines go in ahead of the control
-section, so a copy made from COPY by nodesets.py holds them too.
+Each copy is the device of the one xdrive line in NETLIST (or of the line that --device names) with
+its parameters as written, its drain and gate on the nodes given and its source and bulk on vdd.
+The lines go in ahead of the control section, so a copy made from COPY by nodesets.py holds them
+too. With --circuit the copy has no control section, so the deck that wrote it can source it.
 """
 
 import re
 import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from nodesets import circuit_only  # noqa: E402
 
 DEVICE = "xdrive"
 
 
 class CopyError(Exception):
-    """The netlist gives no single output device to copy; the message is one line."""
+    """The netlist gives no single device of that name to copy; the message is one line."""
 
 
 def logical_lines(text):
@@ -31,24 +36,24 @@ def logical_lines(text):
     return lines
 
 
-def drive_device(netlist_text):
-    """Model and parameters of the xdrive line, whose source and bulk must be vdd."""
-    found = [line.split() for line in logical_lines(netlist_text) if line.split()[0].lower() == DEVICE]
+def drive_device(netlist_text, device=DEVICE):
+    """Model and parameters of the device's line, whose source and bulk must be vdd."""
+    found = [line.split() for line in logical_lines(netlist_text) if line.split()[0].lower() == device]
     if len(found) != 1:
-        raise CopyError(f"the netlist has {len(found)} {DEVICE} lines, not one")
+        raise CopyError(f"the netlist has {len(found)} {device} lines, not one")
     words = found[0]
     if len(words) < 6:
-        raise CopyError(f"the {DEVICE} line has no model after its four nodes")
+        raise CopyError(f"the {device} line has no model after its four nodes")
     _, _, _, source, bulk, model, *parameters = words
     if (source.lower(), bulk.lower()) != ("vdd", "vdd"):
-        raise CopyError(f"{DEVICE} has its source and bulk on {source} and {bulk}, and the bench copies sit on vdd")
+        raise CopyError(f"{device} has its source and bulk on {source} and {bulk}, and the bench copies sit on vdd")
     if not any(re.match(r"(?i)w\s*=", word) for word in parameters):
-        raise CopyError(f"the {DEVICE} line gives no w")
+        raise CopyError(f"the {device} line gives no w")
     return model, parameters
 
 
-def copy_lines(netlist_text, copies):
-    model, parameters = drive_device(netlist_text)
+def copy_lines(netlist_text, copies, device=DEVICE):
+    model, parameters = drive_device(netlist_text, device)
     return [" ".join([name, drain, gate, "vdd", "vdd", model, *parameters]) for name, drain, gate in copies]
 
 
@@ -61,18 +66,32 @@ def with_copies(deck_text, lines):
     raise CopyError("the deck has no .control and no .end")
 
 
+USAGE = "usage: drive_copies.py [--device NAME] [--circuit] NETLIST DECK COPY NAME DRAIN GATE [NAME DRAIN GATE ...]"
+
+
 def main(argv):
-    if len(argv) < 7 or (len(argv) - 4) % 3:
-        sys.exit("usage: drive_copies.py NETLIST DECK COPY NAME DRAIN GATE [NAME DRAIN GATE ...]")
-    netlist, deck, copy = argv[1:4]
-    copies = [tuple(argv[index:index + 3]) for index in range(4, len(argv), 3)]
+    words, device, circuit = list(argv[1:]), DEVICE, False
+    while words and words[0].startswith("--"):
+        option = words.pop(0)
+        if option == "--device" and words:
+            device = words.pop(0).lower()
+        elif option == "--circuit":
+            circuit = True
+        else:
+            sys.exit(USAGE)
+    if len(words) < 6 or (len(words) - 3) % 3:
+        sys.exit(USAGE)
+    netlist, deck, copy = words[:3]
+    copies = [tuple(words[index:index + 3]) for index in range(3, len(words), 3)]
     try:
         with open(netlist, errors="replace") as handle:
-            lines = copy_lines(handle.read(), copies)
+            lines = copy_lines(handle.read(), copies, device)
         with open(deck, errors="replace") as handle:
             text = with_copies(handle.read(), lines)
     except (OSError, CopyError) as error:
         sys.exit(f"drive_copies.py: {error}")
+    if circuit:
+        text = circuit_only(text).rstrip("\n") + "\n.end\n"
     with open(copy, "w") as handle:
         handle.write(text)
 

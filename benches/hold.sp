@@ -31,33 +31,35 @@ xdut vdd 0 ina inb out out out nbias vclamp pcas holda_n holdb_n thamax_core
 cload out 0 10p
 
 * held output device current
-* Device currents are not visible in an extracted core, so each output device is copied
-* here as its xdrive line in spice/thamax_core.sp, at its gate and drain voltages. Keep
-* these copies and the switch copies below at the netlist's sizes.
+* Device currents are not visible in an extracted core, so the current of each output device
+* is read from a bench copy at its gate and drain voltages. drive_copies.py adds the copies
+* (xcopya on da, xcopyb on db) to the sourced deck, sized from the xdrive line of
+* spice/thamax_core.sp, so a resized follower is copied as it stands.
 bga ga 0 v = v(xdut.xa.first)
 bgb gb 0 v = v(xdut.xb.first)
 bd d 0 v = v(out)
 vcopya da d 0
 vcopyb db d 0
-xcopya da ga vdd vdd sky130_fd_pr__pfet_01v8 w=270 l=0.18 nf=30 ad=39.15 as=41.76 pd=278.7 ps=297.28
-xcopyb db gb vdd vdd sky130_fd_pr__pfet_01v8 w=270 l=0.18 nf=30 ad=39.15 as=41.76 pd=278.7 ps=297.28
 
 * off switch leakage
-* Copies of the xhold line, off, with their drains at each first-stage node, read the
-* current that an off switch pushes into that node at the voltage it sees in operation.
+* Copies of the xhold line, off (xleaka on la, xleakb on lb, gates on vdd), with their drains
+* at each first-stage node, read the current that an off switch pushes into that node at the
+* voltage it sees in operation. drive_copies.py adds them too, sized from the xhold line.
 * About VSD x 1 pS of it is ngspice's gmin across the drain junction.
 bfa fa 0 v = v(xdut.xa.first)
 bfb fb 0 v = v(xdut.xb.first)
 vleaka la fa 0
 vleakb lb fb 0
-xleaka la vdd vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xleakb lb vdd vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
 .options reltol=1e-5 abstol=1e-13 vntol=1e-8 method=gear
 .save v(vdd) v(ina) v(inb) v(out) v(xdut.xa.first) v(xdut.xb.first) i(vcopya) i(vcopyb) i(vleaka) i(vleakb)
 
 .control
 set num_threads=1
+* This deck loads without the copies; the copy that it sources holds them and no control section.
+shell python3 $ROOT/benches/drive_copies.py $ROOT/spice/thamax_core.sp run.sp drives.sp xcopya da ga xcopyb db gb
+shell python3 $ROOT/benches/drive_copies.py --device xhold --circuit $ROOT/spice/thamax_core.sp drives.sp bench.sp xleaka la vdd xleakb lb vdd
+source bench.sp
 tran 20n 180u 0 20n uic
 
 * each state read over its last 4 us

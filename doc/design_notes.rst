@@ -224,7 +224,7 @@ Hold switches
 
 Each follower has a pfet from its first-stage node to vdd, with its gate on hold_n (holda_n for follower a, holdb_n for b). With hold_n low the node is pulled up to vdd, the output device is off, and the other follower alone drives out, so holdb_n low gives out - vcm = oa at x = 0 and holda_n low gives ob. In hold the switch carries the pair's current from the tail (up to 1.8 uA) and the clamp's, which rises to about 9 uA once the output device is off. The switch is 40/0.5 in eight 5 um fingers, so the node stays within 3.7 mV of vdd at slow_cold. Off, any current it leaks into the first-stage node is a common offset of I/gm1 (1 nA is about 45 uV of c), so L is 0.5 um and its drain, on the first-stage node, is the inner diffusion of every finger pair.
 
-The hold bench (``benches/hold.sp``, in signoff/thamax_core.toml, run with ``signoff sim`` because no row reads it) drives the core and its bias like model_core, through the splitter's output impedance into 10 pF. At x = 0, +20 mV and -20 mV it reads out with no hold, with holdb_n low and with holda_n low in turn. The held output device's current and the off switch's leakage come from bench copies of those devices at the voltages of the core's nodes, because device currents are not visible in an extracted core. The leakage is read at the source-drain voltage that an off switch sees in operation, the larger of either follower at the three inputs. The table gives the runs on the extracted core (``signoff sim crossings/thamax_core.toml hold``, which adds slow_passives_low), with both followers alike to the printed digit.
+The hold bench (``benches/hold.sp``, in signoff/thamax_core.toml, run with ``signoff sim`` because no row reads it) drives the core and its bias like model_core, through the splitter's output impedance into 10 pF. At x = 0, +20 mV and -20 mV it reads out with no hold, with holdb_n low and with holda_n low in turn. The held output device's current and the off switch's leakage come from bench copies of those devices at the voltages of the core's nodes, because device currents are not visible in an extracted core. ``benches/drive_copies.py`` writes the copies from the xdrive and xhold lines of ``spice/thamax_core.sp`` as they stand, so a resized device is copied at its new size; at tt the bench printed the figures of the table below to the printed digit with these copies as with the hand-written ones they replaced (``signoff sim signoff/thamax_core.toml hold --corner tt``). The leakage is read at the source-drain voltage that an off switch sees in operation, the larger of either follower at the three inputs. The table gives the runs on the extracted core (``signoff sim crossings/thamax_core.toml hold``, which adds slow_passives_low), with both followers alike to the printed digit.
 
 .. list-table::
    :header-rows: 1

@@ -1,4 +1,5 @@
-"""Tests of the bench copies of the output device that core_loops reads the sink shares from."""
+"""Tests of the bench copies of the follower's pfets: the output device that core_loops and hold read
+currents from, and the hold switch whose off leakage hold reads."""
 
 import importlib.util
 import re
@@ -81,3 +82,33 @@ def test_core_loops_deck_has_no_hand_copy():
     deck = (ROOT / "benches" / "core_loops.sp").read_text()
     assert not re.search(r"(?im)^xcopy", deck)
     assert "drive_copies.py $ROOT/spice/thamax_core.sp run.sp bench.sp" in deck
+
+
+def test_the_hold_switch_is_copied_by_name_off_and_as_written():
+    lines = drive_copies.copy_lines(CORE.read_text(), [("xleaka", "la", "vdd")], device="xhold")
+    written = re.search(r"(?im)^xhold\s+(.*?)\s*(;.*)?$", CORE.read_text())[1].split()
+    assert lines == [" ".join(["xleaka", "la", "vdd", "vdd", "vdd", *written[4:]])]
+
+
+def test_a_circuit_copy_holds_both_kinds_and_no_control(tmp_path):
+    drives, bench = tmp_path / "drives.sp", tmp_path / "bench.sp"
+    drive_copies.main(["drive_copies.py", str(CORE), str(NODESETS / "deck.sp"), str(drives), *COPIES[0]])
+    drive_copies.main(["drive_copies.py", "--device", "xhold", "--circuit", str(CORE), str(drives), str(bench),
+                       "xleaka", "la", "vdd"])
+    text = bench.read_text()
+    assert ".control" not in text and text.rstrip().endswith(".end") and text.count(".end\n") == 1
+    assert text.count("xcopya3 da3 ga3 vdd vdd ") == 1 and text.count("xleaka la vdd vdd vdd ") == 1
+
+
+def test_an_unknown_option_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        drive_copies.main(["drive_copies.py", "--devices", "xhold", str(CORE), str(NODESETS / "deck.sp"),
+                           str(tmp_path / "bench.sp"), *COPIES[0]])
+    assert not (tmp_path / "bench.sp").exists()
+
+
+def test_hold_deck_has_no_hand_copy():
+    deck = (ROOT / "benches" / "hold.sp").read_text()
+    assert not re.search(r"(?im)^x(copy|leak)", deck)
+    assert "drive_copies.py $ROOT/spice/thamax_core.sp run.sp drives.sp" in deck
+    assert "drive_copies.py --device xhold --circuit $ROOT/spice/thamax_core.sp drives.sp bench.sp" in deck

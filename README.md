@@ -122,7 +122,7 @@ While designing, one bench at one corner is run with `signoff sim signoff/thamax
 | layout/thamax_core.py | the core's layout in klayout.db, drawn from the sizes in spice/thamax_core.sp (`make layout`) |
 | layout/render.py | the PNG of a GDS (`make layout-png` writes doc/thamax_core_layout.png) |
 | tests/faults/ | the planted faults, as patches |
-| benches/ | the sign-off decks, `nodesets.py`, which gives the loop benches their operating point from a transient, `drive_copies.py`, which adds core_loops' copies of the output device at the size of its xdrive line in spice/thamax_core.sp, and `op_table.py`, which writes the operating-point table |
+| benches/ | the sign-off decks, `nodesets.py`, which gives the loop benches their operating point from a transient, `drive_copies.py`, which adds the bench copies of the output device (core_loops, hold) and of the hold switch (hold) at the sizes of their lines in spice/thamax_core.sp, and `op_table.py`, which writes the operating-point table |
 | crossings/ | configurations with the corners outside the locked set, for `make crossings` |
 | spread/ | the configuration of the rectify spread across mismatch, for `make yield` |
 | thamax/measure.py | the rectify bench's figures from its waveforms |
