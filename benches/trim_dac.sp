@@ -5,7 +5,7 @@ thamax trim_dac, both trim DACs stepped through every code from -63 to +63
 vsup vdd 0 pwl(0 0 10u {vdd})
 vref vcm 0 1.0
 ibias vdd ibias pwl(0 0 10u 5u)
-xbias vdd 0 ibias nbias ncas pbias pcas vclamp thamax_bias
+xbias vdd 0 ibias nbias ncas pbias pcas vclamp 0 vdd thamax_bias
 
 * codes -63 to +63 in sign-magnitude order, 2 us each from 20 us, after the supply ramp;
 * code -63 rises with the supply

@@ -160,3 +160,22 @@ def test_command_prints_every_figure():
     names = [line.split(" = ")[0] for line in done.stdout.splitlines()]
     assert names == ["error_pct", "lobe_mismatch_pct", "split_mismatch_pct", "power_uw", "recovery_us"]
     assert all(math.isfinite(float(line.split(" = ")[1])) for line in done.stdout.splitlines())
+
+
+def envelope_columns(offset, stop=1e-3, freq=10e3):
+    time = np.linspace(0.0, stop, 20001)
+    x = 0.1 * np.sin(2 * math.pi * freq * time)
+    out = 1.0 + np.abs(x)
+    return {"time": time, "vcm": np.full_like(time, 1.0), "out": out, "env": 1.0 + 0.2 / math.pi + offset + 0 * time}
+
+
+def test_envelope_reads_its_mean_against_two_amp_over_pi_and_against_out():
+    figures = measure.envelope_figures(envelope_columns(0.3e-3), 0.1, 10e3, 1e-3)
+    assert figures["env_error_pct"] == pytest.approx(100 * 0.3e-3 / (0.2 / math.pi), rel=1e-4)
+    assert figures["env_tracking_mv"] == pytest.approx(0.3, abs=2e-4)
+    assert figures["env_settle_uv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_envelope_window_opening_before_the_filter_settles_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.envelope_figures(envelope_columns(0.0, stop=0.5e-3), 0.1, 10e3, 0.5e-3)

@@ -172,3 +172,37 @@ def test_command_needs_its_environment(monkeypatch, capsys):
     assert trim.main(["search"]) == 1
     assert trim.main(["rectify", "0.01"]) == 2
     assert trim.main([]) == 2
+
+
+# the envelope's trim
+
+def test_envelope_search_reads_b_its_step_and_the_code_that_nulls_it():
+    read = {"b": 0.4e-3, "b_up": 0.4e-3 + 63 * 50e-6, "b_down": 0.4e-3 - 63 * 50e-6}
+    figures = trim.envelope_figures(read)
+    assert figures["env_step"] == pytest.approx(50e-6)
+    assert figures["env_range"] == pytest.approx(63 * 50e-6)
+    assert figures["env_code"] == -8
+    assert figures["b"] == pytest.approx(0.4e-3)
+
+
+def test_envelope_search_without_a_plateau_fails():
+    with pytest.raises(MeasureError):
+        trim.envelope_figures({"b": 0.0, "b_up": 1e-3})
+
+
+def test_envelope_runs_hold_env_fast_high_from_power_up_and_step_trim_env():
+    text = trim.pin_sources(trim.ENV_SEARCH)
+    lines = {line.split()[0]: line for line in text.splitlines()}
+    assert lines["vpin_env_fast"] == "vpin_env_fast drive_env_fast 0 pwl(0 0 10u {vdd})"
+    assert lines["vpin_pd"] == "vpin_pd drive_pd 0 pwl(0 0 10u 0)"
+    # trim_env5 rises for +63 after the settling plateau, then the sign rises for -63
+    settled = trim.HOLD_AT + trim.ENV_SETTLE
+    assert f"{trim.seconds(settled)} 0 {trim.seconds(settled + trim.EDGE)} {{vdd}}" in lines["vpin_trim_env5"]
+    assert f"{trim.seconds(settled + 30e-6)} 0" in lines["vpin_trim_env6"]
+
+
+def test_stepped_search_leaves_the_envelope_pins_alone():
+    text = trim.pin_sources(trim.SEARCH)
+    for pin in trim.ENV_PINS + trim.MODE_PINS:
+        line = next(line for line in text.splitlines() if line.startswith(f"vpin_{pin} "))
+        assert line == f"vpin_{pin} drive_{pin} 0 pwl(0 0 10u 0)"

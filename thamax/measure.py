@@ -13,6 +13,10 @@ SETTLING_PERIODS = 2
 # benches/rectify.sp runs four periods past the later of this and the settling periods.
 START_UP = 110e-6
 RECOVERY_BAND = 0.01
+# The envelope is read over the last ENV_PERIODS whole periods, opening no earlier than ENV_START, which
+# is three of the fast mode's time constants at the high corner after the bench releases the filter at 80 us.
+ENV_PERIODS = 2
+ENV_START = 700e-6
 
 
 class MeasureError(Exception):
@@ -50,6 +54,18 @@ def read_table(path, names=COLUMNS):
     if np.any(np.diff(columns["time"]) <= 0):
         raise MeasureError(f"{path}: time does not increase")
     return columns
+
+
+def read_header(path):
+    """Column names of a wrdata file."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    with path.open(errors="replace") as handle:
+        for line in handle:
+            if line.strip() and not line.startswith("#"):
+                return line.split()
+    raise MeasureError(f"{path}: empty")
 
 
 def read_parameters(path):
@@ -174,19 +190,48 @@ def rectify_figures(columns, amp, freq):
     if upper + lower == 0:
         raise MeasureError("outp and outn carry no signal at the input frequency")
     power = -integrate(time, columns["vdd"] * columns["isup"], start, stop) / span
-    return {
+    figures = {
         "error_pct": 100 * (mean - ideal) / ideal,
         "lobe_mismatch_pct": 100 * (positive - negative) / ((positive + negative) / 2),
         "split_mismatch_pct": 100 * (upper - lower) / ((upper + lower) / 2),
         "power_uw": 1e6 * power,
         "recovery_us": 1e6 * recovery(time, columns["out"], columns["outp"], columns["outn"], amp, start, stop, freq),
     }
+    if "env" in columns:
+        figures.update(envelope_figures(columns, amp, freq, stop))
+    return figures
+
+
+def envelope_figures(columns, amp, freq, stop):
+    """env against 2A/pi and against out, over the last ENV_PERIODS periods of the window.
+
+    env_settle_uv is the change of env's mean from the period before the last to the last, which
+    shows how much of the filter's settling is left in the reading.
+    """
+    time, period = columns["time"], 1 / freq
+    start = stop - ENV_PERIODS * period
+    if start < ENV_START:
+        raise MeasureError(f"the envelope window opens at {start * 1e6:.4g} us, before {ENV_START * 1e6:.4g} us")
+    env = columns["env"] - columns["vcm"]
+    out = columns["out"] - columns["vcm"]
+    env_mean = integrate(time, env, start, stop) / (stop - start)
+    out_mean = integrate(time, out, start, stop) / (stop - start)
+    last = integrate(time, env, stop - period, stop) / period
+    before = integrate(time, env, stop - 2 * period, stop - period) / period
+    ideal = 2 * amp / math.pi
+    return {
+        "env_error_pct": 100 * (env_mean - ideal) / ideal,
+        "env_tracking_mv": 1e3 * (env_mean - out_mean),
+        "env_settle_uv": 1e6 * (last - before),
+    }
 
 
 def rectify(folder):
     folder = Path(folder)
     amp, freq = read_parameters(folder / "rectify.par")
-    return rectify_figures(read_table(folder / "rectify.dat"), amp, freq)
+    header = read_header(folder / "rectify.dat")
+    names = COLUMNS + (("env",) if "env" in header else ())
+    return rectify_figures(read_table(folder / "rectify.dat", names), amp, freq)
 
 
 def print_figures(figures):

@@ -34,9 +34,9 @@ LAYOUTS = {
     "trim_rectify_spread": Layout("rectify", "command.log", "Trimmed rectify spread across mismatch",
                                   "The trim search, then the rectify bench with its codes, ran"),
 }
-FIGURES = ("error_pct", "lobe_mismatch_pct", "split_mismatch_pct")
+FIGURES = ("error_pct", "lobe_mismatch_pct", "split_mismatch_pct", "env_error_pct", "env_tracking_mv")
 STATISTICS = ("mean", "sigma", "least", "greatest")
-# benches/rectify.sp runs four whole periods past settling and start-up
+# benches/rectify.sp runs at least four whole periods past settling and start-up
 WINDOW_PERIODS = 4
 NGSPICE_ERROR = re.compile(r"\berror\b|simulation\(s\) aborted|timestep too small", re.I)
 COLOURS = {"tt": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red", "slow_passives_low": "tab:purple"}
@@ -122,8 +122,8 @@ def read_sample(folder, condition, bench=BENCH):
         raise MeasureError(f"the run holds amp = {amp:g}, freq = {freq:g}, not {condition.amp:g}, {condition.freq:g}")
     start, stop = measure.window(measure.read_table(folder / "rectify.dat", ("time",))["time"], freq)
     periods = round((stop - start) * freq)
-    if periods != WINDOW_PERIODS:
-        raise MeasureError(f"the record holds {periods} whole periods after start-up, not {WINDOW_PERIODS}")
+    if periods < WINDOW_PERIODS:
+        raise MeasureError(f"the record holds {periods} whole periods after start-up, fewer than {WINDOW_PERIODS}")
     return {name: samples.read_figure(figure_log, name) for name in FIGURES}
 
 

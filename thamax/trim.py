@@ -1,4 +1,4 @@
-"""The trim search of a production tester: both paths read at x = 0, the codes that null c and d, and what is left."""
+"""The trim search of a production tester: both paths and the envelope read at x = 0, the codes that null c, d and b, and what is left."""
 
 import ast
 import math
@@ -20,8 +20,10 @@ RECTIFY_DECK = ROOT / "benches" / "trim_rectify.sp"
 FULL_CODE = 63
 DM_PINS = tuple(f"trim_dm{bit}" for bit in range(6, -1, -1))
 CM_PINS = tuple(f"trim_cm{bit}" for bit in range(6, -1, -1))
+ENV_PINS = tuple(f"trim_env{bit}" for bit in range(6, -1, -1))
 HOLD_PINS = ("hold_a", "hold_b")
-PINS = DM_PINS + CM_PINS + HOLD_PINS
+MODE_PINS = ("env_fast", "pd")
+PINS = DM_PINS + CM_PINS + ENV_PINS + HOLD_PINS + MODE_PINS
 
 # Pin drive and schedule (s)
 RAMP = 10e-6
@@ -30,6 +32,7 @@ PIN_RESISTANCE = "1k"
 HOLD_AT = 20e-6
 WINDOW = 10e-6
 MAX_STEP = 1e-6
+ENV_MAX_STEP = 5e-6
 
 # A window's two halves may differ by this much (V) before the plateau counts as unsettled:
 # a twentieth of a step.
@@ -52,6 +55,8 @@ class Plateau:
     hold: str
     dm: int = 0
     cm: int = 0
+    env: int = 0
+    fast: bool = False
 
 
 # The first plateau opens at HOLD_AT and runs to 130 us. After the supply ramp the slow CM
@@ -77,6 +82,23 @@ def residual_plateaus(dm, cm):
     return (Plateau("ob", START_UP, "a", dm, cm), Plateau("oa", 40e-6, "b", dm, cm))
 
 
+# The buffer's offset b = env - out is read in the fast mode, in a run of its own. The bench holds
+# the filter capacitor at vcm until 100 us, so what is left to settle is out's own offset from vcm,
+# at most a few mV across mismatch, and 1.3 ms is six time constants of the fast mode at the high
+# corner (205 us). trim_env moves only the buffer, which settles within microseconds.
+ENV_SETTLE = 1.3e-3
+
+ENV_SEARCH = (
+    Plateau("b", ENV_SETTLE, None, fast=True),
+    Plateau("b_up", 30e-6, None, env=FULL_CODE, fast=True),
+    Plateau("b_down", 30e-6, None, env=-FULL_CODE, fast=True),
+)
+
+
+def env_residual_plateaus(dm, cm, env):
+    return (Plateau("b", ENV_SETTLE, None, dm, cm, env, fast=True),)
+
+
 # codes and pins
 
 def bits(code):
@@ -87,10 +109,14 @@ def bits(code):
     return (1 if code < 0 else 0,) + tuple((magnitude >> bit) & 1 for bit in range(5, -1, -1))
 
 
-def pin_levels(dm, cm, hold=None):
-    levels = dict(zip(DM_PINS, bits(dm))) | dict(zip(CM_PINS, bits(cm)))
-    levels.update({"hold_a": int(hold == "a"), "hold_b": int(hold == "b")})
+def pin_levels(dm, cm, hold=None, env=0, fast=False):
+    levels = dict(zip(DM_PINS, bits(dm))) | dict(zip(CM_PINS, bits(cm))) | dict(zip(ENV_PINS, bits(env)))
+    levels.update({"hold_a": int(hold == "a"), "hold_b": int(hold == "b"), "env_fast": int(fast), "pd": 0})
     return levels
+
+
+def plateau_levels(plateau, hold=True):
+    return pin_levels(plateau.dm, plateau.cm, plateau.hold if hold else None, plateau.env, plateau.fast)
 
 
 def seconds(value):
@@ -102,10 +128,10 @@ def pin_sources(plateaus, start=None):
 
     A high pin follows the supply ramp. Holds stay off until the first plateau, which opens at HOLD_AT.
     """
-    start = start or pin_levels(plateaus[0].dm, plateaus[0].cm)
+    start = start or plateau_levels(plateaus[0], hold=False)
     schedule, time = [], HOLD_AT
     for plateau in plateaus:
-        schedule.append((time, pin_levels(plateau.dm, plateau.cm, plateau.hold)))
+        schedule.append((time, plateau_levels(plateau)))
         time += plateau.length
     lines = []
     for pin in PINS:
@@ -129,25 +155,25 @@ def windows(plateaus):
     return found
 
 
-def search_deck(plateaus, deck=SEARCH_DECK):
+def search_deck(plateaus, deck=SEARCH_DECK, max_step=MAX_STEP):
     # The run goes one step past the last window, so the record covers it whatever step ends it.
-    stop = HOLD_AT + sum(plateau.length for plateau in plateaus) + MAX_STEP
+    stop = HOLD_AT + sum(plateau.length for plateau in plateaus) + max_step
     text = Path(deck).read_text()
-    for key, value in (("$PINS", pin_sources(plateaus)), ("$STOP", seconds(stop)), ("$MAX_STEP", seconds(MAX_STEP))):
+    for key, value in (("$PINS", pin_sources(plateaus)), ("$STOP", seconds(stop)), ("$MAX_STEP", seconds(max_step))):
         text = text.replace(key, value)
     return text
 
 
-def rectify_deck(dm, cm):
-    levels = pin_levels(dm, cm)
-    return RECTIFY_DECK.read_text().replace("$PINS", pin_sources((Plateau("codes", 0.0, None, dm, cm),), levels))
+def rectify_deck(dm, cm, env):
+    plateau = Plateau("codes", 0.0, None, dm, cm, env, fast=True)
+    return RECTIFY_DECK.read_text().replace("$PINS", pin_sources((plateau,), plateau_levels(plateau)))
 
 
 # readings
 
-def readings(columns, plateaus):
-    """out - vcm averaged over each plateau's window, with each window read twice, half by half."""
-    time, level = columns["time"], columns["level"]
+def readings(columns, plateaus, column="level"):
+    """A column (out - vcm, or env - out) averaged over each plateau's window, read twice, half by half."""
+    time, level = columns["time"], columns[column]
     found = {}
     for name, start, stop in windows(plateaus):
         if time[0] > start or time[-1] < stop:
@@ -192,6 +218,21 @@ def search_figures(read):
         "cm_range": min(read["oa_cm_up"] - oa, oa - read["oa_cm_down"]),
         "dm_code": code_for(difference, dm_step),
         "cm_code": code_for(-common, cm_step),
+    }
+
+
+def envelope_figures(read):
+    """The buffer's offset b = env - out, the env trim's step and range, and the code that nulls b (V)."""
+    missing = [plateau.name for plateau in ENV_SEARCH if plateau.name not in read]
+    if missing:
+        raise MeasureError(f"no reading of {', '.join(missing)}")
+    offset = read["b"]
+    step = (read["b_up"] - read["b_down"]) / (2 * FULL_CODE)
+    return {
+        "b": offset,
+        "env_step": step,
+        "env_range": min(read["b_up"] - offset, offset - read["b_down"]),
+        "env_code": code_for(-offset, step),
     }
 
 
@@ -314,14 +355,19 @@ def scaled_residual(common, difference, found, ratio):
 
 # runs
 
-def run(folder, name, header, netlist, vdd, plateaus, temp=None):
-    text = search_deck(plateaus)
+def run(folder, name, header, netlist, vdd, plateaus, temp=None, column="level", max_step=MAX_STEP):
+    text = search_deck(plateaus, max_step=max_step)
     model.simulate(folder, name, model.transistor_deck(SEARCH_DECK, header, netlist, {"vdd": vdd}, text=text, temp=temp))
-    return readings(measure.read_table(Path(folder) / "trim.dat", ("level",)), plateaus)
+    return readings(measure.read_table(Path(folder) / "trim.dat", (column,)), plateaus, column)
 
 
-def search(folder, header, netlist, vdd):
-    return search_figures(run(Path(folder) / "search", "trim search", header, netlist, vdd, SEARCH))
+def search(folder, header, netlist, vdd, envelope=True):
+    """c and d from the stepped run; with envelope, b and its code from a run of its own."""
+    found = search_figures(run(Path(folder) / "search", "trim search", header, netlist, vdd, SEARCH))
+    if envelope:
+        found.update(envelope_figures(run(Path(folder) / "envelope", "envelope trim search", header, netlist, vdd,
+                                          ENV_SEARCH, column="gap", max_step=ENV_MAX_STEP)))
+    return found
 
 
 def residual_run(folder, header, netlist, vdd, found, temp=None):
@@ -330,8 +376,13 @@ def residual_run(folder, header, netlist, vdd, found, temp=None):
     return residual(run(folder, label, header, netlist, vdd, plateaus, temp))
 
 
+def env_residual_run(folder, header, netlist, vdd, found):
+    plateaus = env_residual_plateaus(found["dm_code"], found["cm_code"], found["env_code"])
+    return run(folder, "envelope trim residual", header, netlist, vdd, plateaus, column="gap", max_step=ENV_MAX_STEP)["b"]
+
+
 def figures_of(found):
-    return {
+    figures = {
         "oa_mv": found["oa"] * 1e3,
         "ob_mv": found["ob"] * 1e3,
         "dm_step_uv": found["dm_step"] * 1e6,
@@ -341,15 +392,24 @@ def figures_of(found):
         "dm_code": found["dm_code"],
         "cm_code": found["cm_code"],
     }
+    if "b" in found:
+        figures.update(b_mv=found["b"] * 1e3, env_step_uv=found["env_step"] * 1e6, env_range_mv=found["env_range"] * 1e3,
+                       env_code=found["env_code"])
+    return figures
 
 
-def trim_bench(folder, header, netlist, vdd, temperatures):
-    """The trim bench: search, residual, and at the temperatures given, the residual there."""
+def trim_bench(folder, header, netlist, vdd, temperatures, envelope=True):
+    """The trim bench: search, residual, and at the temperatures given, the residual there.
+
+    envelope adds the search and residual of b, which take about 1.3 ms of simulated time each.
+    """
     folder = Path(folder)
-    found = search(folder, header, netlist, vdd)
+    found = search(folder, header, netlist, vdd, envelope)
     figures = figures_of(found)
     common, difference = residual_run(folder / "residual", header, netlist, vdd, found)
     figures.update(residual_c_mv=common * 1e3, residual_d_mv=difference * 1e3)
+    if envelope:
+        figures["residual_b_mv"] = env_residual_run(folder / "residual_envelope", header, netlist, vdd, found) * 1e3
     if temperatures:
         coefficients = kit_coefficients(header)
         for label, temp in temperatures:
@@ -364,12 +424,13 @@ def rectify_bench(folder, header, netlist, vdd, amp=RECTIFY_AMP, freq=RECTIFY_FR
     """The search, then a rectify run with its codes."""
     folder = Path(folder)
     found = search(folder, header, netlist, vdd)
-    text = rectify_deck(found["dm_code"], found["cm_code"])
+    text = rectify_deck(found["dm_code"], found["cm_code"], found["env_code"])
     params = {"vdd": vdd, "amp": amp, "freq": freq}
     model.simulate(folder / "rectify", "trimmed rectify", model.transistor_deck(RECTIFY_DECK, header, netlist, params, text=text))
     rectified = measure.rectify(folder / "rectify")
-    return {"error_pct": rectified["error_pct"], "lobe_mismatch_pct": rectified["lobe_mismatch_pct"],
-            "split_mismatch_pct": rectified["split_mismatch_pct"], "dm_code": found["dm_code"], "cm_code": found["cm_code"]}
+    figures = {key: rectified[key] for key in ("error_pct", "lobe_mismatch_pct", "split_mismatch_pct", "env_error_pct", "env_tracking_mv")}
+    figures.update(dm_code=found["dm_code"], cm_code=found["cm_code"], env_code=found["env_code"])
+    return figures
 
 
 USAGE = "usage: python3 -m thamax.trim search|rectify  (run by signoff as a command bench, with SIGNOFF_* set)"
@@ -389,9 +450,11 @@ def main(argv=None):
     try:
         vdd = float(environment["SIGNOFF_VDD"])
         if argv[0] == "search":
-            # The temperature residuals are read on the nominal die at tt alone.
-            nominal = environment["SIGNOFF_CORNER"] == "tt" and not os.environ.get("SIGNOFF_SEED")
-            figures = trim_bench(folder, header, netlist, vdd, (("cold", COLD), ("hot", HOT)) if nominal else ())
+            # b is read on the nominal die, and the temperature residuals on the nominal die at tt alone.
+            # Across samples b's search waits out the envelope's settling, which is for make yield.
+            nominal = not os.environ.get("SIGNOFF_SEED")
+            temperatures = (("cold", COLD), ("hot", HOT)) if nominal and environment["SIGNOFF_CORNER"] == "tt" else ()
+            figures = trim_bench(folder, header, netlist, vdd, temperatures, envelope=nominal)
         else:
             # A row's at = {amp, freq} reaches a command as SIGNOFF_AMP and SIGNOFF_FREQ.
             amp = float(os.environ.get("SIGNOFF_AMP") or RECTIFY_AMP)
