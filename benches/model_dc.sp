@@ -10,7 +10,7 @@ vsrc src tone pwl(0 1.02 100u 1.02 101u 0.98 150u 0.98 151u 1.0)
 vtone tone 0 dc 0 sin(0 20m 50k 160u)
 rsrc src in 10k
 ibias vdd ibias pwl(0 0 10u 5u)
-* trim and hold pins at code 0 with the holds off, each through 1 kOhm
+* trim, hold, env_fast and pd pins low, each through 1 kOhm
 vpins pins 0 pwl(0 0 10n 0)
 rdm6 pins dm6 1k
 rdm5 pins dm5 1k
@@ -26,10 +26,21 @@ rcm3 pins cm3 1k
 rcm2 pins cm2 1k
 rcm1 pins cm1 1k
 rcm0 pins cm0 1k
+renv6 pins env6 1k
+renv5 pins env5 1k
+renv4 pins env4 1k
+renv3 pins env3 1k
+renv2 pins env2 1k
+renv1 pins env1 1k
+renv0 pins env0 1k
 rhold_a pins hold_a 1k
 rhold_b pins hold_b 1k
-xdut vdd 0 in vcm ibias out dm6 dm5 dm4 dm3 dm2 dm1 dm0 cm6 cm5 cm4 cm3 cm2 cm1 cm0 hold_a hold_b thamax
+renv_fast pins env_fast 1k
+rpd pins pd 1k
+xdut vdd 0 in vcm ibias out env dm6 dm5 dm4 dm3 dm2 dm1 dm0 cm6 cm5 cm4 cm3 cm2 cm1 cm0
++ env6 env5 env4 env3 env2 env1 env0 hold_a hold_b env_fast pd thamax
 cload out 0 10p
+cenv env 0 10p
 
 .options reltol=1e-5 abstol=1e-13 vntol=1e-8 method=gear
 .save v(src) v(in) v(vcm) v(out) v(xdut.outp) v(xdut.outn) i(vsup)

@@ -11,11 +11,13 @@ vsup vdd 0 pwl(0 0 10u {vdd})
 vref vcm 0 1.0
 rsrc src in 10k
 ibias vdd ibias pwl(0 0 10u 5u)
-ndut vdd 0 in vcm ibias out trim_dm6 trim_dm5 trim_dm4 trim_dm3 trim_dm2 trim_dm1 trim_dm0
-+ trim_cm6 trim_cm5 trim_cm4 trim_cm3 trim_cm2 trim_cm1 trim_cm0 hold_a hold_b $MODEL
+ndut vdd 0 in vcm ibias out env trim_dm6 trim_dm5 trim_dm4 trim_dm3 trim_dm2 trim_dm1 trim_dm0
++ trim_cm6 trim_cm5 trim_cm4 trim_cm3 trim_cm2 trim_cm1 trim_cm0
++ trim_env6 trim_env5 trim_env4 trim_env3 trim_env2 trim_env1 trim_env0 hold_a hold_b env_fast pd $MODEL
 cload out 0 10p
+cenv env 0 10p
 
-* trim and hold pins at code 0, holds off, each through 1 kOhm
+* trim, hold, env_fast and pd pins low, each through 1 kOhm
 vpins pins 0 pwl(0 0 10n 0)
 rpin_trim_dm6 pins trim_dm6 1k
 rpin_trim_dm5 pins trim_dm5 1k
@@ -31,10 +33,19 @@ rpin_trim_cm3 pins trim_cm3 1k
 rpin_trim_cm2 pins trim_cm2 1k
 rpin_trim_cm1 pins trim_cm1 1k
 rpin_trim_cm0 pins trim_cm0 1k
+rpin_trim_env6 pins trim_env6 1k
+rpin_trim_env5 pins trim_env5 1k
+rpin_trim_env4 pins trim_env4 1k
+rpin_trim_env3 pins trim_env3 1k
+rpin_trim_env2 pins trim_env2 1k
+rpin_trim_env1 pins trim_env1 1k
+rpin_trim_env0 pins trim_env0 1k
 rpin_hold_a pins hold_a 1k
 rpin_hold_b pins hold_b 1k
+rpin_env_fast pins env_fast 1k
+rpin_pd pins pd 1k
 
-.save v(src) v(vcm) v(out)
+.save v(src) v(vcm) v(out) v(env)
 .options reltol=1e-5 abstol=1e-13 vntol=1e-8 method=gear
 
 .control
@@ -45,9 +56,10 @@ tran $&tstep $&tstop 0 $&tstep uic
 let src = v(src)
 let vcm = v(vcm)
 let out = v(out)
-linearize src vcm out
+let env = v(env)
+linearize src vcm out env
 set wr_singlescale
 set wr_vecnames
-wrdata emg.dat src vcm out
+wrdata emg.dat src vcm out env
 .endc
 .end

@@ -7,12 +7,16 @@ vsup vdd 0 pwl(0 0 10u {vdd})
 vref vcm 0 1.0
 rsrc vcm in 10k
 ibias vdd ibias pwl(0 0 10u 5u)
-ndut vdd 0 in vcm ibias out trim_dm6 trim_dm5 trim_dm4 trim_dm3 trim_dm2 trim_dm1 trim_dm0
-+ trim_cm6 trim_cm5 trim_cm4 trim_cm3 trim_cm2 trim_cm1 trim_cm0 hold_a hold_b $MODEL
+ndut vdd 0 in vcm ibias out env trim_dm6 trim_dm5 trim_dm4 trim_dm3 trim_dm2 trim_dm1 trim_dm0
++ trim_cm6 trim_cm5 trim_cm4 trim_cm3 trim_cm2 trim_cm1 trim_cm0
++ trim_env6 trim_env5 trim_env4 trim_env3 trim_env2 trim_env1 trim_env0 hold_a hold_b env_fast pd $MODEL
 cload out 0 10p
+cenv env 0 10p
 
-* trim and hold pins through 1 kOhm, each plateau's levels written by thamax/trim.py
+* trim and hold pins through 1 kOhm, each plateau's levels written by thamax/trim.py,
+* and the model's other pins held by thamax/model.py
 $PINS
+$IDLE_PINS
 
 .options reltol=1e-5 abstol=1e-13 vntol=1e-8 method=gear
 .save v(vcm) v(out)

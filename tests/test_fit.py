@@ -224,3 +224,80 @@ def test_deck_without_cells_line_fails(tmp_path):
 def test_failed_simulation_raises(tmp_path):
     with pytest.raises(model.SimulationError):
         model.simulate(tmp_path / "run", "broken", "broken deck\nr1 a 0 nonsense_value\n.tran 1n 10n\n.end\n")
+
+
+def low_pass(corner, count=200):
+    frequency = np.logspace(-2, 6, count)
+    return {"frequency": frequency, "gain": 0.999 / np.sqrt(1 + (frequency / corner) ** 2)}
+
+
+@pytest.mark.parametrize("corner", [9.7, 1.05e3])
+def test_cutoff_of_first_order(corner):
+    record = low_pass(corner)
+    assert fit.cutoff(record["frequency"], record["gain"]) == pytest.approx(corner, rel=2e-3)
+
+
+def test_cutoff_without_roll_off_fails():
+    frequency = np.logspace(0, 2, 20)
+    with pytest.raises(MeasureError, match="never falls"):
+        fit.cutoff(frequency, np.ones_like(frequency))
+
+
+def test_cutoff_of_peaking_response_fails():
+    frequency = np.logspace(0, 4, 40)
+    gain = 1 / np.sqrt(1 + (frequency / 100) ** 2) + 0.5 * np.exp(-((np.log10(frequency) - 1.5) ** 2) * 20)
+    with pytest.raises(MeasureError, match="not a low pass"):
+        fit.cutoff(frequency, gain)
+
+
+def test_envelope_constants():
+    found, extra = fit.envelope(low_pass(10.2), low_pass(1.1e3), {"offset_slow": 0.4e-3, "offset_fast": 0.15e-3})
+    assert found["env_cutoff"] == pytest.approx(10.2, rel=2e-3)
+    assert found["env_cutoff_fast"] == pytest.approx(1.1e3, rel=2e-3)
+    assert found["env_offset"] == 0.15e-3
+    assert extra["env_offset_slow"] == 0.4e-3
+
+
+def test_envelope_modes_swapped_fails():
+    with pytest.raises(MeasureError, match="not above"):
+        fit.envelope(low_pass(1.1e3), low_pass(10.2), {"offset_slow": 0.0, "offset_fast": 0.0})
+
+
+def test_envelope_off_its_operating_point_fails():
+    with pytest.raises(MeasureError, match="operating point"):
+        fit.envelope(low_pass(10.2), low_pass(1.1e3), {"offset_slow": 0.0, "offset_fast": -0.9})
+
+
+def test_read_ac_and_values(tmp_path):
+    ac = write(tmp_path / "env_slow.dat", " frequency       gain \n 1.0e-02  9.99e-01 \n 1.0e+00  9.0e-01 \n")
+    assert list(fit.read_ac(ac)["gain"]) == [0.999, 0.9]
+    values = write(tmp_path / "env_dc.par", "offset_slow = 2.5E-04\noffset_fast = -1.0E-05\n")
+    assert fit.read_values(values, ("offset_slow", "offset_fast")) == {"offset_slow": 2.5e-4, "offset_fast": -1e-5}
+    with pytest.raises(MeasureError, match="no offset_fast"):
+        fit.read_values(write(tmp_path / "short.par", "offset_slow = 1\n"), ("offset_slow", "offset_fast"))
+    with pytest.raises(MeasureError, match="header"):
+        fit.read_ac(write(tmp_path / "bad.dat", "time gain\n0 1\n1 1\n"))
+
+
+def test_deck_takes_envelope_and_bias_once(tmp_path):
+    header = write(tmp_path / "header.spice", "* header\n")
+    netlist = write(tmp_path / "cells.spice", ".subckt thamax_bias a\n.ends thamax_bias\n.subckt thamax_envelope a\n.ends thamax_envelope\n")
+    deck = write(tmp_path / "bench.sp", f"title\n{model.BIAS_INCLUDE}\n{model.ENVELOPE_INCLUDE}\nx1 a thamax_envelope\n.end\n")
+    text = model.transistor_deck(deck, header, netlist, {"vdd": 1.8})
+    assert text.count(f".include {netlist}") == 1
+    assert model.ENVELOPE_INCLUDE not in text and model.BIAS_INCLUDE not in text
+
+
+def test_settled_periods_cover_env():
+    constants = dict(CONSTANTS, env_cutoff_fast=1e3)
+    periods = model.settled_periods(constants, 10e3)
+    assert (periods - model.PERIODS) / 10e3 >= model.ENV_SETTLING / (2 * math.pi * 1e3)
+    assert model.settled_periods(constants, 1e3) == model.PERIODS + 2
+
+
+def test_idle_pins_leave_driven_pins_alone():
+    text = model.idle_pins(("trim_dm6", "hold_a", "env_fast"))
+    assert "rpin_trim_dm6 " not in text and "rpin_env_fast " not in text
+    assert "rpin_trim_env0 drive_trim_env0 trim_env0 1k" in text
+    assert "vpin_pd drive_pd 0 pwl(0 0 10u 0)" in text
+    assert "vpin_env_fast drive_env_fast 0 pwl(0 0 10u {vdd})" in model.idle_pins(())

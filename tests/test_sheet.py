@@ -64,12 +64,12 @@ def test_project_rows_and_their_netlists():
     limits = spec.read(ROOT / "signoff/thamax.limits.toml")
     assert [row.name for row in whole.rows] == [row.name for row in limits.rows] + \
         ["startup_vcm_late", "common_offset_sigma", "common_offset", "balance_spread", "model_constants",
-         "trim_monotonic_dm", "trim_monotonic_cm", "trim_residual_c", "trim_residual_d", "trim_range_dm", "trim_range_cm", "trim_step_dm", "trim_step_cm",
+         "model_env_agreement", "trim_monotonic_dm", "trim_monotonic_cm", "trim_residual_c", "trim_residual_d", "trim_range_dm", "trim_range_cm", "trim_step_dm", "trim_step_cm",
          "trimmed_small_signal"]
     assert [row.name for row in core.rows] == ["follower_win_phase_drawn"]
     assert whole.corners == ["tt", "slow_cold", "fast_hot", "slow_passives_low"]
     simulated = {row.name: characteristics.simulated(whole, row) for row in whole.rows}
-    assert simulated["model_agreement"] == simulated["model_constants"] == "model"
+    assert simulated["model_agreement"] == simulated["model_constants"] == simulated["model_env_agreement"] == "model"
     assert {name for name, kind in simulated.items() if kind == "schematic"} == \
         {"splitter_balance", "splitter_dm_phase", "splitter_cm_phase", "trim_monotonic_dm", "trim_monotonic_cm"}
     assert simulated["path_offset"] == simulated["startup_vcm_late"] == "extracted core"

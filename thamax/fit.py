@@ -38,8 +38,12 @@ CONSTANTS = {
     "rate": ("1/us", 1e6),
     "travel": ("mV", 1e-3),
     "supply_current": ("uA", 1e-6),
+    "env_cutoff": ("Hz", 1.0),
+    "env_cutoff_fast": ("kHz", 1e3),
+    "env_offset": ("mV", 1e-3),
     "step_dm": ("uV", 1e-6),
     "step_cm": ("uV", 1e-6),
+    "step_env": ("uV", 1e-6),
 }
 
 
@@ -161,6 +165,84 @@ def core(columns):
         "crossing_amplitude": amplitude,
         "crossing_deficit": crossing_deficit(columns, offset_a, offset_b),
     }
+
+
+def cutoff(frequency, gain):
+    """-3 dB frequency of a low pass, against its gain at the lowest frequency, interpolated on log scales."""
+    frequency, gain = np.asarray(frequency, dtype=float), np.asarray(gain, dtype=float)
+    if frequency.shape != gain.shape or len(frequency) < 2 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("the ac record does not rise in frequency")
+    if not np.all(gain > 0):
+        raise MeasureError("the ac record holds a gain that is not positive")
+    level = gain[0] / math.sqrt(2)
+    below = np.nonzero(gain < level)[0]
+    if not len(below):
+        raise MeasureError(f"the gain never falls 3 dB below its {gain[0]:.4g} at {frequency[0]:.3g} Hz")
+    last = below[0]
+    if last == 0 or np.any(gain[:last] > gain[0] * 1.01):
+        raise MeasureError("the ac record is not a low pass")
+    share = math.log(gain[last - 1] / level) / math.log(gain[last - 1] / gain[last])
+    return math.exp(math.log(frequency[last - 1]) + share * math.log(frequency[last] / frequency[last - 1]))
+
+
+def read_ac(path):
+    """Frequency and gain of an ac record written by wrdata with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not lines or lines[0] != ["frequency", "gain"]:
+        raise MeasureError(f"{path}: the header is not 'frequency gain'")
+    try:
+        table = np.array([[float(word) for word in words] for words in lines[1:]])
+    except ValueError:
+        raise MeasureError(f"{path}: a row is not numeric") from None
+    if table.ndim != 2 or table.shape[1] != 2 or len(table) < 2:
+        raise MeasureError(f"{path}: fewer than two rows of two fields")
+    return {"frequency": table[:, 0], "gain": table[:, 1]}
+
+
+def read_values(path, names):
+    """name = number lines, as the deck's echo writes them."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    found = {}
+    for line in path.read_text(errors="replace").splitlines():
+        name, _, value = line.partition("=")
+        if value.strip():
+            try:
+                found[name.strip()] = float(value)
+            except ValueError:
+                raise MeasureError(f"{path}: '{line.strip()}' is not a number") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"{path}: no {', '.join(missing)}")
+    return {name: found[name] for name in names}
+
+
+# The buffer's offset in either mode; beyond this the block has not reached its operating point.
+ENV_OFFSET_LIMIT = 20e-3
+
+
+def envelope(slow, fast, offsets):
+    """Cut-offs of both modes and the buffer's offset, from the model_env deck's ac records and dc points.
+
+    The offset is read in the fast mode, where the model's agreement is held. The 10 Hz mode adds the
+    filter's leakage times R, which is reported beside it.
+    """
+    for name, value in offsets.items():
+        if abs(value) > ENV_OFFSET_LIMIT:
+            raise MeasureError(f"env - out reads {1e3 * value:.4g} mV in {name}, so the envelope is not at its operating point")
+    found = {
+        "env_cutoff": cutoff(slow["frequency"], slow["gain"]),
+        "env_cutoff_fast": cutoff(fast["frequency"], fast["gain"]),
+        "env_offset": offsets["offset_fast"],
+    }
+    if not found["env_cutoff_fast"] > found["env_cutoff"]:
+        raise MeasureError(f"the fast mode's cut-off ({found['env_cutoff_fast']:.4g} Hz) is not above the 10 Hz mode's "
+                           f"({found['env_cutoff']:.4g} Hz)")
+    return found, {"env_offset_slow": offsets["offset_slow"]}
 
 
 def bisect(function, target, low, high, count=24):

@@ -1,6 +1,7 @@
 """The model bench: block simulations of the transistors, the fit, and the model against the transistors."""
 
 import json
+import math
 import os
 import re
 import subprocess
@@ -16,8 +17,13 @@ CONSTANTS_FILE = ROOT / "model" / "corners.sp"
 TOP = ROOT / "spice" / "thamax.sp"
 PARENT_INCLUDE = ".include $ROOT/spice/thamax.sp"
 BIAS_INCLUDE = ".include $ROOT/spice/thamax_bias.sp"
+ENVELOPE_INCLUDE = ".include $ROOT/spice/thamax_envelope.sp"
+SWAPPED = (PARENT_INCLUDE, BIAS_INCLUDE, ENVELOPE_INCLUDE)
 AMP, FREQ = 0.1, 10e3
 PERIODS = 6
+# The model's env starts at vcm, so its runs last this many time constants of the fast mode
+# longer than the out runs. Twelve leave 6 ppm of the step, under 0.001 % of 2A/pi.
+ENV_SETTLING = 12
 TRAVEL_RANGE = (1e-3, 2.0)
 
 
@@ -71,14 +77,16 @@ def param_line(params):
 def transistor_deck(deck, header, netlist, params, text=None, temp=None):
     """A bench deck with the sign-off header and netlist in place of our own cells.
 
-    text, when given, stands for the deck file's contents, and temp replaces the corner's temperature.
+    The first include of our cells is replaced by them all, and any later one is dropped. text, when
+    given, stands for the deck file's contents, and temp replaces the corner's temperature.
     """
     netlist_text = Path(netlist).read_text()
     cells = f".include {header}\n.include {netlist}\n{parents(netlist_text)}"
     lines = []
     for line in (Path(deck).read_text() if text is None else text).splitlines():
-        if line.strip() in (PARENT_INCLUDE, BIAS_INCLUDE):
-            lines.append(cells)
+        if line.strip() in SWAPPED:
+            if cells not in lines:
+                lines.append(cells)
         elif line.strip().lower() == ".end":
             lines.append(param_line(params))
             if temp is not None:
@@ -139,6 +147,12 @@ def read_constants(path, model):
     raise MeasureError(f"{path}: no model {model}")
 
 
+def settled_periods(constants, freq, periods=PERIODS):
+    """Periods of a model run whose last ones hold env settled in the fast mode."""
+    settle = ENV_SETTLING / (2 * math.pi * constants["env_cutoff_fast"])
+    return periods + math.ceil(settle * freq)
+
+
 def model_rectify(folder, constants_file, model, amp, freq, periods=PERIODS):
     deck = model_deck(ROOT / "benches" / "model_rectify.sp", constants_file, model, {"amp": amp, "freq": freq}, periods)
     simulate(folder, f"model {model} at {amp * 1e3:g} mV, {freq / 1e3:g} kHz", deck)
@@ -166,22 +180,52 @@ def fit_corner(folder, header, netlist, vdd):
     simulate(folder / "core", "transistors, core alone", transistor_deck(ROOT / "benches" / "model_core.sp", header, netlist, params))
     core = fit.core(measure.read_table(folder / "core" / "model_core.dat", ("ina", "inb", "out")))
     constants.update({key: core[key] for key in ("slew_rise", "slew_fall", "rate")})
+    simulate(folder / "env", "transistors, envelope alone", transistor_deck(ROOT / "benches" / "model_env.sp", header, netlist, params))
+    envelope, envelope_extra = fit.envelope(fit.read_ac(folder / "env" / "env_slow.dat"), fit.read_ac(folder / "env" / "env_fast.dat"),
+                                            fit.read_values(folder / "env" / "env_dc.par", ("offset_slow", "offset_fast")))
+    constants.update(envelope)
+    core.update(envelope_extra)
     found = trim.search(folder / "trim", header, netlist, vdd)
-    constants.update(step_dm=found["dm_step"], step_cm=found["cm_step"])
+    if "env_step" not in found:
+        raise MeasureError("the trim search gives no env_step, the step of trim_env at env, so step_env can't be fitted")
+    constants.update(step_dm=found["dm_step"], step_cm=found["cm_step"], step_env=found["env_step"])
     constants["travel"] = fit.bisect(lambda travel: crossing_deficit(folder / "crossing", constants, travel, core["crossing_amplitude"]),
                                      core["crossing_deficit"], *TRAVEL_RANGE)
     return constants, core
 
 
+# Pins of the model and the level each holds when no bench drives it. env_fast is high so that
+# env settles within a trim plateau.
+MODEL_PINS = {
+    **{f"trim_{name}{bit}": 0 for name in ("dm", "cm", "env") for bit in range(6, -1, -1)},
+    "hold_a": 0, "hold_b": 0, "env_fast": 1, "pd": 0,
+}
+
+
+def idle_pins(driven):
+    """Sources for the model's pins that the trim search leaves alone, each through 1 kOhm."""
+    lines = []
+    for pin, level in MODEL_PINS.items():
+        if pin not in driven:
+            lines.append(f"vpin_{pin} drive_{pin} 0 pwl(0 0 {trim.seconds(trim.RAMP)} {'{vdd}' if level else 0})")
+            lines.append(f"rpin_{pin} drive_{pin} {pin} {trim.PIN_RESISTANCE}")
+    return "\n".join(lines)
+
+
 def model_trim(folder, constants_file, model, vdd):
     """The trim search on the model, whose steps should read as its constants."""
-    text = trim.search_deck(trim.SEARCH, ROOT / "benches" / "model_trim.sp")
+    text = trim.search_deck(trim.SEARCH, ROOT / "benches" / "model_trim.sp").replace("$IDLE_PINS", idle_pins(trim.PINS))
     simulate(folder, f"model {model}, trim search", model_deck(ROOT / "benches" / "model_trim.sp", constants_file, model, {"vdd": vdd}, text=text))
     return trim.search_figures(trim.readings(measure.read_table(Path(folder) / "trim.dat", ("level",)), trim.SEARCH))
 
 
 # Offsets and the common-mode error sit near zero, so their gaps are shown in mV and not ranked here
-RANKED = ("r_in", "gain", "pole", "slew_rise", "slew_fall", "rate", "travel", "supply_current", "step_dm", "step_cm")
+RANKED = ("r_in", "gain", "pole", "slew_rise", "slew_fall", "rate", "travel", "supply_current",
+          "env_cutoff", "env_cutoff_fast", "step_dm", "step_cm", "step_env")
+
+
+# measure.rectify's figures of env
+ENV_FIGURES = ("env_error_pct", "env_tracking_mv")
 
 
 def gaps(fitted, committed):
@@ -211,11 +255,11 @@ def bench(folder, corner, header, netlist, vdd, constants_file=CONSTANTS_FILE):
     params = {"vdd": vdd, "amp": AMP, "freq": FREQ}
     simulate(folder / "transistors", "transistors, rectify", transistor_deck(ROOT / "benches" / "rectify.sp", header, netlist, params))
     transistors = measure.rectify(folder / "transistors")
-    shipped = model_rectify(folder / "shipped", constants_file, model, AMP, FREQ)
+    shipped = model_rectify(folder / "shipped", constants_file, model, AMP, FREQ, settled_periods(committed, FREQ))
     (folder / "refit").mkdir(exist_ok=True)
     refit_file = folder / "refit" / "constants.sp"
     refit_file.write_text(fit.model_card(model, fitted) + "\n")
-    refit = model_rectify(folder / "refit", refit_file, model, AMP, FREQ)
+    refit = model_rectify(folder / "refit", refit_file, model, AMP, FREQ, settled_periods(fitted, FREQ))
 
     figures = {}
     for key, (unit, size) in fit.CONSTANTS.items():
@@ -230,10 +274,26 @@ def bench(folder, corner, header, netlist, vdd, constants_file=CONSTANTS_FILE):
     figures["refit_error_pct"] = refit["error_pct"]
     figures["agreement_pct"] = shipped["error_pct"] - transistors["error_pct"]
     figures["refit_agreement_pct"] = refit["error_pct"] - transistors["error_pct"]
+    figures["env_offset_slow_mV"] = core["env_offset_slow"] / 1e-3
+    # A record without env's figures leaves the env rows without a figure, and the bench fails
+    # once the rest is printed.
+    problems = [f"the {name} rectify record gives no {', '.join(missing)}"
+                for name, result in (("transistors'", transistors), ("model's", shipped), ("refit model's", refit))
+                if (missing := [key for key in ENV_FIGURES if key not in result])]
+    if not problems:
+        figures["transistor_env_error_pct"] = transistors["env_error_pct"]
+        figures["model_env_error_pct"] = shipped["env_error_pct"]
+        figures["refit_env_error_pct"] = refit["env_error_pct"]
+        figures["transistor_env_tracking_mV"] = transistors["env_tracking_mv"]
+        figures["model_env_tracking_mV"] = shipped["env_tracking_mv"]
+        figures["env_agreement_pct"] = shipped["env_error_pct"] - transistors["env_error_pct"]
+        figures["refit_env_agreement_pct"] = refit["env_error_pct"] - transistors["env_error_pct"]
     searched = model_trim(folder / "model_trim", constants_file, model, vdd)
     figures["model_dm_step_uV"] = searched["dm_step"] / 1e-6
     figures["model_cm_step_uV"] = searched["cm_step"] / 1e-6
-    return figures
+    if "env_step" in searched:
+        figures["model_env_step_uV"] = searched["env_step"] / 1e-6
+    return figures, problems
 
 
 SIGNOFF_NAMES = ("SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
@@ -261,13 +321,15 @@ def main(argv=None):
         print(f"model: {OSDI} is not built (make model)", file=sys.stderr)
         return 1
     try:
-        figures = bench(environment["SIGNOFF_DIR"], environment["SIGNOFF_CORNER"], environment["SIGNOFF_HEADER"],
-                        environment["SIGNOFF_NETLIST"], float(environment["SIGNOFF_VDD"]))
+        figures, problems = bench(environment["SIGNOFF_DIR"], environment["SIGNOFF_CORNER"], environment["SIGNOFF_HEADER"],
+                                  environment["SIGNOFF_NETLIST"], float(environment["SIGNOFF_VDD"]))
     except (MeasureError, SimulationError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     measure.print_figures(figures)
-    return 0
+    for problem in problems:
+        print(f"model: {problem}", file=sys.stderr)
+    return 1 if problems else 0
 
 
 if __name__ == "__main__":
