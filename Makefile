@@ -11,7 +11,7 @@ OSDI := build/model/thamax.osdi
 MODEL_CORNERS := tt,slow_cold,fast_hot,slow_passives_low
 MODEL_RUNS := build/signoff/thamax.sim.model/spec/model
 
-.PHONY: all setup layout layout-png model model-fit rectify test pytest signoff datasheet crossings tc-crossings sweep emg yield clean
+.PHONY: all setup layout layout-png model model-fit rectify test pytest signoff datasheet crossings tc-crossings sweep emg envelope-records yield clean
 
 all: rectify
 
@@ -129,6 +129,10 @@ yield: setup layout
 
 emg: setup model
 	$(PYTHON) -m thamax.emg build/emg doc/emg.png
+
+# env's ripple against frequency and its wake-up after pd, for the datasheet, from the model alone
+envelope-records: setup model
+	$(PYTHON) -m thamax.envelope_records build/envelope doc/envelope_records.rst doc/envelope_records.png
 
 clean:
 	rm -rf build

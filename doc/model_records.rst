@@ -1,7 +1,9 @@
 Model records
 =============
 
-Two records run the Verilog-A model with the committed cards of ``model/corners.sp``, and are too long for CI: ``make sweep`` (the amplitude sweep, with transistor points beside it) and ``make emg`` (a synthetic EMG burst record). Neither is part of ``make test``. The figures below come from one run of each target on the netlists, model and constants of this revision.
+Three records run the Verilog-A model with the committed cards of ``model/corners.sp``, and are too long for CI: ``make sweep`` (the amplitude sweep, with transistor points beside it), ``make emg`` (a synthetic EMG burst record) and ``make envelope-records`` (env's ripple and wake-up for the datasheet). None of them is part of ``make test``.
+
+The envelope constants in the committed cards (env_cutoff, env_cutoff_fast, env_offset and step_env) were fitted on a stand-in for the envelope cell, an ideal 160 MOhm and 100 pF with an ideal buffer and a fixed 0.2 mV offset, while the cell was being designed. Every env figure below shows the model's behaviour with those constants, and must be taken again after ``make model-fit`` on the real cell. The out figures of the EMG record are unaffected.
 
 Amplitude sweep
 ---------------
@@ -70,9 +72,13 @@ The model's lobes agree within 0.009 % at every point, while the transistors rea
 EMG record
 ----------
 
-``make emg`` drives the model at tt with a synthetic surface-EMG record, through 10 kOhm into 10 pF (``benches/model_emg.sp``). The stimulus is Gaussian noise from numpy's default_rng with seed 7, band-limited to 20 to 450 Hz by a fourth-order Butterworth band-pass run forward and backward, at 100 us steps. It is shaped into four raised-cosine bursts of 0.25 s with 0.1 s quiet between them, over 1.6 s, and each burst is scaled so that its largest abs(x) is exactly its peak. ``thamax/emg.py`` writes the stimulus as a PWL source, runs the deck with a 5 us step, and compares the 20 ms trailing mean of out - vcm with the same mean of abs(x). A burst's figures are taken over its middle half, where the raised cosine is above half its peak, and a gap sample counts once its window holds no burst. The first millisecond, with the supply ramp, is left out.
+``make emg`` drives the model at tt with a synthetic surface-EMG record, through 10 kOhm into 10 pF (``benches/model_emg.sp``), with env_fast low so that env is the 10 Hz linear envelope. The stimulus is Gaussian noise from numpy's default_rng with seed 7, band-limited to 20 to 450 Hz by a fourth-order Butterworth band-pass run forward and backward, at 100 us steps. It is shaped into four raised-cosine bursts of 0.25 s with 0.1 s quiet between them, over 1.6 s, and each burst is scaled so that its largest abs(x) is exactly its peak. ``thamax/emg.py`` writes the stimulus as a PWL source and runs the deck with a 5 us step.
+
+The record compares env - vcm with abs(x) through an ideal first-order low pass at exactly 10 Hz, started from rest, which is what motion-analysis software calls the linear envelope. It also keeps the earlier comparison of out, whose 20 ms trailing mean is set against the same mean of abs(x). A burst's figures are taken over its middle half, where the raised cosine is above half its peak, and a gap sample counts once its 20 ms window holds no burst. The first millisecond, with the supply ramp, is left out.
 
 .. image:: emg.png
+
+The table gives env against the ideal envelope (``make emg`` on the committed cards, with the stand-in's envelope constants, 14 s).
 
 .. list-table::
    :header-rows: 1
@@ -85,32 +91,41 @@ EMG record
      - Largest error (share)
    * - 0.10 s
      - 300 mV
-     - 99.84 mV
-     - -0.093 mV
-     - -0.10 %
-     - -0.22 %
+     - 96.15 mV
+     - +0.055 mV
+     - +0.05 %
+     - +0.25 %
    * - 0.45 s
      - 30 mV
-     - 5.90 mV
-     - -0.090 mV
-     - -1.65 %
-     - -2.92 %
+     - 5.70 mV
+     - +0.106 mV
+     - +2.02 %
+     - +3.87 %
    * - 0.80 s
      - 100 mV
-     - 21.08 mV
-     - -0.091 mV
-     - -0.45 %
-     - -0.82 %
+     - 20.29 mV
+     - +0.097 mV
+     - +0.49 %
+     - +0.85 %
    * - 1.15 s
      - 10 mV
-     - 2.13 mV
-     - -0.091 mV
-     - -4.61 %
-     - -10.85 %
+     - 2.05 mV
+     - +0.106 mV
+     - +5.60 %
+     - +15.0 %
 
-Over all four bursts the mean error is -1.70 % and the largest -10.9 % of the ideal envelope. In the quiet gaps the output sits 0.082 mV below vcm throughout, which is the tt card's common offset (its offset_a of -0.074 mV plus its vcm_error of -0.008 mV). Inside every burst the error is the same -0.09 mV, so the envelope error of the model at tt is its common offset, and its share grows as the envelope falls. The run (``make emg`` with the constants of commit b9c8100) takes about 10 s.
+env follows the ideal envelope within a constant 0.10 to 0.11 mV in the three smaller bursts, which is out's common offset at tt (-0.094 mV in the same run) plus env_offset (0.2 mV in these cards). In the gaps env sits 0.104 mV above vcm on average. The 300 mV burst reads 0.05 mV less, because the cards' cut-off (9.95 Hz) is half a percent below the ideal one and the envelope changes fastest there. Once the real cell's offset is fitted, the error of a burst is that sum again, and its share grows as the envelope falls, as for out. The largest gap reading (-0.33 mV) is the start of the record, where out spends the supply ramp at vss and the 10 Hz filter takes 16 ms to forget it.
+
+out's 20 ms mean reads -0.092 to -0.096 mV against the ideal mean in every burst, the tt card's common offset, as before.
+
+Envelope records
+----------------
+
+``make envelope-records`` (``thamax/envelope_records.py``, ``benches/model_envelope.sp``) runs the model alone and writes ``doc/envelope_records.rst`` and ``doc/envelope_records.png`` for the datasheet. The ripple of env is its peak-to-peak value over the last two periods at A = 100 mV, at tt, in each mode. A 10 Hz mode run starts in the fast mode until the mean has settled and then holds the 10 Hz mode for eight of its time constants, so that only the settled ripple is read. The wake-up is the time from pd falling until env stays within 1 % of its final value (as a voltage against vss), at x = 0, after pd has held out at vss long enough to drain the filter. It is given at every corner, in both modes. With the stand-in's constants the 10 Hz mode's ripple falls from 20.4 mV at 20 Hz to 42 uV at 10 kHz, and the wake-up takes 73.7 ms in the 10 Hz mode and 0.74 ms in the fast mode, ln(100) time constants (35 s on one core).
+
+.. image:: envelope_records.png
 
 What was not run
 ----------------
 
-The EMG record was run on the model at tt only, and not on the transistors. The sweep's transistor points are single runs without mismatch samples.
+The EMG record was run on the model at tt only, and not on the transistors. The sweep's transistor points are single runs without mismatch samples. The sweep now reads env's mean error beside out's (columns error_pct and env_error_pct, fast mode) and fails any point whose record has no env. It has not been rerun since, because the transistor records of this revision carry no env column, so ``doc/sweep.csv`` and the table above still hold out alone.

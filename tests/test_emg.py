@@ -176,3 +176,33 @@ def test_command_without_folders_exits_non_zero_with_one_line():
     done = subprocess.run([sys.executable, "-m", "thamax.emg"], capture_output=True, text=True, cwd=ROOT)
     assert done.returncode != 0
     assert done.stdout == "" and len(done.stderr.strip().splitlines()) == 1
+
+
+def test_first_order_step_reaches_its_time_constant():
+    time = np.linspace(0, 0.2, 40001)
+    tau = 1 / (2 * math.pi * emg.IDEAL_CUTOFF)
+    response = emg.first_order(time, np.ones_like(time))
+    assert np.interp(tau, time, response) == pytest.approx(1 - math.exp(-1), abs=1e-4)
+    assert response[-1] == pytest.approx(1.0, abs=1e-5)
+
+
+def test_first_order_ramp_lags_one_time_constant_on_a_coarse_grid():
+    time = np.linspace(0, 0.3, 31)
+    response = emg.first_order(time, 2 * time, cutoff=20.0)
+    assert 2 * time[-1] - response[-1] == pytest.approx(2 / (2 * math.pi * 20.0), rel=1e-3)
+
+
+def test_first_order_of_a_rectified_sine_is_two_over_pi():
+    time = np.linspace(0, 1.0, 200001)
+    response = emg.first_order(time, 0.1 * np.abs(np.sin(2 * math.pi * 50 * time)))
+    assert np.mean(response[time > 0.8]) == pytest.approx(0.2 / math.pi, rel=1e-3)
+
+
+@pytest.mark.parametrize("time, value, cutoff, reason", [
+    ([0.0, 1.0], [0.0], 10.0, "differ"),
+    ([0.0, 0.0, 1.0], [0.0, 1.0, 2.0], 10.0, "increase"),
+    ([0.0, 1.0], [0.0, 1.0], 0.0, "cut-off"),
+])
+def test_bad_filter_input_fails(time, value, cutoff, reason):
+    with pytest.raises(MeasureError, match=reason):
+        emg.first_order(time, value, cutoff)

@@ -14,8 +14,8 @@ CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
 
 
-def row(corner, amp, source, error):
-    return sweep.point(corner, 10e3, amp, source, {"error_pct": error, "lobe_mismatch_pct": 0.0})
+def row(corner, amp, source, error, env_error=0.0):
+    return sweep.point(corner, 10e3, amp, source, {"error_pct": error, "env_error_pct": env_error, "lobe_mismatch_pct": 0.0})
 
 
 def test_folder_is_named_as_signoff_names_a_point():
@@ -88,6 +88,17 @@ def test_no_gap_fails():
         sweep.largest_gap([])
 
 
+def test_env_gap_is_model_minus_transistors():
+    found = sweep.gaps([row("tt", 0.1, "model", 1.0, 0.25), row("tt", 0.1, "transistors", 0.4, 0.5)], "env_error_pct")
+    assert found[0]["gap"] == pytest.approx(-0.25)
+
+
+def test_a_record_without_env_is_a_failed_point_that_keeps_out():
+    found = sweep.point("tt", 10e3, 0.1, "transistors", {"error_pct": -0.7, "lobe_mismatch_pct": 0.1})
+    assert found["failure"] == "the record gives no env_error_pct"
+    assert found["error_pct"] == -0.7 and math.isnan(found["env_error_pct"])
+
+
 def test_record_keeps_failures_and_reads_back(tmp_path):
     rows = sweep.read_csv(CASES / "sweep" / "good.csv")
     assert [entry["error_pct"] for entry in rows[:3]] == [3.1, 3.4, -0.07]
@@ -98,6 +109,7 @@ def test_record_keeps_failures_and_reads_back(tmp_path):
     again = sweep.read_csv(target)
     assert [entry["failure"] for entry in again] == [entry["failure"] for entry in rows]
     assert again[0]["error_pct"] == 3.1 and math.isnan(again[3]["error_pct"])
+    assert again[2]["env_error_pct"] == -0.05
 
 
 @pytest.mark.parametrize("name, reason", [
@@ -118,8 +130,9 @@ def test_report_names_the_largest_gap_and_every_failure():
     rows = [row("tt", 0.1, "model", 1.0), row("tt", 0.1, "transistors", 0.4),
             row("fast_hot", 0.1, "model", 2.0), row("fast_hot", 0.1, "transistors", 2.9),
             sweep.point("slow_cold", 1e3, 0.3, "transistors", failure="no record")]
-    lines = sweep.report(rows, sweep.gaps(rows[:4]))
-    assert "largest_gap_pct = -0.9 (fast_hot, 100 mV, 10 kHz)" in lines
+    lines = sweep.report(rows, sweep.gaps(rows[:4]), sweep.gaps(rows[:4], "env_error_pct"))
+    assert "out_largest_gap_pct = -0.9 (fast_hot, 100 mV, 10 kHz)" in lines
+    assert "env_largest_gap_pct = 0 (tt, 100 mV, 10 kHz)" in lines
     assert lines[-1] == "failed: transistors slow_cold 300 mV 1 kHz: no record"
 
 

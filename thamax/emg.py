@@ -1,4 +1,4 @@
-"""A synthetic EMG burst record through the model at tt, its output envelope against the ideal one."""
+"""A synthetic EMG burst record through the model at tt, its outputs against ideal envelopes."""
 
 import math
 import sys
@@ -28,6 +28,8 @@ CORNER = "tt"
 SIM_STEP = 5e-6
 WINDOW = 20e-3
 SETTLE = 1e-3
+# The ideal linear envelope: |x| through a first-order low pass at the 10 Hz mode's nominal cut-off
+IDEAL_CUTOFF = 10.0
 
 
 def band_noise(count, step, seed=SEED, band=BAND):
@@ -100,6 +102,29 @@ def moving_average(time, value, window=WINDOW):
     return time[whole], (area[whole] - start_area) / window
 
 
+def first_order(time, value, cutoff=IDEAL_CUTOFF):
+    """value through a first-order low pass from rest, exact for a piecewise linear value."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.ndim != 1 or len(time) < 2:
+        raise MeasureError("time and value differ in length")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not increase")
+    if not cutoff > 0:
+        raise MeasureError(f"the cut-off is {cutoff:g} Hz")
+    rate = 2 * math.pi * cutoff
+    step = np.diff(time)
+    decay = np.exp(-rate * step)
+    # Over a step where the value is a ramp of slope s, y1 = d y0 + u1 - d u0 - (s / rate)(1 - d).
+    lag = np.diff(value) / step / rate * (1 - decay)
+    output = np.empty_like(value)
+    output[0] = 0.0
+    for index in range(1, len(time)):
+        d = decay[index - 1]
+        output[index] = d * output[index - 1] + value[index] - d * value[index - 1] - lag[index - 1]
+    return output
+
+
 def signed_largest(values):
     values = np.asarray(values, dtype=float)
     if not len(values):
@@ -146,7 +171,7 @@ def envelope_figures(time, ideal, actual, bursts=BURSTS, window=WINDOW):
 
 
 def simulate(folder, constants_file=model.CONSTANTS_FILE, corner=CORNER):
-    """The model run on the stimulus; time, x and out - vcm on the deck's fixed step, after the start-up."""
+    """The model run on the stimulus, env in the 10 Hz mode; time, x, out - vcm and env - vcm after the start-up."""
     folder = Path(folder)
     time, x = stimulus()
     source = folder / "emg_source.sp"
@@ -154,27 +179,30 @@ def simulate(folder, constants_file=model.CONSTANTS_FILE, corner=CORNER):
     deck = model.model_deck(model.ROOT / "benches" / "model_emg.sp", constants_file, f"thamax_{corner}",
                             {"tstop": DURATION, "tstep": SIM_STEP})
     model.simulate(folder, f"model {corner}, EMG record", deck.replace("$SOURCE", str(source.resolve())))
-    columns = measure.read_table(folder / "emg.dat", ("src", "vcm", "out"))
+    columns = measure.read_table(folder / "emg.dat", ("src", "vcm", "out", "env"))
     if columns["time"][-1] < DURATION * (1 - 1e-6):
         raise MeasureError(f"{folder / 'emg.dat'}: the record stops at {columns['time'][-1]:.4g} s, before {DURATION:g} s")
-    # The supply ramps from 0 in 10 us, so the first millisecond is left out of the envelopes.
+    # The supply ramps from 0 in 10 us, so the first millisecond is left out of the comparisons.
     kept = columns["time"] >= SETTLE
-    return columns["time"][kept], (columns["src"] - columns["vcm"])[kept], (columns["out"] - columns["vcm"])[kept]
+    return (columns["time"][kept], (columns["src"] - columns["vcm"])[kept], (columns["out"] - columns["vcm"])[kept],
+            (columns["env"] - columns["vcm"])[kept])
 
 
-def plot(time, x, y, envelope_time, ideal, actual, target):
+def plot(time, x, y, ideal, env, target):
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(7, 3.6), dpi=100, sharex=True)
     upper.plot(time, 1e3 * x, color="0.7", linewidth=0.4, label="x")
     upper.plot(time, 1e3 * y, color="tab:red", linewidth=0.4, label="out - vcm")
     upper.set_ylim(-350, 350)
     upper.set_ylabel("mV")
     upper.legend(loc="upper right", fontsize=7, ncol=2)
-    lower.semilogy(envelope_time, 1e3 * ideal, color="tab:blue", linewidth=1.0, label="ideal |x|")
-    lower.semilogy(envelope_time, 1e3 * actual, color="tab:red", linewidth=1.0, linestyle="--", label="out - vcm")
-    lower.set_ylim(0.05, 200)
-    lower.set_ylabel(f"{1e3 * WINDOW:g} ms mean (mV)", fontsize=8)
+    lower.plot(time, 1e3 * ideal, color="tab:blue", linewidth=1.0, label=f"|x| through {IDEAL_CUTOFF:g} Hz, first order")
+    lower.plot(time, 1e3 * env, color="tab:red", linewidth=1.0, linestyle="--", label="env - vcm, 10 Hz mode")
+    # symlog keeps the quiet gaps, where env sits at its offset, on the plot
+    lower.set_yscale("symlog", linthresh=0.1)
+    lower.set_ylim(-0.5, 200)
+    lower.set_ylabel("envelope (mV)", fontsize=8)
     lower.set_xlabel("time (s)")
-    lower.legend(loc="upper right", fontsize=7, ncol=2)
+    lower.legend(loc="lower right", fontsize=7, ncol=2)
     for axis in (upper, lower):
         axis.grid(alpha=0.3)
     figure.tight_layout()
@@ -183,8 +211,8 @@ def plot(time, x, y, envelope_time, ideal, actual, target):
     plt.close(figure)
 
 
-def report(figures):
-    lines = ["burst_start_s  peak_mv  ideal_envelope_mv  mean_error_mv  mean_error_pct  largest_error_pct"]
+def report(figures, title):
+    lines = [title, "burst_start_s  peak_mv  ideal_envelope_mv  mean_error_mv  mean_error_pct  largest_error_pct"]
     for burst in figures["bursts"]:
         lines.append(f"{burst['start_s']:13g} {burst['peak_mv']:8g} {burst['ideal_mv']:18.4g} {burst['mean_error_mv']:14.4f} "
                      f"{burst['mean_error_pct']:15.4f} {burst['largest_error_pct']:18.4f}")
@@ -203,15 +231,19 @@ def main(argv=None):
         print(f"emg: {model.OSDI} is not built (make model)", file=sys.stderr)
         return 1
     try:
-        time, x, y = simulate(folder)
-        envelope_time, ideal = moving_average(time, np.abs(x))
-        _, actual = moving_average(time, y)
-        figures = envelope_figures(envelope_time, ideal, actual)
-        plot(time, x, y, envelope_time, ideal, actual, target)
+        time, x, y, env = simulate(folder)
+        envelope_time, ideal_mean = moving_average(time, np.abs(x))
+        _, out_mean = moving_average(time, y)
+        out_figures = envelope_figures(envelope_time, ideal_mean, out_mean)
+        ideal = first_order(time, np.abs(x))
+        env_figures = envelope_figures(time, ideal, env)
+        plot(time, x, y, ideal, env, target)
     except (MeasureError, model.SimulationError) as error:
         print(f"emg: {error}", file=sys.stderr)
         return 1
-    print("\n".join(report(figures)))
+    lines = report(env_figures, f"env (10 Hz mode) against |x| through a first-order {IDEAL_CUTOFF:g} Hz low pass")
+    lines += report(out_figures, f"out, {1e3 * WINDOW:g} ms trailing mean, against the same mean of |x|")
+    print("\n".join(lines))
     return 0
 
 

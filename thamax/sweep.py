@@ -1,4 +1,4 @@
-"""Amplitude sweep of the model at every corner, with transistor points from the rectify bench beside it."""
+"""Amplitude sweep of the model at every corner, out and env, with transistor points from the rectify bench beside it."""
 
 import csv
 import math
@@ -19,10 +19,12 @@ FREQUENCIES = (1e3, 10e3)
 AMPLITUDES = (0.01, 0.014, 0.02, 0.03, 0.05, 0.07, 0.1, 0.14, 0.2, 0.3)
 TRANSISTOR_AMPLITUDES = (0.01, 0.1, 0.3)
 BENCH_PERIODS = 6
-FIELDS = ("corner", "freq", "amp", "source", "error_pct", "lobe_mismatch_pct", "failure")
+FIELDS = ("corner", "freq", "amp", "source", "error_pct", "env_error_pct", "lobe_mismatch_pct", "failure")
+FIGURES = ("error_pct", "env_error_pct", "lobe_mismatch_pct")
 SOURCES = ("model", "transistors")
 SOURCES_NOTE = ("model: the cards of model/corners.sp in benches/model_rectify.sp; "
-                "transistors: benches/rectify.sp by signoff sim, splitter and bias as schematics, core extracted")
+                "transistors: benches/rectify.sp by signoff sim, splitter and bias as schematics, core extracted; "
+                "env in the fast mode")
 TICKS_MV = (10, 20, 50, 100, 200, 300)
 COLOURS = {"tt": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red", "slow_passives_low": "tab:purple"}
 
@@ -46,11 +48,13 @@ def measured(folder, amp, freq, periods=BENCH_PERIODS):
 
 
 def point(corner, freq, amp, source, figures=None, failure=""):
-    row = {"corner": corner, "freq": float(freq), "amp": float(amp), "source": source,
-           "error_pct": math.nan, "lobe_mismatch_pct": math.nan, "failure": failure}
+    """One row; a record without env's figure is a failed point, with out's figures kept."""
+    row = {"corner": corner, "freq": float(freq), "amp": float(amp), "source": source, "failure": failure}
+    row.update({name: math.nan for name in FIGURES})
     if figures is not None:
-        row["error_pct"] = float(figures["error_pct"])
-        row["lobe_mismatch_pct"] = float(figures["lobe_mismatch_pct"])
+        row.update({name: float(figures[name]) for name in FIGURES if name in figures})
+        if not failure and "env_error_pct" not in figures:
+            row["failure"] = "the record gives no env_error_pct"
     return row
 
 
@@ -60,9 +64,12 @@ def model_points(folder, constants_file=model.CONSTANTS_FILE):
         for freq in FREQUENCIES:
             for amp in AMPLITUDES:
                 run = Path(folder) / f"{corner}_amp_{amp!r}_freq_{freq!r}"
+                card = f"thamax_{corner}"
                 try:
-                    model.model_rectify(run, constants_file, f"thamax_{corner}", amp, freq, BENCH_PERIODS)
-                    rows.append(point(corner, freq, amp, "model", measured(run, amp, freq)))
+                    # env starts at vcm in the model, so its runs are longer than the bench's
+                    periods = model.settled_periods(model.read_constants(constants_file, card), freq, BENCH_PERIODS)
+                    model.model_rectify(run, constants_file, card, amp, freq, periods)
+                    rows.append(point(corner, freq, amp, "model", measured(run, amp, freq, periods)))
                 except (MeasureError, model.SimulationError) as error:
                     rows.append(point(corner, freq, amp, "model", failure=str(error)))
     return rows
@@ -81,9 +88,9 @@ def transistor_points(root):
     return rows
 
 
-def gaps(rows):
-    """Model minus transistors in error_pct at every transistor point, nan where a side has no figure."""
-    model_error = {(row["corner"], row["freq"], row["amp"]): row["error_pct"] for row in rows if row["source"] == "model"}
+def gaps(rows, figure="error_pct"):
+    """Model minus transistors in one figure at every transistor point, nan where a side has no figure."""
+    model_error = {(row["corner"], row["freq"], row["amp"]): row[figure] for row in rows if row["source"] == "model"}
     found = []
     for row in rows:
         if row["source"] != "transistors":
@@ -92,7 +99,7 @@ def gaps(rows):
         if key not in model_error:
             raise MeasureError(f"no model point at {row['corner']}, {row['amp'] * 1e3:g} mV, {row['freq'] / 1e3:g} kHz")
         found.append({"corner": key[0], "freq": key[1], "amp": key[2], "model": model_error[key],
-                      "transistors": row["error_pct"], "gap": model_error[key] - row["error_pct"]})
+                      "transistors": row[figure], "gap": model_error[key] - row[figure]})
     return found
 
 
@@ -136,10 +143,10 @@ def read_csv(path):
         if entry["source"] not in SOURCES or entry["corner"] not in CORNERS:
             raise MeasureError(f"{path}: data row {number} names no known corner and source")
         try:
-            values = {key: float(entry[key]) for key in ("freq", "amp", "error_pct", "lobe_mismatch_pct")}
+            values = {key: float(entry[key]) for key in ("freq", "amp") + FIGURES}
         except ValueError:
             raise MeasureError(f"{path}: data row {number} is not numeric") from None
-        if not entry["failure"] and math.isnan(values["error_pct"]):
+        if not entry["failure"] and (math.isnan(values["error_pct"]) or math.isnan(values["env_error_pct"])):
             raise MeasureError(f"{path}: data row {number} has no figure and no failure")
         rows.append(dict(entry, **values))
     if not rows:
@@ -148,41 +155,48 @@ def read_csv(path):
 
 
 def plot(rows, target):
-    figure, axes = plt.subplots(1, len(FREQUENCIES), figsize=(7, 3.6), dpi=100, sharey=True)
-    for axis, freq in zip(axes, FREQUENCIES):
-        for corner in CORNERS:
-            for source in SOURCES:
-                chosen = sorted((row["amp"], row["error_pct"]) for row in rows
-                                if row["corner"] == corner and row["freq"] == freq and row["source"] == source)
-                amps = [1e3 * amp for amp, _ in chosen]
-                errors = [error for _, error in chosen]
-                if source == "model":
-                    axis.plot(amps, errors, color=COLOURS[corner], linewidth=1.0, label=corner)
-                else:
-                    axis.plot(amps, errors, color=COLOURS[corner], linestyle="none", marker="o", markersize=4, fillstyle="none")
-        axis.set_xscale("log")
-        axis.set_xticks(TICKS_MV)
-        axis.xaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
-        axis.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
-        axis.axhline(0, color="0.6", linewidth=0.6)
-        axis.set_xlabel("amplitude (mV)")
+    figure, axes = plt.subplots(2, len(FREQUENCIES), figsize=(7, 5.4), dpi=100, sharex=True, sharey="row")
+    for row_axes, name, label in zip(axes, ("error_pct", "env_error_pct"), ("out error (%)", "env error (%)")):
+        for axis, freq in zip(row_axes, FREQUENCIES):
+            for corner in CORNERS:
+                for source in SOURCES:
+                    chosen = sorted((row["amp"], row[name]) for row in rows
+                                    if row["corner"] == corner and row["freq"] == freq and row["source"] == source)
+                    amps = [1e3 * amp for amp, _ in chosen]
+                    errors = [error for _, error in chosen]
+                    if source == "model":
+                        axis.plot(amps, errors, color=COLOURS[corner], linewidth=1.0, label=corner)
+                    else:
+                        axis.plot(amps, errors, color=COLOURS[corner], linestyle="none", marker="o", markersize=4, fillstyle="none")
+            axis.set_xscale("log")
+            axis.set_xticks(TICKS_MV)
+            axis.xaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
+            axis.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
+            axis.axhline(0, color="0.6", linewidth=0.6)
+            axis.grid(alpha=0.3, which="both")
+        row_axes[0].set_ylabel(label)
+    for axis, freq in zip(axes[0], FREQUENCIES):
         axis.set_title(f"{freq / 1e3:g} kHz", fontsize=10)
-        axis.grid(alpha=0.3, which="both")
-    axes[0].set_ylabel("error_pct (%)")
-    axes[0].legend(fontsize=7, title="lines: model, circles: transistors", title_fontsize=7)
+    for axis in axes[1]:
+        axis.set_xlabel("amplitude (mV)")
+    axes[0][0].legend(fontsize=7, title="lines: model, circles: transistors", title_fontsize=7)
     figure.tight_layout()
     Path(target).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(target, metadata={"Description": "generated by make sweep (python3 -m thamax.sweep)"})
     plt.close(figure)
 
 
-def report(rows, found):
-    lines = ["corner             freq_khz  amp_mv  model_pct  transistors_pct  gap_pct"]
-    for entry in found:
-        lines.append(f"{entry['corner']:<18} {entry['freq'] / 1e3:8g} {entry['amp'] * 1e3:7g} {entry['model']:10.4f} "
-                     f"{entry['transistors']:16.4f} {entry['gap']:8.4f}")
-    worst = largest_gap(found)
-    lines.append(f"largest_gap_pct = {worst['gap']:.4g} ({worst['corner']}, {worst['amp'] * 1e3:g} mV, {worst['freq'] / 1e3:g} kHz)")
+def report(rows, found, env_found=()):
+    lines = []
+    for title, entries in (("out", found), ("env", env_found)):
+        if not entries:
+            continue
+        lines.append(f"{title}: corner       freq_khz  amp_mv  model_pct  transistors_pct  gap_pct")
+        for entry in entries:
+            lines.append(f"{entry['corner']:<18} {entry['freq'] / 1e3:8g} {entry['amp'] * 1e3:7g} {entry['model']:10.4f} "
+                         f"{entry['transistors']:16.4f} {entry['gap']:8.4f}")
+        worst = largest_gap(entries)
+        lines.append(f"{title}_largest_gap_pct = {worst['gap']:.4g} ({worst['corner']}, {worst['amp'] * 1e3:g} mV, {worst['freq'] / 1e3:g} kHz)")
     for row in rows:
         if row["failure"]:
             lines.append(f"failed: {row['source']} {row['corner']} {row['amp'] * 1e3:g} mV {row['freq'] / 1e3:g} kHz: {row['failure']}")
@@ -202,7 +216,7 @@ def main(argv=None):
     write_csv(read_csv(build_csv), doc_csv, [f"generated by {command} from {build_csv}; do not edit", SOURCES_NOTE])
     try:
         plot([row for row in rows if not row["failure"]], doc_png)
-        lines = report(rows, gaps(rows))
+        lines = report(rows, gaps(rows), gaps(rows, "env_error_pct"))
     except MeasureError as error:
         print(f"sweep: {error}", file=sys.stderr)
         return 1
