@@ -42,3 +42,5 @@ The model bench in that scratch copy at tt gave agreement_pct -0.023 %, largest_
 In this clone itself ``signoff sim signoff/thamax.toml model --corner tt`` stops at the first transistor deck, ``benches/model_dc.sp``, whose instance has the new pins while ``spice/thamax.sp`` still has the old ones (the run reads "incomplete or empty netlist").
 
 ``benches/model_trim.sp`` records out - vcm alone. If the search's reading of b = env - out needs a column of its own, the model deck must write it too. The pins that the search does not drive are held by ``model.idle_pins`` (codes 0, holds and pd low, env_fast high), so the search can take over any of them without a clash.
+
+The envelope cell's first cut (uncommitted in the envelope work, read near the end of this step) was tried once in ``benches/model_env.sp`` at tt, with the bias cell and the kit from the scratch run's sign-off netlist. Its operating point failed (ibias reads nan, and gmin stepping, source stepping and the transient op all fail), and adding ``optran 0 0 0 10n 20u 0`` before the op did not help, so that change was not kept. The deck must reach an operating point with the real cell before ``make model-fit`` can be rerun on it.
