@@ -13,10 +13,8 @@ ndut vdd 0 in vcm ibias out env trim_dm6 trim_dm5 trim_dm4 trim_dm3 trim_dm2 tri
 cload out 0 10p
 cenv env 0 10p
 
-* trim and hold pins through 1 kOhm, each plateau's levels written by thamax/trim.py,
-* and the model's other pins held by thamax/model.py
+* trim, hold and mode pins through 1 kOhm, each plateau's levels written by thamax/trim.py
 $PINS
-$IDLE_PINS
 
 .options reltol=1e-5 abstol=1e-13 vntol=1e-8 method=gear
 .save v(vcm) v(out)

@@ -294,10 +294,3 @@ def test_settled_periods_cover_env():
     assert (periods - model.PERIODS) / 10e3 >= model.ENV_SETTLING / (2 * math.pi * 1e3)
     assert model.settled_periods(constants, 1e3) == model.PERIODS + 2
 
-
-def test_idle_pins_leave_driven_pins_alone():
-    text = model.idle_pins(("trim_dm6", "hold_a", "env_fast"))
-    assert "rpin_trim_dm6 " not in text and "rpin_env_fast " not in text
-    assert "rpin_trim_env0 drive_trim_env0 trim_env0 1k" in text
-    assert "vpin_pd drive_pd 0 pwl(0 0 10u 0)" in text
-    assert "vpin_env_fast drive_env_fast 0 pwl(0 0 10u {vdd})" in model.idle_pins(())

@@ -194,27 +194,9 @@ def fit_corner(folder, header, netlist, vdd):
     return constants, core
 
 
-# Pins of the model and the level each holds when no bench drives it. env_fast is high so that
-# env settles within a trim plateau.
-MODEL_PINS = {
-    **{f"trim_{name}{bit}": 0 for name in ("dm", "cm", "env") for bit in range(6, -1, -1)},
-    "hold_a": 0, "hold_b": 0, "env_fast": 1, "pd": 0,
-}
-
-
-def idle_pins(driven):
-    """Sources for the model's pins that the trim search leaves alone, each through 1 kOhm."""
-    lines = []
-    for pin, level in MODEL_PINS.items():
-        if pin not in driven:
-            lines.append(f"vpin_{pin} drive_{pin} 0 pwl(0 0 {trim.seconds(trim.RAMP)} {'{vdd}' if level else 0})")
-            lines.append(f"rpin_{pin} drive_{pin} {pin} {trim.PIN_RESISTANCE}")
-    return "\n".join(lines)
-
-
 def model_trim(folder, constants_file, model, vdd):
     """The trim search on the model, whose steps should read as its constants."""
-    text = trim.search_deck(trim.SEARCH, ROOT / "benches" / "model_trim.sp").replace("$IDLE_PINS", idle_pins(trim.PINS))
+    text = trim.search_deck(trim.SEARCH, ROOT / "benches" / "model_trim.sp")
     simulate(folder, f"model {model}, trim search", model_deck(ROOT / "benches" / "model_trim.sp", constants_file, model, {"vdd": vdd}, text=text))
     return trim.search_figures(trim.readings(measure.read_table(Path(folder) / "trim.dat", ("level",)), trim.SEARCH))
 
