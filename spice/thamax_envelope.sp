@@ -1,0 +1,113 @@
+* thamax_envelope, 10 Hz and 1 kHz envelope filter with its buffer
+
+.subckt thamax_envelope_buffer vdd vss in fb out nbias pcas envp envn pd_n
+
+* tails
+* Both tails are stacks of the same 1 um fingers, so the trim tail is 1/7 of the input tail.
+xtail tail nbias tail_mid vss sky130_fd_pr__nfet_01v8 w=14 l=20 nf=14 ad=2.03 as=2.32 pd=18.06 ps=20.64 $ near 0.7 uA at tt with xtail_low
+xtail_low tail_mid nbias tail_src vss sky130_fd_pr__nfet_01v8 w=14 l=20 nf=14 ad=2.03 as=2.32 pd=18.06 ps=20.64 $ 20 um is the longest bin
+xtail_trim trim_tail nbias trim_mid vss sky130_fd_pr__nfet_01v8 w=2 l=20 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ two fingers of xtail
+xtail_trim_low trim_mid nbias tail_src vss sky130_fd_pr__nfet_01v8 w=2 l=20 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ as xtail_trim
+xtail_on tail_src pd_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ under 1 mV on
+
+* input pair
+xpair_in first in tail vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 320 um2 for matching, weak inversion for gm
+xpair_fb mirror fb tail vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ as xpair_in
+
+* trim pair
+xtrim_p first envp trim_tail vss sky130_fd_pr__nfet_01v8 w=5.72 l=8 ad=1.6588 as=1.6588 pd=12.02 ps=12.02 $ 1/7 of xpair_in at its density, so 1/7 of its gm
+xtrim_n mirror envn trim_tail vss sky130_fd_pr__nfet_01v8 w=5.72 l=8 ad=1.6588 as=1.6588 pd=12.02 ps=12.02 $ as xtrim_p
+
+* mirror load with wide-swing cascodes
+* The mirror is short and in deep weak inversion, so its VSG leaves the input pair
+* room at the top of the swing at slow_cold. The cascodes hold both load devices at
+* the same VSD, because the first-stage node sits at xdrive's VSG, not the mirror's.
+xload_diode mirror_src mirror vdd vdd sky130_fd_pr__pfet_01v8 w=560 l=0.5 nf=56 ad=81.2 as=84.1 pd=576.24 ps=596.82 $ 280 um2 for the offset share
+xload_out first_src mirror vdd vdd sky130_fd_pr__pfet_01v8 w=560 l=0.5 nf=56 ad=81.2 as=84.1 pd=576.24 ps=596.82 $ as xload_diode
+xcasc_diode mirror pcas mirror_src vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ near pcas's density
+xcasc_out first pcas first_src vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xcasc_diode
+
+* output stage and compensation
+xdrive out first vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.18 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ short, so its VSG follows the mirror's at 30 times the density
+xsink out nbias sink_src vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1.9 uA at 1.25 uA/um
+xsink_on sink_src pd_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ under 3 mV on
+xzero first zero vss sky130_fd_pr__res_xhigh_po w=1 l=24 $ 50 kOhm, near 2/gm of xdrive
+xcomp zero out sky130_fd_pr__cap_mim_m3_1 w=55 l=55 $ 6 pF
+
+* power-down
+* The first-stage node is pulled to vdd, so xdrive is off even while nbias has not yet fallen.
+xoff_drive first pd_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, so it leaks little into the first-stage node
+
+.ends thamax_envelope_buffer
+
+* eleven 1.6 MOhm segments
+.subckt thamax_envelope_string a b vss
+xs1 a s1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=217 $ 1.6 MOhm at 7.4 kOhm/um
+xs2 s1 s2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=217
+xs3 s2 s3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=217
+xs4 s3 s4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=217
+xs5 s4 s5 vss sky130_fd_pr__res_xhigh_po w=0.35 l=217
+xs6 s5 s6 vss sky130_fd_pr__res_xhigh_po w=0.35 l=217
+xs7 s6 s7 vss sky130_fd_pr__res_xhigh_po w=0.35 l=217
+xs8 s7 s8 vss sky130_fd_pr__res_xhigh_po w=0.35 l=217
+xs9 s8 s9 vss sky130_fd_pr__res_xhigh_po w=0.35 l=217
+xs10 s9 s10 vss sky130_fd_pr__res_xhigh_po w=0.35 l=217
+xs11 s10 b vss sky130_fd_pr__res_xhigh_po w=0.35 l=217
+.ends thamax_envelope_string
+
+.subckt thamax_envelope vdd vss out vcm env nbias ncas pbias pcas envp envn env_fast pd pd_n
+
+* R1, one segment
+xr1 out tap vss sky130_fd_pr__res_xhigh_po w=0.35 l=217 $ 1.6 MOhm, R/100
+
+* R2, 99 segments
+xr2a tap r2a vss thamax_envelope_string
+xr2b r2a r2b vss thamax_envelope_string
+xr2c r2b r2c vss thamax_envelope_string
+xr2d r2c r2d vss thamax_envelope_string
+xr2e r2d r2e vss thamax_envelope_string
+xr2f r2e r2f vss thamax_envelope_string
+xr2g r2f r2g vss thamax_envelope_string
+xr2h r2g r2h vss thamax_envelope_string
+xr2i r2h filter vss thamax_envelope_string
+
+* filter capacitor, MIM on both metal levels
+xc1 filter vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF
+xc2 filter vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xc3 filter vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xc4 filter vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xc5 filter vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xc6 filter vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xc7 filter vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xc8 filter vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xc9 filter vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xc10 filter vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xc11 filter vss sky130_fd_pr__cap_mim_m3_2 w=50 l=50 $ 5 pF, stacked over xc1
+xc12 filter vss sky130_fd_pr__cap_mim_m3_2 w=50 l=50
+xc13 filter vss sky130_fd_pr__cap_mim_m3_2 w=50 l=50
+xc14 filter vss sky130_fd_pr__cap_mim_m3_2 w=50 l=50
+xc15 filter vss sky130_fd_pr__cap_mim_m3_2 w=50 l=50
+xc16 filter vss sky130_fd_pr__cap_mim_m3_2 w=50 l=50
+xc17 filter vss sky130_fd_pr__cap_mim_m3_2 w=50 l=50
+xc18 filter vss sky130_fd_pr__cap_mim_m3_2 w=50 l=50
+xc19 filter vss sky130_fd_pr__cap_mim_m3_2 w=50 l=50
+xc20 filter vss sky130_fd_pr__cap_mim_m3_2 w=50 l=50
+
+* fast-mode T-switch across R2
+* Open, its middle node is held on env, so the device on the filter node sees only the
+* buffer's offset across it. Every well is on env for the same reason. The leakage of
+* xfast_tap lands on tap, where a pA moves env by 1.6 uV only.
+xfast_inv_p fast_n env_fast vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfast_inv_n fast_n env_fast vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfast_tap tap fast_n middle env sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tens of kOhm on, against R1's 1.6 MOhm
+xfast_filter filter fast_n middle env sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xfast_tap
+xhold_middle middle env_fast env env sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the middle node on env in the 10 Hz mode
+
+* buffer
+xbuf vdd vss filter env env nbias pcas envp envn pd_n thamax_envelope_buffer
+
+* power-down pull-downs
+xpd_env env pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 100 kOhm on, femtoamperes off
+xpd_out out pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xpd_env
+
+.ends thamax_envelope
