@@ -32,6 +32,17 @@ cload env 0 10p
 .control
 set num_threads=1
 
+* nodesets from a first operating point
+* Later operating points and sweeps from scratch at the slow corners fell into false
+* states of the poly resistors (the zero resistor at 1e200 V), so every analysis
+* after the first starts from that point's voltages.
+save all
+tran 1n 2n
+set filetype=ascii
+write settled.raw
+shell python3 $ROOT/benches/nodesets.py run.sp settled.raw 2e-9 settled.sp
+source settled.sp
+
 * 10 Hz mode
 op
 set supply = "$&v(vdd)"
@@ -65,18 +76,17 @@ let b_mv = 1000*(v(env) - v(out))
 set b_fast = "$&b_mv"
 
 * trim gain at dc, 1 kHz mode
-* Two operating points rather than a dc sweep, because the sweep's first point fell into a
-* false state with env below vss in signoff's compatibility mode.
-alter vtrim dc = 26.5m
-op
-set env_up = "$&v(env)"
-alter vtrim dc = -26.5m
-op
-let trim_slope = ($env_up - v(env))/0.053
-let trim_state = abs($env_up - v(out)) + abs(v(env) - v(out))
+dc vtrim 0 26.5m 2.65m
+let env_step = 1000*(v(env)[10] - v(env)[0])
+let state_up = abs(v(env)[10] - v(out)[10])
+set env_up = "$&env_step"
+set state_up = "$&state_up"
+dc vtrim 0 -26.5m -2.65m
+let env_step = 1000*(v(env)[0] - v(env)[10])
+let trim_slope = ($env_up + env_step)/53
+let trim_state = $state_up + abs(v(env)[10] - v(out)[10])
 set trim_ratio = "$&trim_slope"
 set trim_state = "$&trim_state"
-alter vtrim dc = 0
 
 * cut-offs from out to env
 alter @vout[acmag] = 1
@@ -95,12 +105,12 @@ meas ac slow_hz when gain_db=$&corner_db fall=1
 set cutoff_slow = "$&slow_hz"
 
 * power-down, the bias lines still up
+* out goes to 0 as in the macro, where the core is off and xpd_out pulls it down.
+alter vout dc = 0
 alter vpd dc = $supply
 alter vpd_n dc = 0
 op
 set pd_current = "$&i(vsup_env)"
-alter vpd dc = 0
-alter vpd_n dc = $supply
 
 * figures, only from a checked state
 let string_mv = $string_mv

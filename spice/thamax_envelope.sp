@@ -3,9 +3,9 @@
 .subckt thamax_envelope_buffer vdd vss in fb out nbias pcas envp envn pd_n
 
 * tails
-* Both tails are stacks of the same 1 um fingers, so the trim tail is 1/7 of the input tail.
-xtail tail nbias tail_mid vss sky130_fd_pr__nfet_01v8 w=14 l=20 nf=14 ad=2.03 as=2.32 pd=18.06 ps=20.64 $ near 0.7 uA at tt with xtail_low
-xtail_low tail_mid nbias tail_src vss sky130_fd_pr__nfet_01v8 w=14 l=20 nf=14 ad=2.03 as=2.32 pd=18.06 ps=20.64 $ 20 um is the longest bin
+* Both tails are stacks of the same 1 um fingers, so the trim tail is 2/13 of the input tail.
+xtail tail nbias tail_mid vss sky130_fd_pr__nfet_01v8 w=13 l=20 nf=13 ad=2.03 as=2.03 pd=18.06 ps=18.06 $ near 0.7 uA at tt with xtail_low
+xtail_low tail_mid nbias tail_src vss sky130_fd_pr__nfet_01v8 w=13 l=20 nf=13 ad=2.03 as=2.03 pd=18.06 ps=18.06 $ 20 um is the longest bin
 xtail_trim trim_tail nbias trim_mid vss sky130_fd_pr__nfet_01v8 w=2 l=20 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ two fingers of xtail
 xtail_trim_low trim_mid nbias tail_src vss sky130_fd_pr__nfet_01v8 w=2 l=20 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ as xtail_trim
 xtail_on tail_src pd_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ under 1 mV on
@@ -15,8 +15,8 @@ xpair_in first in tail vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=4 ad=5.8 as=8.7 p
 xpair_fb mirror fb tail vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ as xpair_in
 
 * trim pair
-xtrim_p first envp trim_tail vss sky130_fd_pr__nfet_01v8 w=5.72 l=8 ad=1.6588 as=1.6588 pd=12.02 ps=12.02 $ 1/7 of xpair_in at its density, so 1/7 of its gm
-xtrim_n mirror envn trim_tail vss sky130_fd_pr__nfet_01v8 w=5.72 l=8 ad=1.6588 as=1.6588 pd=12.02 ps=12.02 $ as xtrim_p
+xtrim_p first envp trim_tail vss sky130_fd_pr__nfet_01v8 w=6.15 l=8 ad=1.7835 as=1.7835 pd=12.88 ps=12.88 $ 2/13 of xpair_in at its density, so near 2/13 of its gm
+xtrim_n mirror envn trim_tail vss sky130_fd_pr__nfet_01v8 w=6.15 l=8 ad=1.7835 as=1.7835 pd=12.88 ps=12.88 $ as xtrim_p
 
 * mirror load with wide-swing cascodes
 * The mirror is short and in deep weak inversion, so its VSG leaves the input pair
@@ -28,7 +28,7 @@ xcasc_diode mirror pcas mirror_src vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 a
 xcasc_out first pcas first_src vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xcasc_diode
 
 * output stage and compensation
-xdrive out first vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.18 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ short, so its VSG follows the mirror's at 30 times the density
+xdrive out first vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.18 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ short, so its VSG follows the mirror's at 60 times the density
 xsink out nbias sink_src vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1.9 uA at 1.25 uA/um
 xsink_on sink_src pd_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ under 3 mV on
 xzero first zero vss sky130_fd_pr__res_xhigh_po w=1 l=24 $ 50 kOhm, near 2/gm of xdrive
@@ -107,7 +107,7 @@ xhold_middle middle env_fast env env sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 a
 xbuf vdd vss filter env env nbias pcas envp envn pd_n thamax_envelope_buffer
 
 * power-down pull-downs
-xpd_env env pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 100 kOhm on, femtoamperes off
-xpd_out out pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xpd_env
+xpd_env env pd vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ about 100 kOhm on, femtoamperes off; at W = 0.42 the ss card has a negative pclm
+xpd_out out pd vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ as xpd_env
 
 .ends thamax_envelope
