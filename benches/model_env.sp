@@ -8,7 +8,7 @@ vsup vdd 0 {vdd}
 vref vcm 0 1.0
 vout out 0 dc 1.1 ac 1
 ibias vdd ibias 5u
-xbias vdd 0 ibias nbias ncas pbias pcas vclamp thamax_bias
+xbias vdd 0 ibias nbias ncas pbias pcas vclamp 0 vdd thamax_bias
 
 * The trim DAC's outputs sit on vcm at code 0. pd is low and pd_n high, and env_fast
 * starts low; each goes through 1 kOhm.
