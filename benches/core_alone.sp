@@ -12,8 +12,8 @@ thamax core_alone, follower loops of the core winning alone, driven through the 
 vsup vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 ibias1 vdd ib1 dc 5u pwl(0 0 10u 5u)
 ibias2 vdd ib2 dc 5u pwl(0 0 10u 5u)
-xbias1 vdd 0 ib1 nbias1 ncas1 pbias1 pcas1 vclamp1 thamax_bias
-xbias2 vdd 0 ib2 nbias2 ncas2 pbias2 pcas2 vclamp2 thamax_bias
+xbias1 vdd 0 ib1 nbias1 ncas1 pbias1 pcas1 vclamp1 0 vdd thamax_bias
+xbias2 vdd 0 ib2 nbias2 ncas2 pbias2 pcas2 vclamp2 0 vdd thamax_bias
 
 * a winning in copy 1, b winning in copy 2
 va1 sa1 0 1.05

@@ -17,15 +17,15 @@ rsrc3 src3 in3 10k
 ibias1 vdd ib1 dc 5u pwl(0 0 10u 5u)
 ibias2 vdd ib2 dc 5u pwl(0 0 10u 5u)
 ibias3 vdd ib3 dc 5u pwl(0 0 10u 5u)
-xbias1 vdd 0 ib1 nbias1 ncas1 pbias1 pcas1 vclamp1 thamax_bias
-xbias2 vdd 0 ib2 nbias2 ncas2 pbias2 pcas2 vclamp2 thamax_bias
-xbias3 vdd 0 ib3 nbias3 ncas3 pbias3 pcas3 vclamp3 thamax_bias
+xbias1 vdd 0 ib1 nbias1 ncas1 pbias1 pcas1 vclamp1 0 vdd thamax_bias
+xbias2 vdd 0 ib2 nbias2 ncas2 pbias2 pcas2 vclamp2 0 vdd thamax_bias
+xbias3 vdd 0 ib3 nbias3 ncas3 pbias3 pcas3 vclamp3 0 vdd thamax_bias
 
 * splitters
 * trim gates on vcm, where code 0 leaves them
-xsplit1 vdd 0 in1 vcm outp1 outn1 nbias1 ncas1 pbias1 pcas1 vcm vcm vcm vcm thamax_splitter
-xsplit2 vdd 0 in2 vcm outp2 outn2 nbias2 ncas2 pbias2 pcas2 vcm vcm vcm vcm thamax_splitter
-xsplit3 vdd 0 in3 vcm outp3 outn3 nbias3 ncas3 pbias3 pcas3 vcm vcm vcm vcm thamax_splitter
+xsplit1 vdd 0 in1 vcm outp1 outn1 nbias1 ncas1 pbias1 pcas1 vcm vcm vcm vcm 0 vdd thamax_splitter
+xsplit2 vdd 0 in2 vcm outp2 outn2 nbias2 ncas2 pbias2 pcas2 vcm vcm vcm vcm 0 vdd thamax_splitter
+xsplit3 vdd 0 in3 vcm outp3 outn3 nbias3 ncas3 pbias3 pcas3 vcm vcm vcm vcm 0 vdd thamax_splitter
 
 * cores under test, loop a broken at fba in copy 1, b at fbb in copy 2, both in copy 3
 xdut1 vdd 0 outp1 outn1 y1 out1 out1 nbias1 vclamp1 pcas1 vdd vdd thamax_core

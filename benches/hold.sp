@@ -7,7 +7,7 @@ thamax hold, the core and its bias with each hold switch asserted in turn at x =
 
 vsup vdd 0 pwl(0 0 10u {vdd})
 ibias vdd ibias pwl(0 0 10u 5u)
-xbias vdd 0 ibias nbias ncas pbias pcas vclamp thamax_bias
+xbias vdd 0 ibias nbias ncas pbias pcas vclamp 0 vdd thamax_bias
 
 * x = 0 from 0, +20 mV from 60 us, -20 mV from 120 us; in each 60 us window no hold,
 * then hold_b from 20 us, then hold_a from 40 us

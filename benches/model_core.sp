@@ -7,7 +7,7 @@ thamax model_core, the core and its bias driven antiphase through the splitter's
 
 vsup vdd 0 pwl(0 0 10u {vdd})
 ibias vdd ibias pwl(0 0 10u 5u)
-xbias vdd 0 ibias nbias ncas pbias pcas vclamp thamax_bias
+xbias vdd 0 ibias nbias ncas pbias pcas vclamp 0 vdd thamax_bias
 
 * a wins, a steps up by 200 mV and back, a steps by 4 mV and back, b wins, then the
 * crossing sine from 100 us

@@ -28,7 +28,17 @@ rcm1 pins cm1 1k
 rcm0 pins cm0 1k
 rhold_a pins hold_a 1k
 rhold_b pins hold_b 1k
-xdut vdd 0 in vcm ibias out dm6 dm5 dm4 dm3 dm2 dm1 dm0 cm6 cm5 cm4 cm3 cm2 cm1 cm0 hold_a hold_b thamax
+rte6 pins te6 1k
+rte5 pins te5 1k
+rte4 pins te4 1k
+rte3 pins te3 1k
+rte2 pins te2 1k
+rte1 pins te1 1k
+rte0 pins te0 1k
+renv_fast pins env_fast 1k
+rpd pins pd 1k
+xdut vdd 0 in vcm ibias out env dm6 dm5 dm4 dm3 dm2 dm1 dm0 cm6 cm5 cm4 cm3 cm2 cm1 cm0
++ te6 te5 te4 te3 te2 te1 te0 hold_a hold_b env_fast pd thamax
 cload out 0 10p
 
 .options reltol=1e-5 abstol=1e-13 vntol=1e-8 method=gear

@@ -8,10 +8,10 @@ rsrc src in 10k
 
 * bias
 ibias vdd ibias dc 5u pwl(0 0 10u 5u)
-xbias vdd 0 ibias nbias ncas pbias pcas vclamp thamax_bias
+xbias vdd 0 ibias nbias ncas pbias pcas vclamp 0 vdd thamax_bias
 
 * trim gates on vcm, where code 0 leaves them
-xota vdd 0 sumin sumref otap otan vcm cmfb cmctl nbias ncas pbias pcas vcm vcm vcm vcm thamax_splitter_ota
+xota vdd 0 sumin sumref otap otan vcm cmfb cmctl nbias ncas pbias pcas vcm vcm vcm vcm 0 vdd thamax_splitter_ota
 xres in vcm sumin sumref outp outn 0 thamax_splitter_res
 
 * differential probes at the OTA outputs, driven in antiphase

@@ -7,9 +7,9 @@ vref vcm 0 1.0
 vsrc src 0 1.05
 rsrc src in 10k
 ibias vdd ib dc 5u pwl(0 0 10u 5u)
-xbias vdd 0 ib nbias ncas pbias pcas vclamp thamax_bias
+xbias vdd 0 ib nbias ncas pbias pcas vclamp 0 vdd thamax_bias
 * trim gates on vcm, where code 0 leaves them
-xsplit vdd 0 in vcm outp outn nbias ncas pbias pcas vcm vcm vcm vcm thamax_splitter
+xsplit vdd 0 in vcm outp outn nbias ncas pbias pcas vcm vcm vcm vcm 0 vdd thamax_splitter
 iinj 0 outp dc 0 ac 1
 
 .options reltol=1e-5 abstol=1e-13 vntol=1e-8 method=gear

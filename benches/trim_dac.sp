@@ -1,11 +1,11 @@
-thamax trim_dac, both trim DACs stepped through every code from -63 to +63
+thamax trim_dac, the three trim DACs stepped through every code from -63 to +63
 .param vdd=1.8
 .include $ROOT/spice/thamax_bias.sp
 
 vsup vdd 0 pwl(0 0 10u {vdd})
 vref vcm 0 1.0
 ibias vdd ibias pwl(0 0 10u 5u)
-xbias vdd 0 ibias nbias ncas pbias pcas vclamp thamax_bias
+xbias vdd 0 ibias nbias ncas pbias pcas vclamp 0 vdd thamax_bias
 
 * codes -63 to +63 in sign-magnitude order, 2 us each from 20 us, after the supply ramp;
 * code -63 rises with the supply
@@ -67,7 +67,7 @@ vb0 b0 0 pwl(0 0 10u {vdd} 22u {vdd} 22.01u 0 24u 0 24.01u {vdd} 26u {vdd} 26.01
 + 262u {vdd} 262.01u 0 264u 0 264.01u {vdd} 266u {vdd} 266.01u 0 268u 0 268.01u {vdd} 270u {vdd}
 + 270.01u 0 272u 0 272.01u {vdd})
 
-* each pin through 1 kOhm, both DACs on the same code
+* each pin through 1 kOhm, every DAC on the same code
 rdm6 b6 dm6 1k
 rdm5 b5 dm5 1k
 rdm4 b4 dm4 1k
@@ -82,20 +82,31 @@ rcm3 b3 cm3 1k
 rcm2 b2 cm2 1k
 rcm1 b1 cm1 1k
 rcm0 b0 cm0 1k
+renv6 b6 env6 1k
+renv5 b5 env5 1k
+renv4 b4 env4 1k
+renv3 b3 env3 1k
+renv2 b2 env2 1k
+renv1 b1 env1 1k
+renv0 b0 env0 1k
 vhold hold 0 0
 rhold_a hold hold_a 1k
 rhold_b hold hold_b 1k
+rpd hold pd 1k
 
-xdut vdd 0 vcm nbias pbias dm6 dm5 dm4 dm3 dm2 dm1 dm0 cm6 cm5 cm4 cm3 cm2 cm1 cm0 hold_a hold_b
-+ dmp dmn cmp cmn holda_n holdb_n thamax_trim
+xdut vdd 0 vcm nbias pbias dm6 dm5 dm4 dm3 dm2 dm1 dm0 cm6 cm5 cm4 cm3 cm2 cm1 cm0
++ env6 env5 env4 env3 env2 env1 env0 hold_a hold_b pd
++ dmp dmn cmp cmn envp envn holda_n holdb_n pdh pdn thamax_trim
 * gate loads of the trim pairs
 cdmp dmp 0 1p
 cdmn dmn 0 1p
 ccmp cmp 0 2p
 ccmn cmn 0 2p
+cenvp envp 0 1p
+cenvn envn 0 1p
 
 .options reltol=1e-5 abstol=1e-14 vntol=1e-8 method=gear
-.save v(dmp) v(dmn) v(cmp) v(cmn)
+.save v(dmp) v(dmn) v(cmp) v(cmn) v(envp) v(envn)
 
 .control
 set num_threads=1
@@ -104,25 +115,32 @@ tran 10n 274u 0 50n uic
 * each code read 50 ns before the next, on a 10 ns grid
 let vtdm = v(dmp) - v(dmn)
 let vtcm = v(cmp) - v(cmn)
-linearize vtdm vtcm
+let vtenv = v(envp) - v(envn)
+linearize vtdm vtcm vtenv
 let dm = vector(127)
 let cm = vector(127)
+let env = vector(127)
 let k = 0
 while k < 127
   let index = floor((20u + 2u*k + 1.95u)/10n + 0.5)
   let dm[k] = vtdm[index]
   let cm[k] = vtcm[index]
+  let env[k] = vtenv[index]
   let k = k + 1
 end
 
 let dm_steps = dm[1,126] - dm[0,125]
 let cm_steps = cm[1,126] - cm[0,125]
+let env_steps = env[1,126] - env[0,125]
 let dm_min_step_uv = 1e6*vecmin(dm_steps)
 let cm_min_step_uv = 1e6*vecmin(cm_steps)
+let env_min_step_uv = 1e6*vecmin(env_steps)
 let dm_lsb_uv = 1e6*(dm[126] - dm[0])/126
 let cm_lsb_uv = 1e6*(cm[126] - cm[0])/126
+let env_lsb_uv = 1e6*(env[126] - env[0])/126
 let dm_zero_uv = 1e6*dm[63]
 let cm_zero_uv = 1e6*cm[63]
-print dm_min_step_uv cm_min_step_uv dm_lsb_uv cm_lsb_uv dm_zero_uv cm_zero_uv
+let env_zero_uv = 1e6*env[63]
+print dm_min_step_uv cm_min_step_uv env_min_step_uv dm_lsb_uv cm_lsb_uv env_lsb_uv dm_zero_uv cm_zero_uv env_zero_uv
 .endc
 .end

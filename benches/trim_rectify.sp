@@ -10,12 +10,24 @@ vref vcm 0 1.0
 vsrc src 0 dc 1.0 sin(1.0 {amp} {freq})
 rsrc src in 10k
 ibias vdd ibias pwl(0 0 10u 5u)
-xdut vdd 0 in vcm ibias out trim_dm6 trim_dm5 trim_dm4 trim_dm3 trim_dm2 trim_dm1 trim_dm0
-+ trim_cm6 trim_cm5 trim_cm4 trim_cm3 trim_cm2 trim_cm1 trim_cm0 hold_a hold_b thamax
+xdut vdd 0 in vcm ibias out env trim_dm6 trim_dm5 trim_dm4 trim_dm3 trim_dm2 trim_dm1 trim_dm0
++ trim_cm6 trim_cm5 trim_cm4 trim_cm3 trim_cm2 trim_cm1 trim_cm0 trim_env6 trim_env5 trim_env4 trim_env3 trim_env2 trim_env1 trim_env0
++ hold_a hold_b env_fast pd thamax
 cload out 0 10p
 
 * trim pins at the codes found, holds off, written by thamax/trim.py
 $PINS
+* envelope trim at code 0, slow mode, powered
+vfixed fixed 0 pwl(0 0 10n 0)
+rtrim_env6 fixed trim_env6 1k
+rtrim_env5 fixed trim_env5 1k
+rtrim_env4 fixed trim_env4 1k
+rtrim_env3 fixed trim_env3 1k
+rtrim_env2 fixed trim_env2 1k
+rtrim_env1 fixed trim_env1 1k
+rtrim_env0 fixed trim_env0 1k
+renv_fast fixed env_fast 1k
+rpd fixed pd 1k
 
 .options reltol=1e-5 abstol=1e-13 vntol=1e-8 method=gear
 .save v(src) v(vcm) v(out) v(xdut.outp) v(xdut.outn) i(vsup) v(vdd)

@@ -1,5 +1,5 @@
 * thamax bias distribution
-.subckt thamax_bias vdd vss ibias nbias ncas pbias pcas vclamp
+.subckt thamax_bias vdd vss ibias nbias ncas pbias pcas vclamp pdh pdn
 
 * reference diode
 * The drain resistor holds the reference at about 0.3 V, between a cascoded sink's
@@ -42,6 +42,17 @@ xr_ncas   ncs   vss  vss  sky130_fd_pr__res_xhigh_po w=1 l=50 ; 100 kOhm, 0.25 V
 * a pbias-type line of its own that keeps clamp kickback off the splitter.
 xclamp_sink  vclamp nbias  vss vss sky130_fd_pr__nfet_01v8 w=1   l=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 ; 1.25 uA from nbias
 xclamp_diode vclamp vclamp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; 0.5 uA/um, the density of the core's clamp reference
+
+* power-down
+* Every line goes to the rail that turns its users off. ibias is railed too, because the
+* reference that feeds it may float rather than stop. Off, each switch leaks a few pA into a
+* line that carries microamperes.
+xpd_ibias  ibias  pdh vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpd_nbias  nbias  pdh vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpd_ncas   ncas   pdh vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpd_pbias  pbias  pdn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpd_pcas   pcas   pdn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpd_vclamp vclamp pdn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire estimates
 cw_nbias  nbias  vss 50f ; wire estimate, runs to splitter and core

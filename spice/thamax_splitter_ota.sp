@@ -1,5 +1,5 @@
 * thamax_splitter_ota, fully differential two-stage OTA with continuous-time CMFB
-.subckt thamax_splitter_ota vdd vss inp inn outp outn vcm cmfb cmctl nbias ncas pbias pcas dmp dmn cmp cmn
+.subckt thamax_splitter_ota vdd vss inp inn outp outn vcm cmfb cmctl nbias ncas pbias pcas dmp dmn cmp cmn pdh pdn
 
 * local gates for the folding sources and the fixed sinks
 * The folding sources run at a low gm/ID on a long channel for matching, so they take their
@@ -140,8 +140,28 @@ xrcz cmfb cmzero vss sky130_fd_pr__res_xhigh_po w=0.69 l=25.4 $ 80 kOhm, sets th
 * The lag capacitor is split between vss and vdd, so the supply ramp leaves cmzero near vdd/2,
 * close to its working level. From vss alone, cmfb has to slew 0.8 V at 30 mV/us at slow_cold
 * after the ramp.
-xcczl cmzero vss sky130_fd_pr__cap_mim_m3_1 w=76 l=76 $ 12 pF, half of the lag capacitor
-xcczh cmzero vdd sky130_fd_pr__cap_mim_m3_1 w=76 l=76 $ 12 pF, half of the lag capacitor
+* In power-down the switches release the lower plates, so the capacitor keeps its charge and
+* the loop wakes near its working level. A switch in series with xrcz would sit at cmzero's
+* 0.8 V, where no single device conducts well at ss, 1.62 V and -20 C; on a plate, each
+* switch sees the full supply.
+xcczl cmzero lagl sky130_fd_pr__cap_mim_m3_1 w=76 l=76 $ 12 pF, half of the lag capacitor
+xcczh cmzero lagh sky130_fd_pr__cap_mim_m3_1 w=76 l=76 $ 12 pF, half of the lag capacitor
+xlagl lagl pdn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ under 1 kOhm at ss, against 80 kOhm
+xlagh lagh pdh vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xlagl
+
+* power-down
+* pd rails the local gates and the kick, pulls the folding nodes up and the first-stage nodes
+* down, and shorts the slow path's capacitor so that it wakes with no correction wound in.
+* Left floating, the folding nodes leak low within milliseconds at 85 C, and the detector then
+* fed tens of uA into xkickoff. The switches on the folding and first-stage nodes are long
+* and narrow, so their leakage and load on those nodes stay far below the pair's.
+xpdpgate pgate pdn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdkick kick pdh vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpdfoldp foldp pdn vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ W = 0.55 for the ss card's pclm
+xpdfoldn foldn pdn vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ as xpdfoldp
+xpdfirstp firstp pdh vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpdfirstn firstn pdh vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpdaux a1dsen pdn a1dref vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ both nodes near 0.9 V in operation, held off by 0.9 V
 
 * wire estimates
 cw_firstp firstp vss 5f $ wire estimate

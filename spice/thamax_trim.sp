@@ -1,6 +1,6 @@
-* thamax_trim, offset trim DACs and the hold-pin inverters
+* thamax_trim, offset trim DACs, the hold gates and the power-down buffer
 
-.subckt thamax_trim_dac vdd vss vcm pbias sign b5 b4 b3 b2 b1 b0 tp tn
+.subckt thamax_trim_dac vdd vss vcm pbias pdh sign b5 b4 b3 b2 b1 b0 tp tn
 
 * reference into the unit diode
 * A stack of four W = 1, L = 1 devices holds its current to pbias's ratio within 3 % over the
@@ -22,6 +22,10 @@ xksense sense unit vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.
 xkinvp kick sense vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkinvn kick sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xkick unit kick vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a few uA while kick is low
+* In power-down pbias sits on vdd and sense would float, and a sense that drifts up turns
+* the kick on and feeds the diode. The pull-down holds the kick off, and on leaving pd the
+* line starts low, so the kick brings it up as from the supply ramp.
+xkpd sense pdh vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ far below xkload's pull when off
 
 * binary units, W = 2 um and L = 20 um a unit
 * 40 um2 a unit gives a current sigma near 1.6 %, so the carry into bit 5 (63 units) has a
@@ -89,21 +93,38 @@ xtnqp tn sign_n quiet tn sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8
 .ends thamax_trim_dac
 
 .subckt thamax_trim vdd vss vcm nbias pbias trim_dm6 trim_dm5 trim_dm4 trim_dm3 trim_dm2 trim_dm1 trim_dm0
-+ trim_cm6 trim_cm5 trim_cm4 trim_cm3 trim_cm2 trim_cm1 trim_cm0 hold_a hold_b dmp dmn cmp cmn holda_n holdb_n
++ trim_cm6 trim_cm5 trim_cm4 trim_cm3 trim_cm2 trim_cm1 trim_cm0 trim_env6 trim_env5 trim_env4 trim_env3 trim_env2 trim_env1 trim_env0
++ hold_a hold_b pd dmp dmn cmp cmn envp envn holda_n holdb_n pdh pdn
 
 * DACs
-xdm vdd vss vcm pbias trim_dm6 trim_dm5 trim_dm4 trim_dm3 trim_dm2 trim_dm1 trim_dm0 dmp dmn thamax_trim_dac
-xcm vdd vss vcm pbias trim_cm6 trim_cm5 trim_cm4 trim_cm3 trim_cm2 trim_cm1 trim_cm0 cmp cmn thamax_trim_dac
+xdm vdd vss vcm pbias pdh trim_dm6 trim_dm5 trim_dm4 trim_dm3 trim_dm2 trim_dm1 trim_dm0 dmp dmn thamax_trim_dac
+xcm vdd vss vcm pbias pdh trim_cm6 trim_cm5 trim_cm4 trim_cm3 trim_cm2 trim_cm1 trim_cm0 cmp cmn thamax_trim_dac
+xenv vdd vss vcm pbias pdh trim_env6 trim_env5 trim_env4 trim_env3 trim_env2 trim_env1 trim_env0 envp envn thamax_trim_dac
 
-* hold gates, active low at the core
-xhainvp holda_n hold_a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhainvn holda_n hold_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xhbinvp holdb_n hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhbinvn holdb_n hold_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* power-down buffer
+* pdh and pdn drive the switches of every block, about 0.3 pF of gates in all.
+xpdninvp pdn pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpdninvn pdn pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdhinvp pdh pdn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpdhinvn pdh pdn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* hold gates, active low at the core, both asserted in pd
+xhanorp1 hamid pdh vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhanorp2 holda_n hold_a hamid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhanorna holda_n hold_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhanornb holda_n pdh vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhbnorp1 hbmid pdh vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhbnorp2 holdb_n hold_b hbmid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhbnorna holdb_n hold_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhbnornb holdb_n pdh vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * wire estimates
 cw_dmp dmp vss 20f $ wire estimate, runs to the splitter
 cw_dmn dmn vss 20f $ wire estimate
 cw_cmp cmp vss 20f $ wire estimate
 cw_cmn cmn vss 20f $ wire estimate
+cw_envp envp vss 20f $ wire estimate, runs to the envelope buffer
+cw_envn envn vss 20f $ wire estimate
+cw_pdh pdh vss 50f $ wire estimate, runs to every block
+cw_pdn pdn vss 50f $ wire estimate, runs to every block
 .ends thamax_trim
