@@ -45,12 +45,13 @@ cenv env 0 10p
 * drifted state after a long pd without its switches
 * The folding nodes have leaked low, so the kick detector has pulled kick up, and the
 * first-stage nodes have drifted up far enough to turn the output stages on. The bias lines
-* sit where their diodes leave them with no current, the lag capacitor at its working level.
+* sit where their diodes leave them with no current. The lag capacitor keeps its working
+* level (0.77 to 0.85 V over the corners) within a few mV over 50 ms of pd at 85 C.
 .ic v(xdut.xsplit.xota.foldp)=0 v(xdut.xsplit.xota.foldn)=0
 .ic v(xdut.xsplit.xota.kick)={vdd} v(xdut.xsplit.xota.firstp)=0.9 v(xdut.xsplit.xota.firstn)=0.9
 .ic v(ibias)=0.3 v(xdut.nbias)=0.3 v(xdut.ncas)=0.3
 .ic v(xdut.pbias)={vdd-0.4} v(xdut.pcas)={vdd-0.4} v(xdut.vclamp)={vdd-0.4} v(xdut.xsplit.xota.pgate)={vdd-0.4}
-.ic v(xdut.xsplit.xota.cmzero)=0.6 v(xdut.xsplit.xota.lagl)=0 v(xdut.xsplit.xota.lagh)={vdd}
+.ic v(xdut.xsplit.xota.cmzero)=0.8 v(xdut.xsplit.xota.lagl)=0 v(xdut.xsplit.xota.lagh)={vdd}
 .ic v(out)=0 v(env)=0
 
 .options reltol=1e-5 abstol=1e-13 vntol=1e-8 method=gear
