@@ -14,23 +14,19 @@ xdut vdd 0 in vcm ibias out env trim_dm6 trim_dm5 trim_dm4 trim_dm3 trim_dm2 tri
 + trim_cm6 trim_cm5 trim_cm4 trim_cm3 trim_cm2 trim_cm1 trim_cm0 trim_env6 trim_env5 trim_env4 trim_env3 trim_env2 trim_env1 trim_env0
 + hold_a hold_b env_fast pd thamax
 cload out 0 10p
+cenv env 0 10p
 
-* trim pins at the codes found, holds off, written by thamax/trim.py
+* filter capacitor held at vcm + 2A/pi until 80 us, as in benches/rectify.sp
+vpre pre 0 {1.0 + 2*amp/3.141592653589793}
+spre pre xdut.xenv.filter prectl 0 precharge
+vprectl prectl 0 pwl(0 1 80u 1 80.01u 0)
+.model precharge sw vt=0.5 vh=0.1 ron=1k roff=1e15
+
+* trim pins at the codes found, holds off, env_fast high, written by thamax/trim.py
 $PINS
-* envelope trim at code 0, slow mode, powered
-vfixed fixed 0 pwl(0 0 10n 0)
-rtrim_env6 fixed trim_env6 1k
-rtrim_env5 fixed trim_env5 1k
-rtrim_env4 fixed trim_env4 1k
-rtrim_env3 fixed trim_env3 1k
-rtrim_env2 fixed trim_env2 1k
-rtrim_env1 fixed trim_env1 1k
-rtrim_env0 fixed trim_env0 1k
-renv_fast fixed env_fast 1k
-rpd fixed pd 1k
 
 .options reltol=1e-5 abstol=1e-13 vntol=1e-8 method=gear
-.save v(src) v(vcm) v(out) v(xdut.outp) v(xdut.outn) i(vsup) v(vdd)
+.save v(src) v(vcm) v(out) v(env) v(xdut.outp) v(xdut.outn) i(vsup) v(vdd)
 
 .control
 set num_threads=1
@@ -41,18 +37,22 @@ if settle < 110u
   let settle = 110u
 end
 let tstop = settle + 4*period
+while tstop < 900u
+  let tstop = tstop + period
+end
 tran $&tstep $&tstop 0 $&tstep uic
 
 let src = v(src)
 let vcm = v(vcm)
 let out = v(out)
+let env = v(env)
 let outp = v(xdut.outp)
 let outn = v(xdut.outn)
 let isup = i(vsup)
 let vdd = v(vdd)
 set wr_singlescale
 set wr_vecnames
-wrdata rectify.dat src vcm out outp outn isup vdd
+wrdata rectify.dat src vcm out env outp outn isup vdd
 print amp freq > rectify.par
 .endc
 .end
