@@ -52,6 +52,7 @@ cenv env 0 10p
 .ic v(ibias)=0.3 v(xdut.nbias)=0.3 v(xdut.ncas)=0.3
 .ic v(xdut.pbias)={vdd-0.4} v(xdut.pcas)={vdd-0.4} v(xdut.vclamp)={vdd-0.4} v(xdut.xsplit.xota.pgate)={vdd-0.4}
 .ic v(xdut.xsplit.xota.cmzero)=0.8 v(xdut.xsplit.xota.lagl)=0 v(xdut.xsplit.xota.lagh)={vdd}
+.ic v(xdut.xsplit.xota.a1dsen)={vdd} v(xdut.xsplit.xota.a1dref)={vdd} v(xdut.outp)=1.0 v(xdut.outn)=1.0
 .ic v(out)=0 v(env)=0
 
 .options reltol=1e-5 abstol=1e-13 vntol=1e-8 method=gear
