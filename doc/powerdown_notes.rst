@@ -182,9 +182,9 @@ Development runs of ``signoff sim`` on commit aa230b9 (before) and on the commit
    * - startup, tt
      - 45.71 us
      - 45.71 us (1a62cde)
-   * - least DAC step, tt, nominal die (trim_dac)
-     - not run
-     - 342.4, 342.3 and 342.4 uV for the DM, CM and envelope DACs (ebb352d)
+   * - least DAC step, tt, 30 seeds (trim_dac)
+     - 303 and 320 uV for the DM and CM DACs (sign-off run of 16f8049)
+     - 314, 323 and 298 uV for the DM, CM and envelope DACs (bc9a451), on a fresh draw because devices were added
 
 Design failures
 ---------------
