@@ -24,33 +24,8 @@ vpd_n pd_n 0 {vdd}
 xdut vdd_env 0 out vcm env nbias ncas pbias pcas envp envn env_fast pd pd_n thamax_envelope
 cload env 0 10p
 
-* Every joint of the string starts at out, away from false states of the poly resistors.
-.nodeset v(xdut.tap)=1.1 v(xdut.filter)=1.1 v(xdut.middle)=1.1 v(env)=1.1 v(xdut.xr2a.s1)=1.1
-+ v(xdut.xr2a.s2)=1.1 v(xdut.xr2a.s3)=1.1 v(xdut.xr2a.s4)=1.1 v(xdut.xr2a.s5)=1.1
-+ v(xdut.xr2a.s6)=1.1 v(xdut.xr2a.s7)=1.1 v(xdut.xr2a.s8)=1.1 v(xdut.xr2a.s9)=1.1
-+ v(xdut.xr2a.s10)=1.1 v(xdut.r2a)=1.1 v(xdut.xr2b.s1)=1.1 v(xdut.xr2b.s2)=1.1
-+ v(xdut.xr2b.s3)=1.1 v(xdut.xr2b.s4)=1.1 v(xdut.xr2b.s5)=1.1 v(xdut.xr2b.s6)=1.1
-+ v(xdut.xr2b.s7)=1.1 v(xdut.xr2b.s8)=1.1 v(xdut.xr2b.s9)=1.1 v(xdut.xr2b.s10)=1.1
-+ v(xdut.r2b)=1.1 v(xdut.xr2c.s1)=1.1 v(xdut.xr2c.s2)=1.1 v(xdut.xr2c.s3)=1.1
-+ v(xdut.xr2c.s4)=1.1 v(xdut.xr2c.s5)=1.1 v(xdut.xr2c.s6)=1.1 v(xdut.xr2c.s7)=1.1
-+ v(xdut.xr2c.s8)=1.1 v(xdut.xr2c.s9)=1.1 v(xdut.xr2c.s10)=1.1 v(xdut.r2c)=1.1
-+ v(xdut.xr2d.s1)=1.1 v(xdut.xr2d.s2)=1.1 v(xdut.xr2d.s3)=1.1 v(xdut.xr2d.s4)=1.1
-+ v(xdut.xr2d.s5)=1.1 v(xdut.xr2d.s6)=1.1 v(xdut.xr2d.s7)=1.1 v(xdut.xr2d.s8)=1.1
-+ v(xdut.xr2d.s9)=1.1 v(xdut.xr2d.s10)=1.1 v(xdut.r2d)=1.1 v(xdut.xr2e.s1)=1.1
-+ v(xdut.xr2e.s2)=1.1 v(xdut.xr2e.s3)=1.1 v(xdut.xr2e.s4)=1.1 v(xdut.xr2e.s5)=1.1
-+ v(xdut.xr2e.s6)=1.1 v(xdut.xr2e.s7)=1.1 v(xdut.xr2e.s8)=1.1 v(xdut.xr2e.s9)=1.1
-+ v(xdut.xr2e.s10)=1.1 v(xdut.r2e)=1.1 v(xdut.xr2f.s1)=1.1 v(xdut.xr2f.s2)=1.1
-+ v(xdut.xr2f.s3)=1.1 v(xdut.xr2f.s4)=1.1 v(xdut.xr2f.s5)=1.1 v(xdut.xr2f.s6)=1.1
-+ v(xdut.xr2f.s7)=1.1 v(xdut.xr2f.s8)=1.1 v(xdut.xr2f.s9)=1.1 v(xdut.xr2f.s10)=1.1
-+ v(xdut.r2f)=1.1 v(xdut.xr2g.s1)=1.1 v(xdut.xr2g.s2)=1.1 v(xdut.xr2g.s3)=1.1
-+ v(xdut.xr2g.s4)=1.1 v(xdut.xr2g.s5)=1.1 v(xdut.xr2g.s6)=1.1 v(xdut.xr2g.s7)=1.1
-+ v(xdut.xr2g.s8)=1.1 v(xdut.xr2g.s9)=1.1 v(xdut.xr2g.s10)=1.1 v(xdut.r2g)=1.1
-+ v(xdut.xr2h.s1)=1.1 v(xdut.xr2h.s2)=1.1 v(xdut.xr2h.s3)=1.1 v(xdut.xr2h.s4)=1.1
-+ v(xdut.xr2h.s5)=1.1 v(xdut.xr2h.s6)=1.1 v(xdut.xr2h.s7)=1.1 v(xdut.xr2h.s8)=1.1
-+ v(xdut.xr2h.s9)=1.1 v(xdut.xr2h.s10)=1.1 v(xdut.r2h)=1.1 v(xdut.xr2i.s1)=1.1
-+ v(xdut.xr2i.s2)=1.1 v(xdut.xr2i.s3)=1.1 v(xdut.xr2i.s4)=1.1 v(xdut.xr2i.s5)=1.1
-+ v(xdut.xr2i.s6)=1.1 v(xdut.xr2i.s7)=1.1 v(xdut.xr2i.s8)=1.1 v(xdut.xr2i.s9)=1.1
-+ v(xdut.xr2i.s10)=1.1
+* Every node of the filter starts at out, away from false states of the poly resistors.
+.nodeset v(xdut.tap)=1.1 v(xdut.filter)=1.1 v(xdut.middle)=1.1 v(env)=1.1
 
 .options reltol=1e-5 abstol=1e-15 vntol=1e-8
 
@@ -76,18 +51,10 @@ set b_slow = "$&b_mv"
 set supply_ua = "$&i(vsup_env)"
 
 * resistor check
-* Every node of the string must sit within 1 mV of out at dc. A false state of the poly
+* Both nodes of the filter must sit within 1 mV of out at dc. A false state of the poly
 * model puts tens or hundreds of volts on some of them.
 let string_mv = 1000*abs(v(xdut.filter) - v(out))
 let worst = 1000*abs(v(xdut.tap) - v(out))
-if worst > string_mv
-  let string_mv = worst
-end
-let worst = 1000*abs(v(xdut.r2d) - v(out))
-if worst > string_mv
-  let string_mv = worst
-end
-let worst = 1000*abs(v(xdut.xr2e.s6) - v(out))
 if worst > string_mv
   let string_mv = worst
 end

@@ -40,36 +40,16 @@ xoff_drive first pd_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd
 
 .ends thamax_envelope_buffer
 
-* eleven 1.6 MOhm segments
-.subckt thamax_envelope_string a b vss
-xs1 a s1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=217 $ 1.6 MOhm at 7.4 kOhm/um
-xs2 s1 s2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=217
-xs3 s2 s3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=217
-xs4 s3 s4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=217
-xs5 s4 s5 vss sky130_fd_pr__res_xhigh_po w=0.35 l=217
-xs6 s5 s6 vss sky130_fd_pr__res_xhigh_po w=0.35 l=217
-xs7 s6 s7 vss sky130_fd_pr__res_xhigh_po w=0.35 l=217
-xs8 s7 s8 vss sky130_fd_pr__res_xhigh_po w=0.35 l=217
-xs9 s8 s9 vss sky130_fd_pr__res_xhigh_po w=0.35 l=217
-xs10 s9 s10 vss sky130_fd_pr__res_xhigh_po w=0.35 l=217
-xs11 s10 b vss sky130_fd_pr__res_xhigh_po w=0.35 l=217
-.ends thamax_envelope_string
-
 .subckt thamax_envelope vdd vss out vcm env nbias ncas pbias pcas envp envn env_fast pd pd_n
 
 * R1, one segment
 xr1 out tap vss sky130_fd_pr__res_xhigh_po w=0.35 l=217 $ 1.6 MOhm, R/100
 
-* R2, 99 segments
-xr2a tap r2a vss thamax_envelope_string
-xr2b r2a r2b vss thamax_envelope_string
-xr2c r2b r2c vss thamax_envelope_string
-xr2d r2c r2d vss thamax_envelope_string
-xr2e r2d r2e vss thamax_envelope_string
-xr2f r2e r2f vss thamax_envelope_string
-xr2g r2f r2g vss thamax_envelope_string
-xr2h r2g r2h vss thamax_envelope_string
-xr2i r2h filter vss thamax_envelope_string
+* R2, 99 strips
+* R2 is drawn as 99 strips of 217 um in series. It is simulated as one device of their summed
+* length, which the kit's model reads alike (body by length, one mismatch draw over the whole
+* area, heads 0.01 % of the body), because 99 instances doubled every whole-circuit run.
+xr2 tap filter vss sky130_fd_pr__res_xhigh_po w=0.35 l=21483 $ 158.4 MOhm, 99 x 217 um
 
 * filter capacitor, MIM on both metal levels
 xc1 filter vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF

@@ -75,6 +75,18 @@ def worst(row, values):
     return min(values, key=room)
 
 
+def holds_drawn(configuration, bench):
+    """Whether a deck bench places a drawn cell, itself or through the top level.
+
+    A command bench, or a deck that is not in the project (the tests' configurations), is taken to.
+    """
+    deck = configuration.benches.get(bench, {}).get("deck")
+    if not deck or not configuration.drawn or not (spec.ROOT / deck).is_file():
+        return True
+    text = (spec.ROOT / deck).read_text()
+    return "spice/thamax.sp" in text or any(cell in text for cell in configuration.drawn)
+
+
 def simulated(configuration, row):
     """What a row's bench simulates, from the configuration.
 
@@ -84,6 +96,8 @@ def simulated(configuration, row):
     if row.bench == MODEL_BENCH:
         return "model"
     if row.cell and row.cell not in configuration.drawn:
+        return "schematic"
+    if not holds_drawn(configuration, row.bench):
         return "schematic"
     if configuration.drawn:
         return "extracted " + ", ".join(cell.removeprefix("thamax_") for cell in configuration.drawn)
