@@ -61,15 +61,15 @@ cenv env 0 10p
 .control
 set num_threads=1
 let t_pd = 20u
-tran 10n 200u 0 100n
+tran 10n 160u 0 100n
 
 * pd current over the last 5 us before pd falls
 meas tran isup_pd avg i(vsup) from=15u to=19.9u
 let pd_current_ua = -1e6*isup_pd
 
 * final value from the last 10 us, and the drift over the 20 us before it
-meas tran out_end avg v(out) from=190u to=200u
-meas tran out_before avg v(out) from=170u to=180u
+meas tran out_end avg v(out) from=150u to=160u
+meas tran out_before avg v(out) from=130u to=140u
 let final_mv = 1e3*(out_end - 1.0)
 let end_slope_uv_per_us = 1e6*(out_end - out_before)/20
 let late = time gt t_pd

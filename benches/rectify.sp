@@ -59,16 +59,12 @@ set num_threads=1
 let period = 1/freq
 let tstep = period/2000
 * The window of thamax/measure.py opens after two periods and after START_UP there,
-* and at least four whole periods follow it. The run lasts at least 900 us, because the
-* envelope is read over the last two periods and must open after ENV_START there.
+* and four whole periods follow it. The envelope is read over the last three.
 let settle = 2*period
 if settle < 110u
   let settle = 110u
 end
 let tstop = settle + 4*period
-while tstop < 900u
-  let tstop = tstop + period
-end
 tran $&tstep $&tstop 0 $&tstep uic
 
 let src = v(src)

@@ -37,9 +37,6 @@ if settle < 110u
   let settle = 110u
 end
 let tstop = settle + 4*period
-while tstop < 900u
-  let tstop = tstop + period
-end
 tran $&tstep $&tstop 0 $&tstep uic
 
 let src = v(src)

@@ -151,7 +151,7 @@ With the specification met on the nominal die, the circuit was run across mismat
 Fourth round: the trim and the hold modes
 -----------------------------------------
 
-The fourth revision of the plan added the offset trim, the hold modes, the envelope filter, power-down and the splitter's layout. A reader who had no part in it worked its cases by hand against the netlists. The findings below are those on the trim and the hold modes, with the third round's findings on the trim that this revision builds. The envelope's findings (22, 28 to 30) and the buffer's half of 27 come with the envelope filter.
+The fourth revision of the plan added the offset trim, the hold modes, the envelope filter, power-down and the splitter's layout. A reader who had no part in it worked its cases by hand against the netlists. The findings below are those on the trim and the hold modes, with the third round's findings on the trim that this revision builds. The envelope's findings follow in the next table.
 
 .. list-table::
    :header-rows: 1
@@ -197,3 +197,41 @@ The fourth revision of the plan added the offset trim, the hold modes, the envel
      - moderate
      - ``make tc-crossings`` runs the loop, offset and start-up benches at slow_cold and fast_hot on netlist copies whose poly resistors carry the coefficient. It found the slow CM path's steering tail out of saturation at slow_cold, which was mended.
      - ``make tc-crossings``, recorded in the design notes.
+
+Fourth round: the envelope filter and power-down
+------------------------------------------------
+
+The same reader's findings on the envelope filter and power-down, with the third round's finding on power-down, are covered as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Power-down could not reach 1 uA on the bench, and nodes floated. The bench's 5 uA source kept flowing, ibias, kick and both first-stage nodes floated, and an output device could drive out.
+     - serious
+     - pd asserts both holds through the hold gates, rails every bias line (ibias, nbias, ncas and kick to vss, pgate, pbias, pcas and vclamp to vdd), opens the envelope buffer's tail and sink, and pulls out and env weakly to vss. The bench turns its 5 uA source off with pd and reads the current from a transient.
+     - pd_current at tt (every corner printed), from the powerdown bench.
+   * - Nulling c at env puts the buffer's offset on out and beyond trim_cm's range, and leaves out with -b, 8.6 % sigma at 10 mV.
+     - serious
+     - The buffer has its own trim pair (2/13 of its input pair) and a third DAC on trim_env. The search nulls c and d at out, and b = env - out in a fast-mode run of its own.
+     - env_trim_residual, trim_range_env and trim_step_env at every corner on the nominal die, trim_monotonic_env over 30 samples, and b's residual across 30 samples in ``make yield``.
+   * - Power-down current rises to tens of uA as floating nodes drift. The folding nodes leak low, the kick detector then pulls kick up, and the first-stage nodes turn the output devices on.
+     - serious
+     - pd pulls the folding nodes to vdd and the first-stage nodes to vss, and holds each trim DAC's start-up kick off. The bench starts from the drifted state, set by .ic.
+     - pd_current, read from that state.
+   * - Power-down empties the CM lag capacitor, so out misses its wake-up by 100 to 120 us.
+     - serious
+     - The switches sit on the lag capacitor's two lower plates and float them in pd, so the lag node keeps its charge (3 mV in 50 ms at fast_hot), and the slow path's capacitor is shorted. cmfb is never grounded.
+     - wakeup at every corner.
+   * - env's 1 ms wake-up in the fast mode does not close, because the filter capacitor empties in pd.
+     - serious
+     - env's wake-up is stated from its time constant, from the model, and is not a row.
+     - the datasheet's wake-up table (``make envelope-records``).
+   * - A trim search that waits for env would push CI past 25 min.
+     - serious
+     - c and d are read at out in every sample. b is read on the nominal die in CI, in a run of about 1.4 ms with a 5 us maximum step, and across samples in ``make yield``. The bench holds the filter capacitor at its expected level until start-up is over.
+     - the CI time of the clean-clone run, named in the README.

@@ -3,9 +3,9 @@
 .subckt thamax_envelope_buffer vdd vss in fb out nbias pcas envp envn pd_n
 
 * tails
-* Both tails are stacks of the same 1 um fingers, so the trim tail is 2/13 of the input tail.
-xtail tail nbias tail_mid vss sky130_fd_pr__nfet_01v8 w=13 l=20 nf=13 ad=2.03 as=2.03 pd=18.06 ps=18.06 $ near 0.7 uA at tt with xtail_low
-xtail_low tail_mid nbias tail_src vss sky130_fd_pr__nfet_01v8 w=13 l=20 nf=13 ad=2.03 as=2.03 pd=18.06 ps=18.06 $ 20 um is the longest bin
+* Both tails are stacks of the same 1 um fingers, so the trim tail is 2/12 of the input tail.
+xtail tail nbias tail_mid vss sky130_fd_pr__nfet_01v8 w=12 l=20 nf=12 ad=1.74 as=2.03 pd=15.48 ps=18.06 $ near 0.65 uA at tt with xtail_low
+xtail_low tail_mid nbias tail_src vss sky130_fd_pr__nfet_01v8 w=12 l=20 nf=12 ad=1.74 as=2.03 pd=15.48 ps=18.06 $ 20 um is the longest bin
 xtail_trim trim_tail nbias trim_mid vss sky130_fd_pr__nfet_01v8 w=2 l=20 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ two fingers of xtail
 xtail_trim_low trim_mid nbias tail_src vss sky130_fd_pr__nfet_01v8 w=2 l=20 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ as xtail_trim
 xtail_on tail_src pd_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ under 1 mV on
@@ -15,8 +15,8 @@ xpair_in first in tail vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=4 ad=5.8 as=8.7 p
 xpair_fb mirror fb tail vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ as xpair_in
 
 * trim pair
-xtrim_p first envp trim_tail vss sky130_fd_pr__nfet_01v8 w=6.15 l=8 ad=1.7835 as=1.7835 pd=12.88 ps=12.88 $ 2/13 of xpair_in at its density, so near 2/13 of its gm
-xtrim_n mirror envn trim_tail vss sky130_fd_pr__nfet_01v8 w=6.15 l=8 ad=1.7835 as=1.7835 pd=12.88 ps=12.88 $ as xtrim_p
+xtrim_p first envp trim_tail vss sky130_fd_pr__nfet_01v8 w=6.67 l=8 ad=1.9343 as=1.9343 pd=13.92 ps=13.92 $ 2/12 of xpair_in at its density, so near 2/12 of its gm
+xtrim_n mirror envn trim_tail vss sky130_fd_pr__nfet_01v8 w=6.67 l=8 ad=1.9343 as=1.9343 pd=13.92 ps=13.92 $ as xtrim_p
 
 * mirror load with wide-swing cascodes
 * The mirror is short and in deep weak inversion, so its VSG leaves the input pair

@@ -162,20 +162,36 @@ def test_command_prints_every_figure():
     assert all(math.isfinite(float(line.split(" = ")[1])) for line in done.stdout.splitlines())
 
 
-def envelope_columns(offset, stop=1e-3, freq=10e3):
+def envelope_columns(offset, stop=1e-3, freq=10e3, remainder=0.0, tau=200e-6):
     time = np.linspace(0.0, stop, 20001)
     x = 0.1 * np.sin(2 * math.pi * freq * time)
     out = 1.0 + np.abs(x)
-    return {"time": time, "vcm": np.full_like(time, 1.0), "out": out, "env": 1.0 + 0.2 / math.pi + offset + 0 * time}
+    env = 1.0 + 0.2 / math.pi + offset + remainder * np.exp(-time / tau)
+    return {"time": time, "vcm": np.full_like(time, 1.0), "out": out, "env": env}
 
 
 def test_envelope_reads_its_mean_against_two_amp_over_pi_and_against_out():
     figures = measure.envelope_figures(envelope_columns(0.3e-3), 0.1, 10e3, 1e-3)
     assert figures["env_error_pct"] == pytest.approx(100 * 0.3e-3 / (0.2 / math.pi), rel=1e-4)
     assert figures["env_tracking_mv"] == pytest.approx(0.3, abs=2e-4)
-    assert figures["env_settle_uv"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["env_settle_uv"] == 0.0
+
+
+def test_envelope_still_settling_reads_its_settled_mean():
+    figures = measure.envelope_figures(envelope_columns(0.3e-3, remainder=2e-3), 0.1, 10e3, 1e-3)
+    assert figures["env_tracking_mv"] == pytest.approx(0.3, abs=1e-3)
+    # the remainder is the decay's mean over the last period, 0.9 to 1 ms
+    last_period = 2e-3 * 200e-6 / 100e-6 * (math.exp(-0.9e-3 / 200e-6) - math.exp(-1e-3 / 200e-6))
+    assert figures["env_settle_uv"] == pytest.approx(-1e6 * last_period, rel=0.01)
+
+
+def test_envelope_that_does_not_settle_fails():
+    columns = envelope_columns(0.0)
+    columns["env"] = columns["env"] + 1e-3 * columns["time"] / 1e-3
+    with pytest.raises(measure.MeasureError):
+        measure.envelope_figures(columns, 0.1, 10e3, 1e-3)
 
 
 def test_envelope_window_opening_before_the_filter_settles_fails():
     with pytest.raises(measure.MeasureError):
-        measure.envelope_figures(envelope_columns(0.0, stop=0.5e-3), 0.1, 10e3, 0.5e-3)
+        measure.envelope_figures(envelope_columns(0.0, stop=0.4e-3), 0.1, 10e3, 0.4e-3)

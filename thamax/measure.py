@@ -13,10 +13,12 @@ SETTLING_PERIODS = 2
 # benches/rectify.sp runs four periods past the later of this and the settling periods.
 START_UP = 110e-6
 RECOVERY_BAND = 0.01
-# The envelope is read over the last ENV_PERIODS whole periods, opening no earlier than ENV_START, which
-# is three of the fast mode's time constants at the high corner after the bench releases the filter at 80 us.
-ENV_PERIODS = 2
-ENV_START = 700e-6
+# The envelope is read over the last ENV_PERIODS whole periods, which must open at ENV_START or later,
+# once out repeats from period to period and only the filter is still settling.
+ENV_PERIODS = 3
+ENV_START = 200e-6
+# Period means closer than this (V) are taken as settled, and no remainder is extrapolated.
+ENV_SETTLED = 0.5e-6
 
 
 class MeasureError(Exception):
@@ -203,10 +205,12 @@ def rectify_figures(columns, amp, freq):
 
 
 def envelope_figures(columns, amp, freq, stop):
-    """env against 2A/pi and against out, over the last ENV_PERIODS periods of the window.
+    """env against 2A/pi and against out, from the last ENV_PERIODS periods of the window.
 
-    env_settle_uv is the change of env's mean from the period before the last to the last, which
-    shows how much of the filter's settling is left in the reading.
+    The bench precharges the filter near its final level, and what is left of the fast mode's settling
+    is a first-order decay. Its part in env's period means shrinks by the same ratio each period, so
+    the settled mean is the last period's mean plus the geometric remainder of the last three.
+    env_settle_uv is that remainder.
     """
     time, period = columns["time"], 1 / freq
     start = stop - ENV_PERIODS * period
@@ -214,15 +218,21 @@ def envelope_figures(columns, amp, freq, stop):
         raise MeasureError(f"the envelope window opens at {start * 1e6:.4g} us, before {ENV_START * 1e6:.4g} us")
     env = columns["env"] - columns["vcm"]
     out = columns["out"] - columns["vcm"]
-    env_mean = integrate(time, env, start, stop) / (stop - start)
-    out_mean = integrate(time, out, start, stop) / (stop - start)
-    last = integrate(time, env, stop - period, stop) / period
-    before = integrate(time, env, stop - 2 * period, stop - period) / period
+    first, middle, last = (integrate(time, env, start + k * period, start + (k + 1) * period) / period for k in range(3))
+    remainder = 0.0
+    if abs(middle - first) > ENV_SETTLED:
+        ratio = (last - middle) / (middle - first)
+        if not 0 <= ratio < 0.9:
+            raise MeasureError(f"env's period means ({1e3 * first:.5g}, {1e3 * middle:.5g}, {1e3 * last:.5g} mV) "
+                               "do not settle as a first-order filter")
+        remainder = (last - middle) * ratio / (1 - ratio)
+    settled = last + remainder
+    out_mean = integrate(time, out, stop - period, stop) / period
     ideal = 2 * amp / math.pi
     return {
-        "env_error_pct": 100 * (env_mean - ideal) / ideal,
-        "env_tracking_mv": 1e3 * (env_mean - out_mean),
-        "env_settle_uv": 1e6 * (last - before),
+        "env_error_pct": 100 * (settled - ideal) / ideal,
+        "env_tracking_mv": 1e3 * (settled - out_mean),
+        "env_settle_uv": 1e6 * remainder,
     }
 
 

@@ -420,25 +420,27 @@ def trim_bench(folder, header, netlist, vdd, temperatures, envelope=True):
     return figures
 
 
-def rectify_bench(folder, header, netlist, vdd, amp=RECTIFY_AMP, freq=RECTIFY_FREQ):
-    """The search, then a rectify run with its codes."""
+def rectify_bench(folder, header, netlist, vdd, amp=RECTIFY_AMP, freq=RECTIFY_FREQ, envelope=False):
+    """The search, then a rectify run with its codes; with envelope, b is trimmed too and env is read."""
     folder = Path(folder)
-    found = search(folder, header, netlist, vdd)
-    text = rectify_deck(found["dm_code"], found["cm_code"], found["env_code"])
+    found = search(folder, header, netlist, vdd, envelope)
+    text = rectify_deck(found["dm_code"], found["cm_code"], found.get("env_code", 0))
     params = {"vdd": vdd, "amp": amp, "freq": freq}
     model.simulate(folder / "rectify", "trimmed rectify", model.transistor_deck(RECTIFY_DECK, header, netlist, params, text=text))
     rectified = measure.rectify(folder / "rectify")
-    figures = {key: rectified[key] for key in ("error_pct", "lobe_mismatch_pct", "split_mismatch_pct", "env_error_pct", "env_tracking_mv")}
-    figures.update(dm_code=found["dm_code"], cm_code=found["cm_code"], env_code=found["env_code"])
+    figures = {key: rectified[key] for key in ("error_pct", "lobe_mismatch_pct", "split_mismatch_pct")}
+    figures.update(dm_code=found["dm_code"], cm_code=found["cm_code"])
+    if envelope:
+        figures.update(env_error_pct=rectified["env_error_pct"], env_tracking_mv=rectified["env_tracking_mv"], env_code=found["env_code"])
     return figures
 
 
-USAGE = "usage: python3 -m thamax.trim search|rectify  (run by signoff as a command bench, with SIGNOFF_* set)"
+USAGE = "usage: python3 -m thamax.trim search|rectify [--envelope]  (run by signoff as a command bench, with SIGNOFF_* set)"
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1 or argv[0] not in ("search", "rectify"):
+    if not argv or argv[0] not in ("search", "rectify") or argv[1:] not in ([], ["--envelope"]) or argv == ["search", "--envelope"]:
         print(USAGE, file=sys.stderr)
         return 2
     try:
@@ -459,7 +461,7 @@ def main(argv=None):
             # A row's at = {amp, freq} reaches a command as SIGNOFF_AMP and SIGNOFF_FREQ.
             amp = float(os.environ.get("SIGNOFF_AMP") or RECTIFY_AMP)
             freq = float(os.environ.get("SIGNOFF_FREQ") or RECTIFY_FREQ)
-            figures = rectify_bench(folder, header, netlist, vdd, amp, freq)
+            figures = rectify_bench(folder, header, netlist, vdd, amp, freq, envelope=argv[1:] == ["--envelope"])
     except (MeasureError, model.SimulationError, ValueError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
