@@ -9,7 +9,7 @@ RECTIFY_RUN := build/signoff/thamax.sim.rectify/spec/rectify/tt
 CORE_GDS := build/gds/thamax_core.gds
 OSDI := build/model/thamax.osdi
 MODEL_CORNERS := tt,slow_cold,fast_hot,slow_passives_low
-MODEL_RUNS := build/signoff/thamax.sim.model/spec/model
+MODEL_RUNS := build/signoff/thamax.sim.model_fit/spec/model_fit
 
 .PHONY: all setup layout layout-png model model-fit rectify test pytest signoff datasheet crossings tc-crossings sweep emg envelope-records yield clean
 
@@ -37,7 +37,7 @@ $(OSDI): model/thamax.va
 # The bench's agreement row reads the old constants, so its miss here is expected.
 model-fit: setup layout model
 	rm -rf $(MODEL_RUNS)
-	-signoff sim -j $$(nproc) signoff/thamax.toml model --corner $(MODEL_CORNERS)
+	-signoff sim -j $$(nproc) signoff/thamax.toml model_fit --corner $(MODEL_CORNERS)
 	$(PYTHON) -m thamax.fit write model/corners.sp $(MODEL_RUNS)/tt $(MODEL_RUNS)/slow_cold $(MODEL_RUNS)/fast_hot $(MODEL_RUNS)/slow_passives_low
 
 layout-png: $(CORE_GDS)

@@ -7,65 +7,65 @@ vref vcm 0 1.0
 ibias vdd ibias pwl(0 0 10u 5u)
 xbias vdd 0 ibias nbias ncas pbias pcas vclamp 0 vdd thamax_bias
 
-* codes -63 to +63 in sign-magnitude order, 2 us each from 20 us, after the supply ramp;
+* codes -63 to +63 in sign-magnitude order, 1 us each from 20 us, after the supply ramp;
 * code -63 rises with the supply
-vb6 b6 0 pwl(0 0 10u {vdd} 146u {vdd} 146.01u 0)
-vb5 b5 0 pwl(0 0 10u {vdd} 84u {vdd} 84.01u 0 210u 0 210.01u {vdd})
-vb4 b4 0 pwl(0 0 10u {vdd} 52u {vdd} 52.01u 0 84u 0 84.01u {vdd} 116u {vdd} 116.01u 0 178u 0
-+ 178.01u {vdd} 210u {vdd} 210.01u 0 242u 0 242.01u {vdd})
-vb3 b3 0 pwl(0 0 10u {vdd} 36u {vdd} 36.01u 0 52u 0 52.01u {vdd} 68u {vdd} 68.01u 0 84u 0
-+ 84.01u {vdd} 100u {vdd} 100.01u 0 116u 0 116.01u {vdd} 132u {vdd} 132.01u 0 162u 0 162.01u {vdd}
-+ 178u {vdd} 178.01u 0 194u 0 194.01u {vdd} 210u {vdd} 210.01u 0 226u 0 226.01u {vdd} 242u {vdd}
-+ 242.01u 0 258u 0 258.01u {vdd})
-vb2 b2 0 pwl(0 0 10u {vdd} 28u {vdd} 28.01u 0 36u 0 36.01u {vdd} 44u {vdd} 44.01u 0 52u 0
-+ 52.01u {vdd} 60u {vdd} 60.01u 0 68u 0 68.01u {vdd} 76u {vdd} 76.01u 0 84u 0 84.01u {vdd} 92u {vdd}
-+ 92.01u 0 100u 0 100.01u {vdd} 108u {vdd} 108.01u 0 116u 0 116.01u {vdd} 124u {vdd} 124.01u 0 132u 0
-+ 132.01u {vdd} 140u {vdd} 140.01u 0 154u 0 154.01u {vdd} 162u {vdd} 162.01u 0 170u 0 170.01u {vdd}
-+ 178u {vdd} 178.01u 0 186u 0 186.01u {vdd} 194u {vdd} 194.01u 0 202u 0 202.01u {vdd} 210u {vdd}
-+ 210.01u 0 218u 0 218.01u {vdd} 226u {vdd} 226.01u 0 234u 0 234.01u {vdd} 242u {vdd} 242.01u 0
-+ 250u 0 250.01u {vdd} 258u {vdd} 258.01u 0 266u 0 266.01u {vdd})
-vb1 b1 0 pwl(0 0 10u {vdd} 24u {vdd} 24.01u 0 28u 0 28.01u {vdd} 32u {vdd} 32.01u 0 36u 0
+vb6 b6 0 pwl(0 0 10u {vdd} 83u {vdd} 83.01u 0)
+vb5 b5 0 pwl(0 0 10u {vdd} 52u {vdd} 52.01u 0 115u 0 115.01u {vdd})
+vb4 b4 0 pwl(0 0 10u {vdd} 36u {vdd} 36.01u 0 52u 0 52.01u {vdd} 68u {vdd} 68.01u 0 99u 0
++ 99.01u {vdd} 115u {vdd} 115.01u 0 131u 0 131.01u {vdd})
+vb3 b3 0 pwl(0 0 10u {vdd} 28u {vdd} 28.01u 0 36u 0 36.01u {vdd} 44u {vdd} 44.01u 0 52u 0
++ 52.01u {vdd} 60u {vdd} 60.01u 0 68u 0 68.01u {vdd} 76u {vdd} 76.01u 0 91u 0 91.01u {vdd}
++ 99u {vdd} 99.01u 0 107u 0 107.01u {vdd} 115u {vdd} 115.01u 0 123u 0 123.01u {vdd} 131u {vdd}
++ 131.01u 0 139u 0 139.01u {vdd})
+vb2 b2 0 pwl(0 0 10u {vdd} 24u {vdd} 24.01u 0 28u 0 28.01u {vdd} 32u {vdd} 32.01u 0 36u 0
 + 36.01u {vdd} 40u {vdd} 40.01u 0 44u 0 44.01u {vdd} 48u {vdd} 48.01u 0 52u 0 52.01u {vdd} 56u {vdd}
 + 56.01u 0 60u 0 60.01u {vdd} 64u {vdd} 64.01u 0 68u 0 68.01u {vdd} 72u {vdd} 72.01u 0 76u 0
-+ 76.01u {vdd} 80u {vdd} 80.01u 0 84u 0 84.01u {vdd} 88u {vdd} 88.01u 0 92u 0 92.01u {vdd} 96u {vdd}
-+ 96.01u 0 100u 0 100.01u {vdd} 104u {vdd} 104.01u 0 108u 0 108.01u {vdd} 112u {vdd} 112.01u 0 116u 0
-+ 116.01u {vdd} 120u {vdd} 120.01u 0 124u 0 124.01u {vdd} 128u {vdd} 128.01u 0 132u 0 132.01u {vdd}
-+ 136u {vdd} 136.01u 0 140u 0 140.01u {vdd} 144u {vdd} 144.01u 0 150u 0 150.01u {vdd} 154u {vdd}
-+ 154.01u 0 158u 0 158.01u {vdd} 162u {vdd} 162.01u 0 166u 0 166.01u {vdd} 170u {vdd} 170.01u 0
-+ 174u 0 174.01u {vdd} 178u {vdd} 178.01u 0 182u 0 182.01u {vdd} 186u {vdd} 186.01u 0 190u 0
-+ 190.01u {vdd} 194u {vdd} 194.01u 0 198u 0 198.01u {vdd} 202u {vdd} 202.01u 0 206u 0 206.01u {vdd}
-+ 210u {vdd} 210.01u 0 214u 0 214.01u {vdd} 218u {vdd} 218.01u 0 222u 0 222.01u {vdd} 226u {vdd}
-+ 226.01u 0 230u 0 230.01u {vdd} 234u {vdd} 234.01u 0 238u 0 238.01u {vdd} 242u {vdd} 242.01u 0
-+ 246u 0 246.01u {vdd} 250u {vdd} 250.01u 0 254u 0 254.01u {vdd} 258u {vdd} 258.01u 0 262u 0
-+ 262.01u {vdd} 266u {vdd} 266.01u 0 270u 0 270.01u {vdd})
-vb0 b0 0 pwl(0 0 10u {vdd} 22u {vdd} 22.01u 0 24u 0 24.01u {vdd} 26u {vdd} 26.01u 0 28u 0
++ 76.01u {vdd} 80u {vdd} 80.01u 0 87u 0 87.01u {vdd} 91u {vdd} 91.01u 0 95u 0 95.01u {vdd}
++ 99u {vdd} 99.01u 0 103u 0 103.01u {vdd} 107u {vdd} 107.01u 0 111u 0 111.01u {vdd} 115u {vdd}
++ 115.01u 0 119u 0 119.01u {vdd} 123u {vdd} 123.01u 0 127u 0 127.01u {vdd} 131u {vdd} 131.01u 0
++ 135u 0 135.01u {vdd} 139u {vdd} 139.01u 0 143u 0 143.01u {vdd})
+vb1 b1 0 pwl(0 0 10u {vdd} 22u {vdd} 22.01u 0 24u 0 24.01u {vdd} 26u {vdd} 26.01u 0 28u 0
 + 28.01u {vdd} 30u {vdd} 30.01u 0 32u 0 32.01u {vdd} 34u {vdd} 34.01u 0 36u 0 36.01u {vdd} 38u {vdd}
 + 38.01u 0 40u 0 40.01u {vdd} 42u {vdd} 42.01u 0 44u 0 44.01u {vdd} 46u {vdd} 46.01u 0 48u 0
 + 48.01u {vdd} 50u {vdd} 50.01u 0 52u 0 52.01u {vdd} 54u {vdd} 54.01u 0 56u 0 56.01u {vdd} 58u {vdd}
 + 58.01u 0 60u 0 60.01u {vdd} 62u {vdd} 62.01u 0 64u 0 64.01u {vdd} 66u {vdd} 66.01u 0 68u 0
-+ 68.01u {vdd} 70u {vdd} 70.01u 0 72u 0 72.01u {vdd} 74u {vdd} 74.01u 0 76u 0 76.01u {vdd} 78u {vdd}
-+ 78.01u 0 80u 0 80.01u {vdd} 82u {vdd} 82.01u 0 84u 0 84.01u {vdd} 86u {vdd} 86.01u 0 88u 0
-+ 88.01u {vdd} 90u {vdd} 90.01u 0 92u 0 92.01u {vdd} 94u {vdd} 94.01u 0 96u 0 96.01u {vdd} 98u {vdd}
-+ 98.01u 0 100u 0 100.01u {vdd} 102u {vdd} 102.01u 0 104u 0 104.01u {vdd} 106u {vdd} 106.01u 0 108u 0
-+ 108.01u {vdd} 110u {vdd} 110.01u 0 112u 0 112.01u {vdd} 114u {vdd} 114.01u 0 116u 0 116.01u {vdd}
-+ 118u {vdd} 118.01u 0 120u 0 120.01u {vdd} 122u {vdd} 122.01u 0 124u 0 124.01u {vdd} 126u {vdd}
-+ 126.01u 0 128u 0 128.01u {vdd} 130u {vdd} 130.01u 0 132u 0 132.01u {vdd} 134u {vdd} 134.01u 0
-+ 136u 0 136.01u {vdd} 138u {vdd} 138.01u 0 140u 0 140.01u {vdd} 142u {vdd} 142.01u 0 144u 0
-+ 144.01u {vdd} 146u {vdd} 146.01u 0 148u 0 148.01u {vdd} 150u {vdd} 150.01u 0 152u 0 152.01u {vdd}
-+ 154u {vdd} 154.01u 0 156u 0 156.01u {vdd} 158u {vdd} 158.01u 0 160u 0 160.01u {vdd} 162u {vdd}
-+ 162.01u 0 164u 0 164.01u {vdd} 166u {vdd} 166.01u 0 168u 0 168.01u {vdd} 170u {vdd} 170.01u 0
-+ 172u 0 172.01u {vdd} 174u {vdd} 174.01u 0 176u 0 176.01u {vdd} 178u {vdd} 178.01u 0 180u 0
-+ 180.01u {vdd} 182u {vdd} 182.01u 0 184u 0 184.01u {vdd} 186u {vdd} 186.01u 0 188u 0 188.01u {vdd}
-+ 190u {vdd} 190.01u 0 192u 0 192.01u {vdd} 194u {vdd} 194.01u 0 196u 0 196.01u {vdd} 198u {vdd}
-+ 198.01u 0 200u 0 200.01u {vdd} 202u {vdd} 202.01u 0 204u 0 204.01u {vdd} 206u {vdd} 206.01u 0
-+ 208u 0 208.01u {vdd} 210u {vdd} 210.01u 0 212u 0 212.01u {vdd} 214u {vdd} 214.01u 0 216u 0
-+ 216.01u {vdd} 218u {vdd} 218.01u 0 220u 0 220.01u {vdd} 222u {vdd} 222.01u 0 224u 0 224.01u {vdd}
-+ 226u {vdd} 226.01u 0 228u 0 228.01u {vdd} 230u {vdd} 230.01u 0 232u 0 232.01u {vdd} 234u {vdd}
-+ 234.01u 0 236u 0 236.01u {vdd} 238u {vdd} 238.01u 0 240u 0 240.01u {vdd} 242u {vdd} 242.01u 0
-+ 244u 0 244.01u {vdd} 246u {vdd} 246.01u 0 248u 0 248.01u {vdd} 250u {vdd} 250.01u 0 252u 0
-+ 252.01u {vdd} 254u {vdd} 254.01u 0 256u 0 256.01u {vdd} 258u {vdd} 258.01u 0 260u 0 260.01u {vdd}
-+ 262u {vdd} 262.01u 0 264u 0 264.01u {vdd} 266u {vdd} 266.01u 0 268u 0 268.01u {vdd} 270u {vdd}
-+ 270.01u 0 272u 0 272.01u {vdd})
++ 68.01u {vdd} 70u {vdd} 70.01u 0 72u 0 72.01u {vdd} 74u {vdd} 74.01u 0 76u 0 76.01u {vdd}
++ 78u {vdd} 78.01u 0 80u 0 80.01u {vdd} 82u {vdd} 82.01u 0 85u 0 85.01u {vdd} 87u {vdd}
++ 87.01u 0 89u 0 89.01u {vdd} 91u {vdd} 91.01u 0 93u 0 93.01u {vdd} 95u {vdd} 95.01u 0
++ 97u 0 97.01u {vdd} 99u {vdd} 99.01u 0 101u 0 101.01u {vdd} 103u {vdd} 103.01u 0 105u 0
++ 105.01u {vdd} 107u {vdd} 107.01u 0 109u 0 109.01u {vdd} 111u {vdd} 111.01u 0 113u 0 113.01u {vdd}
++ 115u {vdd} 115.01u 0 117u 0 117.01u {vdd} 119u {vdd} 119.01u 0 121u 0 121.01u {vdd} 123u {vdd}
++ 123.01u 0 125u 0 125.01u {vdd} 127u {vdd} 127.01u 0 129u 0 129.01u {vdd} 131u {vdd} 131.01u 0
++ 133u 0 133.01u {vdd} 135u {vdd} 135.01u 0 137u 0 137.01u {vdd} 139u {vdd} 139.01u 0 141u 0
++ 141.01u {vdd} 143u {vdd} 143.01u 0 145u 0 145.01u {vdd})
+vb0 b0 0 pwl(0 0 10u {vdd} 21u {vdd} 21.01u 0 22u 0 22.01u {vdd} 23u {vdd} 23.01u 0 24u 0
++ 24.01u {vdd} 25u {vdd} 25.01u 0 26u 0 26.01u {vdd} 27u {vdd} 27.01u 0 28u 0 28.01u {vdd} 29u {vdd}
++ 29.01u 0 30u 0 30.01u {vdd} 31u {vdd} 31.01u 0 32u 0 32.01u {vdd} 33u {vdd} 33.01u 0 34u 0
++ 34.01u {vdd} 35u {vdd} 35.01u 0 36u 0 36.01u {vdd} 37u {vdd} 37.01u 0 38u 0 38.01u {vdd} 39u {vdd}
++ 39.01u 0 40u 0 40.01u {vdd} 41u {vdd} 41.01u 0 42u 0 42.01u {vdd} 43u {vdd} 43.01u 0 44u 0
++ 44.01u {vdd} 45u {vdd} 45.01u 0 46u 0 46.01u {vdd} 47u {vdd} 47.01u 0 48u 0 48.01u {vdd} 49u {vdd}
++ 49.01u 0 50u 0 50.01u {vdd} 51u {vdd} 51.01u 0 52u 0 52.01u {vdd} 53u {vdd} 53.01u 0 54u 0
++ 54.01u {vdd} 55u {vdd} 55.01u 0 56u 0 56.01u {vdd} 57u {vdd} 57.01u 0 58u 0 58.01u {vdd} 59u {vdd}
++ 59.01u 0 60u 0 60.01u {vdd} 61u {vdd} 61.01u 0 62u 0 62.01u {vdd} 63u {vdd} 63.01u 0 64u 0
++ 64.01u {vdd} 65u {vdd} 65.01u 0 66u 0 66.01u {vdd} 67u {vdd} 67.01u 0 68u 0 68.01u {vdd}
++ 69u {vdd} 69.01u 0 70u 0 70.01u {vdd} 71u {vdd} 71.01u 0 72u 0 72.01u {vdd} 73u {vdd}
++ 73.01u 0 74u 0 74.01u {vdd} 75u {vdd} 75.01u 0 76u 0 76.01u {vdd} 77u {vdd} 77.01u 0
++ 78u 0 78.01u {vdd} 79u {vdd} 79.01u 0 80u 0 80.01u {vdd} 81u {vdd} 81.01u 0 82u 0
++ 82.01u {vdd} 83u {vdd} 83.01u 0 84u 0 84.01u {vdd} 85u {vdd} 85.01u 0 86u 0 86.01u {vdd}
++ 87u {vdd} 87.01u 0 88u 0 88.01u {vdd} 89u {vdd} 89.01u 0 90u 0 90.01u {vdd} 91u {vdd}
++ 91.01u 0 92u 0 92.01u {vdd} 93u {vdd} 93.01u 0 94u 0 94.01u {vdd} 95u {vdd} 95.01u 0
++ 96u 0 96.01u {vdd} 97u {vdd} 97.01u 0 98u 0 98.01u {vdd} 99u {vdd} 99.01u 0 100u 0
++ 100.01u {vdd} 101u {vdd} 101.01u 0 102u 0 102.01u {vdd} 103u {vdd} 103.01u 0 104u 0 104.01u {vdd}
++ 105u {vdd} 105.01u 0 106u 0 106.01u {vdd} 107u {vdd} 107.01u 0 108u 0 108.01u {vdd} 109u {vdd}
++ 109.01u 0 110u 0 110.01u {vdd} 111u {vdd} 111.01u 0 112u 0 112.01u {vdd} 113u {vdd} 113.01u 0
++ 114u 0 114.01u {vdd} 115u {vdd} 115.01u 0 116u 0 116.01u {vdd} 117u {vdd} 117.01u 0 118u 0
++ 118.01u {vdd} 119u {vdd} 119.01u 0 120u 0 120.01u {vdd} 121u {vdd} 121.01u 0 122u 0 122.01u {vdd}
++ 123u {vdd} 123.01u 0 124u 0 124.01u {vdd} 125u {vdd} 125.01u 0 126u 0 126.01u {vdd} 127u {vdd}
++ 127.01u 0 128u 0 128.01u {vdd} 129u {vdd} 129.01u 0 130u 0 130.01u {vdd} 131u {vdd} 131.01u 0
++ 132u 0 132.01u {vdd} 133u {vdd} 133.01u 0 134u 0 134.01u {vdd} 135u {vdd} 135.01u 0 136u 0
++ 136.01u {vdd} 137u {vdd} 137.01u 0 138u 0 138.01u {vdd} 139u {vdd} 139.01u 0 140u 0 140.01u {vdd}
++ 141u {vdd} 141.01u 0 142u 0 142.01u {vdd} 143u {vdd} 143.01u 0 144u 0 144.01u {vdd} 145u {vdd}
++ 145.01u 0 146u 0 146.01u {vdd})
 
 * each pin through 1 kOhm, every DAC on the same code
 rdm6 b6 dm6 1k
@@ -110,7 +110,7 @@ cenvn envn 0 1p
 
 .control
 set num_threads=1
-tran 10n 274u 0 50n uic
+tran 10n 147u 0 50n uic
 
 * each code read 50 ns before the next, on a 10 ns grid
 let vtdm = v(dmp) - v(dmn)
@@ -122,7 +122,7 @@ let cm = vector(127)
 let env = vector(127)
 let k = 0
 while k < 127
-  let index = floor((20u + 2u*k + 1.95u)/10n + 0.5)
+  let index = floor((20u + 1u*k + 0.95u)/10n + 0.5)
   let dm[k] = vtdm[index]
   let cm[k] = vtcm[index]
   let env[k] = vtenv[index]

@@ -1,7 +1,7 @@
 thamax datasheet
 ================
 
-thamax is a full-wave precision rectifier without diodes, for the EMG envelope channel of a wearable biopotential chip in SKY130 (sky130A). It takes a single-ended input x around a 1.0 V common mode and drives vcm + \|x\| into 10 pF. Inputs from 10 to 300 mV peak and up to 10 kHz are rectified through a 10 kOhm source, from a supply of 1.62 to 1.98 V and over -20 to 85 C. The offsets of each die are nulled at test by two on-chip trim DACs, whose codes the chip's register file holds.
+thamax is the EMG envelope channel of a wearable biopotential chip in SKY130 (sky130A): a full-wave precision rectifier without diodes and the envelope filter after it. It takes a single-ended input x around a 1.0 V common mode and drives vcm + \|x\| into 10 pF on out, and vcm plus the linear envelope (\|x\| low-passed at 10 Hz) into 10 pF on env. Inputs from 10 to 300 mV peak and up to 10 kHz are rectified through a 10 kOhm source, from a supply of 1.62 to 1.98 V and over -20 to 85 C. env_fast moves the envelope's cut-off to 1 kHz for test and fast tracking, and pd powers the macro down. The offsets of each die are nulled at test by three on-chip trim DACs, whose codes the chip's register file holds.
 
 A fully differential splitter turns the input into an antiphase pair, outp = vcm + x and outn = vcm - x. A winner-takes-all core of two NMOS-input Miller followers passes the higher of the two to one output, so the output is vcm + \|x\|. The loser's first stage is held by a clamp close to turn-on, so that it takes over quickly at each zero crossing.
 
@@ -18,8 +18,10 @@ Block diagram
                                       +-----------------+
                                       | trim pairs      |                     hold_a, hold_b
                                       +--------+--------+
-   thamax_trim: two DACs, sign + 6 bits <-- trim_dm[6:0], trim_cm[6:0]; inverters for hold_a, hold_b
-   ibias 5 uA --> thamax_bias --> nbias, ncas, pbias, pcas, vclamp to every block
+   out --R1 1.6 MOhm--+--R2 158 MOhm--+-- 100 pF MIM --> buffer, trim pair on envp, envn --> env, 10 pF   thamax_envelope
+                      +---- switch, closed by env_fast ---+
+   thamax_trim: three DACs, sign + 6 bits <-- trim_dm[6:0], trim_cm[6:0], trim_env[6:0]; hold gates; pd buffer
+   ibias 5 uA --> thamax_bias --> nbias, ncas, pbias, pcas, vclamp to every block; pd rails every line
 
 .. list-table:: Blocks
    :header-rows: 1
@@ -31,7 +33,9 @@ Block diagram
    * - thamax_splitter_ota
      - fully differential two-stage OTA: NMOS-input folded cascode, NMOS common-source outputs, Miller capacitors with zero resistors, continuous-time CMFB sensed through res_xhigh_po with a slow CM correction, and the DM and CM trim pairs
    * - thamax_trim
-     - two DACs of a sign and a 6-bit magnitude that set the trim pairs' gate differences, and the inverters of the hold pins
+     - three DACs of a sign and a 6-bit magnitude that set the trim pairs' gate differences, the hold gates (each asserted by its pin or by pd) and the pd buffer
+   * - thamax_envelope
+     - R1 (1.6 MOhm) and R2 (158 MOhm) of res_xhigh_po at 0.35 um, 106 pF of MIM on two levels, a T-switch across R2 whose middle node follows env, a two-stage NMOS-input buffer (2.5 uA) with its trim pair, and the power-down pulls on out and env
    * - thamax_splitter_res
      - Rin (450 kOhm), Rref (460 kOhm), two Rf (920 kOhm) and two Cf (0.78 pF)
    * - thamax_core
@@ -62,7 +66,7 @@ Pins
    * - vcm
      - input
      - 1.0 V
-     - reference arm, CMFB reference and the trim resistors' reference; sources 0.98 uA of dc current into the trim DACs
+     - reference arm, CMFB reference and the trim resistors' reference; sources about 1.5 uA of dc current into the three trim DACs (0.49 uA each, as measured for the first two)
    * - ibias
      - input
      - 5 uA into the pin
@@ -70,7 +74,11 @@ Pins
    * - out
      - output
      - vcm to vcm + 0.3 V
-     - into 10 pF
+     - into 10 pF, the rectifier's output
+   * - env
+     - output
+     - vcm + mean of \|x\|
+     - into 10 pF, the envelope
    * - trim_dm[6:0]
      - CMOS input
      - 0 or vdd
@@ -79,10 +87,22 @@ Pins
      - CMOS input
      - 0 or vdd
      - CM trim code of the same form; a positive code raises both
+   * - trim_env[6:0]
+     - CMOS input
+     - 0 or vdd
+     - envelope buffer's trim code of the same form; a positive code raises env
    * - hold_a, hold_b
      - CMOS input
      - 0 or vdd
      - test modes, high holds that follower's output device off; low in operation
+   * - env_fast
+     - CMOS input
+     - 0 or vdd
+     - high moves the envelope's cut-off from 10 Hz to 1 kHz
+   * - pd
+     - CMOS input
+     - 0 or vdd
+     - high powers every block down; the 5 uA reference is expected to stop with it
 
 Operating conditions
 --------------------

@@ -777,3 +777,369 @@ Numerical convergence
 ---------------------
 
 The rectify bench was run once at tt and A = 100 mV with half its time step (period / 4000) and half its reltol (5e-6), by editing a copy of the sign-off run's deck and running ``thamax/measure.py`` on it. error_pct moved from -0.20606 % (the sign-off run in the README) to -0.20580 %, a change of 0.0003 %, well inside the 0.05 % that the numerics budget allows. lobe_mismatch_pct moved from 0.04802 % to 0.04803 %.
+
+Envelope filter
+---------------
+
+thamax_envelope takes out = vcm + |x| through a first-order passive section and a unity-gain buffer to the env pin. A passive section has a dc gain of exactly one, so the mean of env is the mean of out plus the buffer's own offset b, which has its own trim pair. The cell is ``spice/thamax_envelope.sp``. It holds the buffer as a subcircuit of its own, so the loop bench can break the buffer's feedback.
+
+Filter
+~~~~~~
+
+The resistor is 100 strips of res_xhigh_po, each 0.35 um wide and 217 um long (1.6 MOhm, 7.4 kOhm/um at this width, where the kit's current-crowding term applies). R1 is one strip and R2 the other 99, with R1 on the out side. The netlist carries R2 as one device of the strips' summed length. The kit's model gives it the same body (it scales with length), one mismatch draw over the whole area, and heads worth 0.01 % of the body, and a string of 99 instances doubled the run time of every whole-circuit bench. The capacitor is 20 MIM plates of 50 um x 50 um, ten on the met3 level and ten stacked over them on the met4 level (the kit's second MIM, cap_mim_m3_2), about 106 pF in all. Nominal cut-offs are 9.8 Hz and 927 Hz.
+
+A T-switch of three PMOS is placed across R2, with its gates driven from env_fast through a local inverter. In the 10 Hz mode the two series devices are off and the third holds their middle node on env, so the device on the filter node sees only b across it. Every well of the switch is tied to env for the same reason, and each junction is given its area. The leakage of the device on the tap side lands on the R1/R2 tap, where 1 pA moves env by 1.6 uV, not 160 uV.
+
+Buffer
+~~~~~~
+
+The buffer has the core follower's form: an NMOS pair on a tail from nbias, a PMOS mirror with wide-swing cascodes on pcas, a PMOS common-source output device, a sink from nbias, and a Miller capacitor with a zero resistor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - size
+     - reason
+   * - input pair
+     - 40/8 um, 4 fingers
+     - 320 um2 for matching, weak inversion for gm
+   * - mirror load
+     - 560/0.5 um, 56 fingers
+     - 280 um2 for its offset share; short and in deep weak inversion so the pair keeps its VDS at vcm + 0.3 V and 1.62 V
+   * - cascodes
+     - 2/1 um on pcas
+     - hold both load devices at the same VSD
+   * - tail
+     - two 12/20 um stacks of 1 um fingers
+     - about 0.65 uA at tt; 20 um is the kit's longest bin
+   * - trim tail
+     - two 2/20 um stacks of the same fingers
+     - 2/12 of the input tail by construction (see below)
+   * - trim pair
+     - 6.67/8 um
+     - the input pair's density and length
+   * - output device
+     - 20/0.18 um, 2 fingers
+     - short, so its VSG follows the mirror's and the pair's two drains sit within a few tens of mV
+   * - sink
+     - 1.5/1 um
+     - about 1.9 uA from nbias
+   * - Miller capacitor, zero resistor
+     - 6 pF, 50 kOhm
+     - GBW near 180 kHz, zero near 2/gm of the output device
+
+The cell takes 2.57 uA at tt. In power-down the tails and the sink are opened by series NMOS on pd_n and the first-stage node is pulled to vdd, so nothing conducts while nbias is still up. env and out are pulled to vss by NMOS 0.55/20 um.
+
+Results
+~~~~~~~
+
+From ``signoff sim signoff/thamax.toml env_alone``, ``env_loop`` (at every corner) and ``env_noise`` (at tt), on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow_cold
+     - fast_hot
+     - slow_passives_low
+   * - cut-off, 10 Hz mode
+     - 9.80 Hz
+     - 7.62 Hz
+     - 13.01 Hz
+     - 13.00 Hz
+   * - cut-off, 1 kHz mode
+     - 927 Hz
+     - 699 Hz
+     - 1244 Hz
+     - 1163 Hz
+   * - b at code 0, out = 1.1 V
+     - -0.09 mV
+     - -0.29 mV
+     - 0.20 mV
+     - -0.28 mV
+   * - env shift from leakage, 10 Hz mode
+     - 0.01 uV
+     - -0.05 uV
+     - 0.28 uV
+     - -0.04 uV
+   * - trim gain d(env)/d(envp - envn)
+     - 0.147
+     - 0.143
+     - 0.151
+     - 0.143
+   * - loop margin at env = 1.3 V (1.0 V)
+     - 66.2 deg (65.5)
+     - 71.0 deg (70.4)
+     - 61.9 deg (61.4)
+     - 58.0 deg (57.5)
+   * - unity-gain frequency at 1.3 V
+     - 175 kHz
+     - 186 kHz
+     - 161 kHz
+     - 220 kHz
+   * - supply current
+     - 2.57 uA
+     - 2.41 uA
+     - 2.70 uA
+     - 2.37 uA
+   * - current in power-down, bias lines up
+     - 21 pA
+     - 14 pA
+     - 3.1 nA
+     - 14 pA
+
+With the trim DAC's mean step from the trim_dac bench (439, 491, 383 and 358 uV at the four corners), the trim's range at env is 4.08, 4.44, 3.65 and 3.23 mV, and its step 64.7, 70.4, 57.9 and 51.3 uV.
+
+The noise of env from 1 Hz to 1 kHz in the 10 Hz mode is 9.3 uV rms at tt: 7.0 uV from the buffer and the resistor heads, and 6.2 uV from the resistor bodies.
+
+The leakage estimate from the junctions was about 70 uV at 85 C. The simulated shift is under 1 uV, because BSIM4 gives the bootstrapped junctions almost no bias and the tap-side leakage sees only R1. The figure shows that no junction or channel of the switch sits across the 160 MOhm, not that silicon will read 1 uV.
+
+Design failures
+~~~~~~~~~~~~~~~
+
+- The 1.25 uA/um density of nbias does not scale as W/L to long devices. A 6.67/12 um tail carried 1.5 uA, not 0.6 uA, and a 1/12 um trim tail beside it gave a trim gain of 0.107 instead of 0.15. Both tails are now stacks of identical 1 um fingers, so their ratio is set by the finger count.
+- A trim pair at 0.13 of the input pair's gm cannot meet both trim rules. The range needs at least 0.133 at slow_passives_low, where the DAC's step is 358 uV, and the step allows at most 0.163 at slow_cold, where it is 491 uV. The first cut used 2/13 (0.143 to 0.151 as simulated), which gave 3.23 mV of range at slow_passives_low. b's own spread asks for 5.5 sigma plus its systematic part, 5.5 x 0.57 + 0.30 = 3.4 mV, so the trim tail is now 2/12 of the input tail (0.155 to 0.164), and the range is about 3.5 mV there while the step stays under 77 uV.
+- With the mirror at 140/2 um the pair's drains sat 0.17 V apart and the pair's DIBL gave b = -0.8 mV. At 1.3 V and 1.62 V the input device was out of saturation and env sat 9 mV low. The mirror is now short and wide with cascodes, and the output device is at L = 0.18, where its VSG matches the mirror's.
+- A fresh operating point at the slow corners put 1e200 V on the zero resistor, and a dc sweep's first point in signoff's compatibility mode fell into a state with env below vss. The deck takes nodesets from its first operating point, and the trim sweeps start from code 0.
+- The pull-downs at W = 0.42 um stopped the slow corners' power-down analysis. At that width the ss model card has a negative pclm, which ngspice refuses once the device conducts. They are now 0.55 um wide, as the trim DAC's load is.
+- The kit's res_xhigh_po body is a voltage-dependent expression that ngspice treats as noiseless, and only its heads make noise. env_noise adds the body's thermal noise from a linear twin of the filter, with R and C from the kit's own equations at the corner. The deck gives no figure unless the twin's cut-off is within 3 % of env's.
+- Doubling the mirror to 1120/0.5 um brought b's sigma to 0.42 mV (29 of 30 seeds) and kept the loop margin at 54 deg, but it moved the systematic part of b to -0.42 mV at the slow corners, beyond env_tracking's 0.3 mV untrimmed. Doubling the output device with it moved the spread to -0.22 to +0.32 mV, and 1.5 times the output device left a false operating point at fast_hot. The mirror stays at 560/0.5 um, and the trim's range is sized from b's spread instead (development runs of env_alone and env_loop at the four corners).
+- With R2 as 99 instances of 217 um, every whole-circuit run took about twice as long (182 s against 85 s for the rectify run at 1 kHz, tt), which would have pushed CI past its budget. R2 is one device in the netlist now, and the figures did not move (env_error_pct -0.8624 against -0.8623 % at tt).
+
+Offset across mismatch
+~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/thamax.toml env_alone --corner tt --samples 30 --seed 1`` on the 2/12 trim pair gives b a sigma of 0.570 mV over all 30 seeds (mean -0.29 mV, -1.17 to +0.97 mV), near the 0.55 mV that the plan assumed. The mirror's 280 um2 is the largest share. With the first cut's 100-instance string, one seed of 30 (sample 10014) found no first operating point, because a false state of the poly string stopped it. With R2 as one device every seed runs.
+
+Power-down
+----------
+
+pd is a CMOS pin, high for power-down. thamax_trim buffers it into pdh (active high) and pdn (active low) with two inverters, and every block's switches hang on those two lines. In power-down every bias line goes to the rail that turns its users off, both holds are asserted, and each high-impedance node that would otherwise drift is held. The chip's reference is expected to stop with pd, and the testbench turns its 5 uA source off with it.
+
+The aim is a state that draws only leakage however long pd lasts, and from which the circuit wakes near its working levels. The CM loop's lag capacitor keeps its charge through pd for that reason, and the slow CM path wakes with no correction wound in.
+
+Switches
+~~~~~~~~
+
+Each switch is off in normal operation with its gate at a rail, and its junction areas are given. The switches on the splitter's folding and first-stage nodes are long and narrow, so their leakage and capacitance are far below the input pair's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - node held
+     - level in pd
+     - device
+     - reason
+   * - thamax_trim
+     - holda_n, holdb_n
+     - vss
+     - NOR of hold_a or hold_b with pdh (2/0.15 PMOS in series, 0.42/0.15 NMOS)
+     - both followers' first-stage nodes go to vdd, so the output devices are off
+   * - thamax_trim
+     - pdn, pdh
+     - vss, vdd
+     - inverters, 2/0.15 PMOS and 1/0.15 NMOS
+     - about 0.3 pF of gates across the macro
+   * - thamax_trim_dac
+     - sense
+     - vss
+     - NMOS 0.42/1
+     - with pbias at vdd the sense node floats, and a sense that drifts up turns the kick on into the unit diode
+   * - thamax_bias
+     - ibias, nbias, ncas
+     - vss
+     - NMOS 1/0.5 each
+     - ibias is railed too, because the reference feeding it may float rather than stop
+   * - thamax_bias
+     - pbias, pcas, vclamp
+     - vdd
+     - PMOS 1/0.5 each
+     - every PMOS source and cascode off
+   * - thamax_splitter_ota
+     - pgate
+     - vdd
+     - PMOS 1/0.5
+     - folding sources and the sink reference off
+   * - thamax_splitter_ota
+     - kick
+     - vss
+     - NMOS 0.42/1
+     - kick's own pull-down runs from nbias, which is at vss
+   * - thamax_splitter_ota
+     - foldp, foldn
+     - vdd
+     - PMOS 0.55/1
+     - left floating they leak low within milliseconds at 85 C, and the kick detector then draws tens of uA
+   * - thamax_splitter_ota
+     - firstp, firstn
+     - vss
+     - NMOS 0.42/1
+     - the output stages stay off
+   * - thamax_splitter_ota
+     - lagl, lagh (the lag capacitor's lower plates)
+     - floating
+     - NMOS 2/0.15 to vss, PMOS 4/0.15 to vdd
+     - cmzero keeps its level through pd (see the failures below for why the plates are switched)
+   * - thamax_splitter_ota
+     - a1dsen to a1dref (across xcaux)
+     - shorted
+     - PMOS 1/0.5
+     - the slow path wakes with no differential stored; in operation both nodes sit near 0.9 V, 0.9 V below the gate
+
+The envelope cell turns its buffer off and pulls out and env weakly to vss, and the core's shared sink is off with nbias.
+
+Current in power-down
+~~~~~~~~~~~~~~~~~~~~~
+
+The powerdown testbench starts in pd from the state that a long pd would leave without the switches, set by .ic: the folding nodes at 0, kick at vdd, the first-stage nodes at 0.9 V, ibias, nbias and ncas at 0.3 V, and pbias, pcas, vclamp and pgate at vdd - 0.4 V. The lag capacitor starts at 0.8 V, its working level within 50 mV at every corner. The supply current is averaged from 15 to 20 us, pd falls at 20 us, and the run ends at 160 us with x = +50 mV (200 us in the runs below, which gave the same figures to 0.1 us).
+
+The figures of the powerdown testbench on commit ebb352d, with the envelope cell as its own work area held it at the time (development run of ``signoff sim signoff/thamax.toml powerdown`` at the four corners), are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - pd current
+     - wake-up
+     - out - vcm at the end
+   * - tt
+     - 4.66 nA
+     - 44.2 us
+     - 49.91 mV
+   * - slow_cold
+     - 6.58 nA
+     - 41.6 us
+     - 49.81 mV
+   * - fast_hot
+     - 280 nA
+     - 41.5 us
+     - 50.05 mV
+   * - slow_passives_low
+     - 6.49 nA
+     - 42.4 us
+     - 49.59 mV
+
+The drift of out over the last 20 us reads zero at every corner. The split by block below comes from a copy of the same deck with a 0 V source in each block's supply, with pd held for 60 us. At fast_hot that copy settles at 199 nA in total, against the 268 nA that the unmodified deck reads from the same node voltages (262 nA after 200 us of pd). We have not found which floating node makes the difference, so the table gives each block's share as the copy reads it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - tt, 15 to 20 us
+     - tt, 50 to 60 us
+     - fast_hot, 15 to 20 us
+   * - thamax_bias
+     - 0.01 nA
+     - 0.01 nA
+     - 0.03 nA
+   * - thamax_splitter
+     - 2.99 nA
+     - 0.95 nA
+     - 5.4 nA
+   * - thamax_core
+     - 0.78 nA
+     - 0.54 nA
+     - 63.6 nA
+   * - thamax_trim
+     - 0.84 nA
+     - 0.84 nA
+     - 128.5 nA
+   * - thamax_envelope
+     - 0.01 nA
+     - 0.01 nA
+     - 1.4 nA
+
+At fast_hot two leakages dominate. The trim cell's L = 0.15 logic (the code inverters of three DACs, the pd buffer and the hold gates) leaks about 128 nA with its inputs at the rails. The core's two 270 um output devices leak into out, which the envelope holds at vss. At tt the splitter's share is still decaying from the drifted start. A 50 ms copy of the deck on commit 1a62cde, before the envelope cell, reads about 1 nA in total at its end.
+
+Over 50 ms of pd at fast_hot the lag capacitor's voltage moved by 3 mV, and at tt by 0.2 mV.
+
+Waking up
+~~~~~~~~~
+
+At tt, leaving pd runs as follows (development copy of the testbench, commit 1a62cde):
+
+1. pdh and pdn switch within nanoseconds, and the bias lines are back within about 0.5 us.
+2. The tails pull the folding nodes down from vdd. With both low, the kick detector fires and drags pgate from vdd to its working level, and by 21 us the folding nodes are back near 1.5 V and kick is off.
+3. The splitter's outputs swing to the top and then near vss while the CM loop recovers, and cmfb overshoots to about 1.2 V by 30 us. The slow path's nodes come down from vdd to their 0.9 V level within about 10 us.
+4. out follows the higher splitter output, overshoots to about 1.76 V near 30 us, and then settles within 2 mV of its final value at 44 us.
+
+The level at which the lag capacitor starts matters less than expected. From a cmzero of 0.3 to 1.2 V at tt, and 0.4 to 1.2 V at the other corners, the wake-up reads 35 to 69 us, the worst at slow_cold from 1.2 V.
+
+Cost in normal operation
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Development runs of ``signoff sim`` on commit aa230b9 (before) and on the commits named:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - before
+     - after
+   * - supply_power, tt (rectify)
+     - 220.19 uW
+     - 220.71 uW (third DAC, commit 1a62cde); 225.32 uW with the envelope cell (commit ebb352d)
+   * - mean_error, tt (rectify)
+     - -0.74495 %
+     - -0.74495 % (1a62cde); -0.74475 % with the envelope cell
+   * - common_offset, tt, nominal (offset)
+     - -0.08405 mV
+     - -0.08405 mV (1a62cde); -0.08455 mV with the envelope cell
+   * - splitter_dm_phase, slow_passives_low
+     - 58.04 deg
+     - 58.03 deg (1a62cde)
+   * - splitter_cm_phase, slow_passives_low
+     - 56.37 deg
+     - 56.41 deg (1a62cde)
+   * - startup, tt
+     - 45.71 us
+     - 45.71 us (1a62cde)
+   * - least DAC step, tt, 30 seeds (trim_dac)
+     - 303 and 320 uV for the DM and CM DACs (sign-off run of 16f8049)
+     - 314, 323 and 298 uV for the DM, CM and envelope DACs (bc9a451), on a fresh draw because devices were added
+
+Design failures
+~~~~~~~~~~~~~~~
+
+The first cut isolated the lag node with an NMOS (1/0.5) in series with xrcz, gated by pdn. cmzero sits near 0.8 V, so with its body on vss that switch had almost no overdrive at ss, 1.62 V and -20 C. splitter_cm_phase at slow_passives_low fell from 56.4 to 28.3 deg, and the CM crossover moved from 441 kHz to 1.02 MHz, because the lag capacitor had all but dropped out of the loop. A transmission gate at that level is no better at the slow corner. The switches now sit on the capacitor's lower plates, where each has the full supply on its gate and is under 1 kOhm against xrcz's 80 kOhm. In pd both plates float, so the capacitor keeps its charge. The margin came back to 56.4 deg.
+
+With the envelope cell in the top level, the testbench first failed at slow_cold and slow_passives_low. The envelope's pull-downs (W = 0.42, L = 20) hit the negative pclm of the ss card, and its buffer tail drawn as seven 1 um fingers at L = 20 stopped the transient at its first timepoint in pd at ss and -20 C (with the tail drawn in one finger it ran). The envelope cell has since changed both, and the testbench runs at every corner.
+
+Starting the testbench with uic, to avoid the operating point of the envelope's resistor string, left the pd current unsettled at 20 us (34 nA at slow_cold against 6.6 nA from an operating point). The testbench keeps its operating point from the .ic state. At the slow corners ngspice reaches that point only through its transient fallback after gmin and source stepping fail, and the pd current there (6.6 nA at slow_cold) is close to the 5.8 nA of the run without the envelope cell.
+
+Model: envelope, fast mode and power-down
+-----------------------------------------
+
+The Verilog-A model (``model/thamax.va``) gains the envelope output env, the trim_env code, the env_fast pin and pd, in the pin order of the transistor top level. This note gives the equations, how their constants are fitted, and what is still open.
+
+Equations
+~~~~~~~~~
+
+Every CMOS pin is read as a smooth level between 0 and 1 about vdd/2, as the trim and hold pins already were. With ``fast`` the level of env_fast and ``off`` the level of pd:
+
+.. code-block:: text
+
+   fc      = env_cutoff + fast (env_cutoff_fast - env_cutoff)
+   d f/dt  = 2 pi fc (V(out) - V(vcm) - f)
+   env     = V(vcm) + f + env_offset + step_env code_env        (through r_out, into the load)
+
+f is one internal node, the filter capacitor's voltage referred to vcm. The real filter is R into C with most of R shorted in the fast mode, so a mode change moves the section's rate and f carries over, as the capacitor's charge does. code_env is decoded from trim_env6..trim_env0 as trim_dm and trim_cm are (bit 6 is the sign, a positive code raises env).
+
+pd asserts both holds, so both followers turn off and the sink takes the follower's node down to vss, where a stiff stop now holds it. out and env leave their drivers and are pulled to vss through r_off (1 MOhm), and the supply current is scaled by 1 - off. The filter keeps following out, so a long pd drains f towards vss - vcm through R. When pd falls, out comes back at the followers' own slew and env follows f with the mode's time constant. The stop on the follower's node does not act in normal operation (the tt card's error_pct at 100 mV, 10 kHz reads -0.7676 % with it and -0.7676 % without).
+
+Fit
+~~~
+
+``benches/model_env.sp`` simulates thamax_envelope alone, with the real bias cell fed 5 uA, out on an ideal source at vcm + 0.1 V, envp and envn on vcm, pd low and pd_n high. It runs an operating point and an ac from out to env in the 10 Hz mode, then raises env_fast and does the same again. ``thamax/fit.py`` takes each cut-off as the -3 dB point against the gain at 10 mHz, and env_offset as env - out at the fast mode's operating point. The 10 Hz mode's env - out, which adds the filter node's leakage times R, is printed beside it as env_offset_slow_mV. It is not a constant of the model, because the agreement row is held in the fast mode. An offset beyond 20 mV in either mode fails the fit, since the block is then not at its operating point. The deck includes the bias and the envelope through the lines that ``transistor_deck`` replaces with the sign-off netlist (BIAS_INCLUDE and ENVELOPE_INCLUDE), so the cell comes from signoff once it is listed in [library] cells.
+
+step_env is the trim search's env_step, as step_dm and step_cm are its dm_step and cm_step. A search without it stops the bench with a message naming env_step.
+
+The cut-offs and step_env are ranked in model_constants, and env_offset is printed without a rank, as the other offsets are.
+
+Agreement
+~~~~~~~~~
+
+model_env_agreement is the model's env_error_pct less the transistors', at A = 100 mV, 10 kHz, env_fast high, both read by ``measure.rectify`` (env's settled mean over the last three periods, in % of 2A/pi). The transistor run holds its filter at vcm + 2A/pi until start-up is over. The model's env starts at vcm, so its run lasts twelve fast-mode time constants (``ENV_SETTLING``) longer than the transistor run. At 1 kHz that is 19 extra periods at 10 kHz, and a model run takes about a second. When a rectify record gives no env figures, the bench prints every other figure and then exits non-zero, naming the record.

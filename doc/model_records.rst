@@ -3,7 +3,7 @@ Model records
 
 Three records run the Verilog-A model with the committed cards of ``model/corners.sp``, and are too long for CI: ``make sweep`` (the amplitude sweep, with transistor points beside it), ``make emg`` (a synthetic EMG burst record) and ``make envelope-records`` (env's ripple and wake-up for the datasheet). None of them is part of ``make test``.
 
-The envelope constants in the committed cards (env_cutoff, env_cutoff_fast, env_offset and step_env) were fitted on a stand-in for the envelope cell, an ideal 160 MOhm and 100 pF with an ideal buffer and a fixed 0.2 mV offset, while the cell was being designed. Every env figure below shows the model's behaviour with those constants, and must be taken again after ``make model-fit`` on the real cell. The out figures of the EMG record are unaffected.
+The envelope constants in the committed cards (env_cutoff, env_cutoff_fast, env_offset and step_env) are fitted on the envelope cell by ``make model-fit`` (on the netlists of commit b1379ee, which commits them), and the env figures below come from those cards. Every record is of the nominal die with every code at 0, so it is untrimmed.
 
 Amplitude sweep
 ---------------
@@ -78,7 +78,7 @@ The record compares env - vcm with abs(x) through an ideal first-order low pass 
 
 .. image:: emg.png
 
-The table gives env against the ideal envelope (``make emg`` on the committed cards, with the stand-in's envelope constants, 14 s).
+The table gives env against the ideal envelope (``make emg`` on the committed cards, 14 s on one core).
 
 .. list-table::
    :header-rows: 1
@@ -92,36 +92,36 @@ The table gives env against the ideal envelope (``make emg`` on the committed ca
    * - 0.10 s
      - 300 mV
      - 96.15 mV
-     - +0.055 mV
-     - +0.05 %
-     - +0.25 %
+     - -0.379 mV
+     - -0.44 %
+     - -1.31 %
    * - 0.45 s
      - 30 mV
      - 5.70 mV
-     - +0.106 mV
-     - +2.02 %
-     - +3.87 %
+     - -0.208 mV
+     - -3.97 %
+     - -8.48 %
    * - 0.80 s
      - 100 mV
      - 20.29 mV
-     - +0.097 mV
-     - +0.49 %
-     - +0.85 %
+     - -0.235 mV
+     - -1.22 %
+     - -2.90 %
    * - 1.15 s
      - 10 mV
      - 2.05 mV
-     - +0.106 mV
-     - +5.60 %
-     - +15.0 %
+     - -0.204 mV
+     - -10.8 %
+     - -29.7 %
 
-env follows the ideal envelope within a constant 0.10 to 0.11 mV in the three smaller bursts, which is out's common offset at tt (-0.094 mV in the same run) plus env_offset (0.2 mV in these cards). In the gaps env sits 0.104 mV above vcm on average. The 300 mV burst reads 0.05 mV less, because the cards' cut-off (9.95 Hz) is half a percent below the ideal one and the envelope changes fastest there. Once the real cell's offset is fitted, the error of a burst is that sum again, and its share grows as the envelope falls, as for out. The largest gap reading (-0.33 mV) is the start of the record, where out spends the supply ramp at vss and the 10 Hz filter takes 16 ms to forget it.
+env follows the ideal envelope within a constant -0.20 to -0.24 mV in the three smaller bursts, which is out's common offset at tt (-0.094 mV in the same run) plus the buffer's offset b at code 0 (env_offset, -0.11 mV in the tt card). In the gaps env sits 0.198 mV below vcm on average. The 300 mV burst reads 0.17 mV more, because the card's cut-off (9.8 Hz) is 2 % below the ideal one and the envelope changes fastest there. The error's share grows as the envelope falls, so the 10 mV burst reads -10.8 % untrimmed. The trim search nulls c and b on each die to within 0.1 mV, which would leave that burst within about 5 %. The largest gap reading (-0.61 mV) is the start of the record, where out spends the supply ramp at vss and the 10 Hz filter takes tens of ms to forget it.
 
 out's 20 ms mean reads -0.092 to -0.096 mV against the ideal mean in every burst, the tt card's common offset, as before.
 
 Envelope records
 ----------------
 
-``make envelope-records`` (``thamax/envelope_records.py``, ``benches/model_envelope.sp``) runs the model alone and writes ``doc/envelope_records.rst`` and ``doc/envelope_records.png`` for the datasheet. The ripple of env is its peak-to-peak value over the last two periods at A = 100 mV, at tt, in each mode. A 10 Hz mode run starts in the fast mode until the mean has settled and then holds the 10 Hz mode for eight of its time constants, so that only the settled ripple is read. The wake-up is the time from pd falling until env stays within 1 % of its final value (as a voltage against vss), at x = 0, after pd has held out at vss long enough to drain the filter. It is given at every corner, in both modes. With the stand-in's constants the 10 Hz mode's ripple falls from 20.4 mV at 20 Hz to 42 uV at 10 kHz, and the wake-up takes 73.7 ms in the 10 Hz mode and 0.74 ms in the fast mode, ln(100) time constants (35 s on one core).
+``make envelope-records`` (``thamax/envelope_records.py``, ``benches/model_envelope.sp``) runs the model alone and writes ``doc/envelope_records.rst`` and ``doc/envelope_records.png`` for the datasheet. The ripple of env is its peak-to-peak value over the last two periods at A = 100 mV, at tt, in each mode. A 10 Hz mode run starts in the fast mode until the mean has settled and then holds the 10 Hz mode for eight of its time constants, so that only the settled ripple is read. The wake-up is the time from pd falling until env stays within 1 % of its final value (as a voltage against vss), at x = 0, after pd has held out at vss long enough to drain the filter. It is given at every corner, in both modes. The 10 Hz mode's ripple falls from 20.1 mV at 20 Hz to 42 uV at 10 kHz. The wake-up takes ln(100) time constants, 74.7 ms in the 10 Hz mode and 0.79 ms in the fast mode at tt, and 96.1 ms and 1.05 ms at slow_cold, whose resistors are high (35 s on one core).
 
 .. image:: envelope_records.png
 

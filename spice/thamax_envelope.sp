@@ -43,7 +43,7 @@ xoff_drive first pd_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd
 .subckt thamax_envelope vdd vss out vcm env nbias ncas pbias pcas envp envn env_fast pd pd_n
 
 * R1, one segment
-xr1 out tap vss sky130_fd_pr__res_xhigh_po w=0.35 l=217 $ 1.6 MOhm, R/100
+xr1 out tap vss sky130_fd_pr__res_xhigh_po w=0.35 l=207.5 $ 1.53 MOhm, so the 1 kHz mode stays in its window with the resistor coefficient applied
 
 * R2, 99 strips
 * R2 is drawn as 99 strips of 217 um in series. It is simulated as one device of their summed

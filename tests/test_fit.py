@@ -294,3 +294,8 @@ def test_settled_periods_cover_env():
     assert (periods - model.PERIODS) / 10e3 >= model.ENV_SETTLING / (2 * math.pi * 1e3)
     assert model.settled_periods(constants, 1e3) == model.PERIODS + 2
 
+
+
+@pytest.mark.parametrize("argv", [[], ["bogus"], ["fit", "agreement"]])
+def test_model_command_takes_one_bench_name(argv):
+    assert model.main(argv) == 2

@@ -11,7 +11,7 @@ from pathlib import Path
 from thamax import spec
 from thamax.spec import SpecError
 
-MODEL_BENCH = "model"
+MODEL_BENCHES = ("model", "model_fit")
 NOT_MEASURED = "not measured"
 VALUE_COLUMNS = ("row", "where", "value", "unit")
 SAMPLE = re.compile(r"\bsample \d+$")
@@ -93,7 +93,7 @@ def simulated(configuration, row):
     values.csv calls every row of a models configuration 'schematic', even where the core is extracted,
     so its netlist column is not read.
     """
-    if row.bench == MODEL_BENCH:
+    if row.bench in MODEL_BENCHES:
         return "model"
     if row.cell and row.cell not in configuration.drawn:
         return "schematic"

@@ -227,17 +227,48 @@ def largest_gap(fitted, committed):
     return key, found[key]
 
 
-def bench(folder, corner, header, netlist, vdd, constants_file=CONSTANTS_FILE):
+def agreement_bench(folder, corner, header, netlist, vdd, constants_file=CONSTANTS_FILE):
+    """The committed model against the transistors at A = 100 mV, 10 kHz, out and env."""
+    folder = Path(folder)
+    model = f"thamax_{corner}"
+    committed = read_constants(constants_file, model)
+    params = {"vdd": vdd, "amp": AMP, "freq": FREQ}
+    simulate(folder / "transistors", "transistors, rectify", transistor_deck(ROOT / "benches" / "rectify.sp", header, netlist, params))
+    transistors = measure.rectify(folder / "transistors")
+    shipped = model_rectify(folder / "shipped", constants_file, model, AMP, FREQ, settled_periods(committed, FREQ))
+
+    figures = {
+        "transistor_error_pct": transistors["error_pct"],
+        "model_error_pct": shipped["error_pct"],
+        "agreement_pct": shipped["error_pct"] - transistors["error_pct"],
+    }
+    # A record without env's figures leaves the env rows without a figure, and the bench fails
+    # once the rest is printed.
+    problems = [f"the {name} rectify record gives no {', '.join(missing)}"
+                for name, result in (("transistors'", transistors), ("model's", shipped))
+                if (missing := [key for key in ENV_FIGURES if key not in result])]
+    if not problems:
+        figures["transistor_env_error_pct"] = transistors["env_error_pct"]
+        figures["model_env_error_pct"] = shipped["env_error_pct"]
+        figures["transistor_env_tracking_mV"] = transistors["env_tracking_mv"]
+        figures["model_env_tracking_mV"] = shipped["env_tracking_mv"]
+        figures["env_agreement_pct"] = shipped["env_error_pct"] - transistors["env_error_pct"]
+    searched = model_trim(folder / "model_trim", constants_file, model, vdd)
+    figures["model_dm_step_uV"] = searched["dm_step"] / 1e-6
+    figures["model_cm_step_uV"] = searched["cm_step"] / 1e-6
+    return figures, problems
+
+
+def fit_bench(folder, corner, header, netlist, vdd, constants_file=CONSTANTS_FILE):
+    """Every constant fitted from the block simulations, against the committed ones.
+
+    fitted.json is what make model-fit writes into the constants file.
+    """
     folder = Path(folder)
     model = f"thamax_{corner}"
     fitted, core = fit_corner(folder, header, netlist, vdd)
     (folder / "fitted.json").write_text(json.dumps({"corner": corner, "constants": fitted, "core": core}, indent=2) + "\n")
     committed = read_constants(constants_file, model)
-
-    params = {"vdd": vdd, "amp": AMP, "freq": FREQ}
-    simulate(folder / "transistors", "transistors, rectify", transistor_deck(ROOT / "benches" / "rectify.sp", header, netlist, params))
-    transistors = measure.rectify(folder / "transistors")
-    shipped = model_rectify(folder / "shipped", constants_file, model, AMP, FREQ, settled_periods(committed, FREQ))
     (folder / "refit").mkdir(exist_ok=True)
     refit_file = folder / "refit" / "constants.sp"
     refit_file.write_text(fit.model_card(model, fitted) + "\n")
@@ -251,31 +282,17 @@ def bench(folder, corner, header, netlist, vdd, constants_file=CONSTANTS_FILE):
     for key, gap in gaps(fitted, committed).items():
         figures[f"{key}_gap_pct"] = gap
     figures["largest_gap_pct"] = largest_gap(fitted, committed)[1]
-    figures["transistor_error_pct"] = transistors["error_pct"]
-    figures["model_error_pct"] = shipped["error_pct"]
     figures["refit_error_pct"] = refit["error_pct"]
-    figures["agreement_pct"] = shipped["error_pct"] - transistors["error_pct"]
-    figures["refit_agreement_pct"] = refit["error_pct"] - transistors["error_pct"]
     figures["env_offset_slow_mV"] = core["env_offset_slow"] / 1e-3
-    # A record without env's figures leaves the env rows without a figure, and the bench fails
-    # once the rest is printed.
-    problems = [f"the {name} rectify record gives no {', '.join(missing)}"
-                for name, result in (("transistors'", transistors), ("model's", shipped), ("refit model's", refit))
-                if (missing := [key for key in ENV_FIGURES if key not in result])]
-    if not problems:
-        figures["transistor_env_error_pct"] = transistors["env_error_pct"]
-        figures["model_env_error_pct"] = shipped["env_error_pct"]
+    problems = []
+    if "env_error_pct" in refit:
         figures["refit_env_error_pct"] = refit["env_error_pct"]
-        figures["transistor_env_tracking_mV"] = transistors["env_tracking_mv"]
-        figures["model_env_tracking_mV"] = shipped["env_tracking_mv"]
-        figures["env_agreement_pct"] = shipped["env_error_pct"] - transistors["env_error_pct"]
-        figures["refit_env_agreement_pct"] = refit["env_error_pct"] - transistors["env_error_pct"]
-    searched = model_trim(folder / "model_trim", constants_file, model, vdd)
-    figures["model_dm_step_uV"] = searched["dm_step"] / 1e-6
-    figures["model_cm_step_uV"] = searched["cm_step"] / 1e-6
-    if "env_step" in searched:
-        figures["model_env_step_uV"] = searched["env_step"] / 1e-6
+    else:
+        problems.append("the refit model's rectify record gives no env_error_pct")
     return figures, problems
+
+
+BENCHES = {"agreement": agreement_bench, "fit": fit_bench}
 
 
 SIGNOFF_NAMES = ("SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
@@ -291,8 +308,9 @@ def signoff_environment():
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if argv:
-        print("usage: python3 -m thamax.model  (run by signoff as the model bench, with SIGNOFF_* set)", file=sys.stderr)
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print("usage: python3 -m thamax.model agreement|fit  (run by signoff as the model and model_fit benches, with SIGNOFF_* set)",
+              file=sys.stderr)
         return 2
     try:
         environment = signoff_environment()
@@ -303,7 +321,7 @@ def main(argv=None):
         print(f"model: {OSDI} is not built (make model)", file=sys.stderr)
         return 1
     try:
-        figures, problems = bench(environment["SIGNOFF_DIR"], environment["SIGNOFF_CORNER"], environment["SIGNOFF_HEADER"],
+        figures, problems = BENCHES[argv[0]](environment["SIGNOFF_DIR"], environment["SIGNOFF_CORNER"], environment["SIGNOFF_HEADER"],
                                   environment["SIGNOFF_NETLIST"], float(environment["SIGNOFF_VDD"]))
     except (MeasureError, SimulationError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)

@@ -1,6 +1,6 @@
 # thamax
 
-thamax is a diode-less full-wave precision rectifier for the EMG envelope channel of a wearable biopotential chip, in SKY130 (sky130A). A fully differential splitter turns the single-ended input into an antiphase pair around vcm, and a winner-takes-all core of two NMOS-input Miller followers passes the higher of the pair to one output. The output is vcm + |x| into 10 pF, for x up to 300 mV peak and up to 10 kHz through a 10 kOhm source. Two on-chip trim DACs null the offsets of each die at test, and two hold modes let the tester read each path alone.
+thamax is the EMG envelope channel of a wearable biopotential chip, in SKY130 (sky130A): a diode-less full-wave precision rectifier and the envelope filter after it. A fully differential splitter turns the single-ended input into an antiphase pair around vcm, and a winner-takes-all core of two NMOS-input Miller followers passes the higher of the pair to out = vcm + |x| into 10 pF, for x up to 300 mV peak and up to 10 kHz through a 10 kOhm source. A first-order passive section of 160 MOhm and 100 pF and a unity-gain buffer put the EMG linear envelope, |x| low-passed at 10 Hz, on env (vcm plus the envelope, into 10 pF). env_fast moves the cut-off to 1 kHz for test and fast tracking, and pd powers the whole macro down. Three on-chip trim DACs null the offsets of each die at test, and two hold modes let the tester read each path alone.
 
 ```
  vs = vcm + x --10 kOhm-- in --Rin--+----------------+  outp = vcm + x   +-- follower a (fba) --+
@@ -10,8 +10,10 @@ thamax is a diode-less full-wave precision rectifier for the EMG envelope channe
                                     | Rf || Cf,       |                     thamax_core          shared NMOS sink
                                     | DM and CM trim  |                     hold switches
                                     +-------+--------+
- thamax_trim: two DACs (sign + 6 bits) <-- trim_dm[6:0], trim_cm[6:0]; inverters for hold_a, hold_b
- ibias 5 uA --> thamax_bias --> nbias, ncas, pbias, pcas, vclamp to every block
+ out --R1 1.6 MOhm--+--R2 158 MOhm--+-- filter, 100 pF MIM --> buffer (trim pair on envp, envn) --> env, 10 pF    thamax_envelope
+                    +--- switch, closed by env_fast ---+
+ thamax_trim: three DACs (sign + 6 bits) <-- trim_dm[6:0], trim_cm[6:0], trim_env[6:0]; hold gates; pd buffer
+ ibias 5 uA --> thamax_bias --> nbias, ncas, pbias, pcas, vclamp to every block; pd rails them
 ```
 
 The whole circuit is built at transistor level, and the follower core is drawn, checked and extracted. A Verilog-A model with committed constants for every corner runs the records that are too long for transistors. Every row of the specification is met at every corner, with the core extracted wherever the specification asks for it, and after the trim search every one of 30 dies holds its residual common offset and path difference within 0.1 mV. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
@@ -106,7 +108,12 @@ While designing, one bench at one corner is run with `signoff sim signoff/thamax
 | in | input | vcm + x, x up to 300 mV peak, 10 kHz | from a 10 kOhm source |
 | vcm | input | 1.0 V | reference arm and CMFB reference |
 | ibias | input | 5 uA into the pin | sunk by the bias diode |
-| out | output | vcm to vcm + 0.3 V | into 10 pF |
+| out | output | vcm to vcm + 0.3 V | into 10 pF, the rectifier's output |
+| env | output | vcm + mean of \|x\| | into 10 pF, the envelope |
+| trim_dm[6:0], trim_cm[6:0], trim_env[6:0] | CMOS inputs | bit 6 the sign, 0 untrimmed | the trim codes |
+| hold_a, hold_b | CMOS inputs | high holds that follower off | test modes |
+| env_fast | CMOS input | high: 1 kHz cut-off | test and fast tracking |
+| pd | CMOS input | high: power-down | the bias source is expected to stop with it |
 
 ## Files
 
@@ -117,12 +124,13 @@ While designing, one bench at one corner is run with `signoff sim signoff/thamax
 | spice/thamax_splitter_res.sp | Rin, Rref, the two Rf and their Cf, all res_xhigh_po and MIM |
 | spice/thamax_splitter.sp | the splitter, OTA and network with the CMFB tie |
 | spice/thamax_core.sp | the follower and the core: two followers with cascoded mirrors, current-steering clamps and hold switches, and the shared sink |
-| spice/thamax_trim.sp | the trim DAC (placed twice) and the inverters of the hold pins |
+| spice/thamax_trim.sp | the trim DAC (placed three times), the hold gates and the power-down buffer |
+| spice/thamax_envelope.sp | the envelope filter, its fast-mode switch, its buffer with the trim pair, and the power-down pulls |
 | spice/thamax.sp | the top level |
 | layout/thamax_core.py | the core's layout in klayout.db, drawn from the sizes in spice/thamax_core.sp (`make layout`) |
 | layout/render.py | the PNG of a GDS (`make layout-png` writes doc/thamax_core_layout.png) |
 | tests/faults/ | the planted faults, as patches |
-| benches/ | the sign-off decks, `nodesets.py`, which gives the loop benches their operating point from a transient, `drive_copies.py`, which adds the bench copies of the output device (core_loops, hold) and of the hold switch (hold) at the sizes of their lines in spice/thamax_core.sp, and `op_table.py`, which writes the operating-point table |
+| benches/ | the sign-off decks (the envelope alone in env_alone, env_loop and env_noise, power-down in powerdown), `nodesets.py`, which gives the loop benches their operating point from a transient, `drive_copies.py`, which adds the bench copies of the output device (core_loops, hold) and of the hold switch (hold) at the sizes of their lines in spice/thamax_core.sp, and `op_table.py`, which writes the operating-point table |
 | crossings/ | configurations with the corners outside the locked set, for `make crossings` |
 | spread/ | the configuration of the rectify spread across mismatch, for `make yield` |
 | thamax/measure.py | the rectify bench's figures from its waveforms |
@@ -130,6 +138,7 @@ While designing, one bench at one corner is run with `signoff sim signoff/thamax
 | thamax/model.py, thamax/fit.py | the model bench, and the fit of the model's constants from its block simulations |
 | thamax/plot.py | the PNGs of rectify runs and of a mismatch row's samples |
 | thamax/sweep.py, thamax/emg.py | the model's amplitude sweep and EMG record (`make sweep`, `make emg`), with doc/sweep.csv, doc/sweep.png and doc/emg.png |
+| thamax/envelope_records.py | env's ripple against input frequency and its wake-up after pd, from the model (`make envelope-records`, doc/envelope_records.rst and .png) |
 | doc/model_records.rst | the results of both records |
 | thamax/spec.py | the rows, corners and drawn cells of a signoff configuration |
 | thamax/samples.py | a mismatch row's figure from each sample's log, and its sigma |
@@ -146,7 +155,7 @@ While designing, one bench at one corner is run with `signoff sim signoff/thamax
 
 | bench | drives | prints |
 |---|---|---|
-| rectify | the whole circuit (trim and hold pins low through 1 kOhm, as in every whole-circuit deck), vcm + amp sin(2 pi freq t) through 10 kOhm into 10 pF after a 10 us supply ramp, for two periods or 110 us, whichever is longer, and then four periods | error_pct, lobe_mismatch_pct, split_mismatch_pct, power_uw, recovery_us (by `thamax/measure.py`) |
+| rectify | the whole circuit (trim and hold pins low through 1 kOhm, as in every whole-circuit deck), vcm + amp sin(2 pi freq t) through 10 kOhm into 10 pF after a 10 us supply ramp, for two periods or 110 us, whichever is longer, and then four periods | error_pct, lobe_mismatch_pct, split_mismatch_pct, power_uw, recovery_us, and with env_fast high, env_error_pct, env_tracking_mv and env_settle_uv (by `thamax/measure.py`) |
 | offset | the whole circuit at x = +20 mV, then -20 mV, each read 90 us and more after the ramp's start, once the slow CM correction has settled | path_offset_mv, core_offset_mv, splitter_offset_mv, splitter_cm_mv, common_offset_mv, balance_dc_pct |
 | splitter_loops | OTA and network with the bias and the core as load, Tian probes at the outputs and at the CMFB tie | splitter_cm_mv, dm_pm_deg, cm_pm_deg |
 | core_loops | three copies of the whole circuit, a winning, b winning and both at crossover (3:1, 1:1, 1:3, found by a dc sweep of x), whose sink shares are read from copies of the output device | win_a_pm_deg, win_b_pm_deg, cross_a_pm_deg, cross_b_pm_deg |
@@ -155,8 +164,12 @@ While designing, one bench at one corner is run with `signoff sim signoff/thamax
 | hold (thamax_core.toml, run with `signoff sim`, no row reads it) | the core with its bias as in model_core at x = 0, +20 and -20 mV, with no hold, holdb_n low and holda_n low in turn, and bench copies of the output devices and of the switches | oa_mv, ob_mv, hold_a_match_uv, hold_b_match_uv, hold_a_drop_mv, hold_b_drop_mv, held_a_na, held_b_na, switch_vsd_v, loser_ua, off_leak_na |
 | startup | the whole circuit with a 10 us supply ramp at x = +50 mV, once with vcm and in present and once with both rising after vdd | vcm_first_us, vcm_late_us, settle_us |
 | model (a command bench, `python3 -m thamax.model`) | the block decks benches/model_dc.sp (whole circuit at x = +20 and -20 mV and a 50 kHz tone) and benches/model_core.sp (the core alone: steps and a 50 mV crossing sine), the model on benches/model_crossing.sp to fit travel, then benches/rectify.sp and the model on benches/model_rectify.sp at 100 mV, 10 kHz | agreement_pct, each constant fitted and committed with its gap, largest_gap_pct, transistor_error_pct, model_error_pct, refit_agreement_pct |
-| trim (a command bench, `python3 -m thamax.trim search`) | the whole circuit at x = 0 in one transient: hold_a, hold_b, then DM +63 and -63 and CM +63 and -63 with hold_b, each read at the end of its plateau and checked for settling; a residual run with the codes found; at tt on the nominal die the residual run at -20 and 85 C | oa_mv, ob_mv, dm_step_uv, cm_step_uv, dm_range_mv, cm_range_mv, dm_code, cm_code, residual_c_mv, residual_d_mv, and at tt residual_{c,d}_{cold,hot}_mv with their _scaled forms |
-| trim_rectify (a command bench, `python3 -m thamax.trim rectify`) | the search of the trim bench, then the rectify deck at 10 mV, 1 kHz with the codes found | error_pct, lobe_mismatch_pct, split_mismatch_pct, dm_code, cm_code |
-| trim_dac | thamax_trim alone, each DAC stepped through all 127 codes in sign-magnitude order, 2 us a code, from pins with 10 ns edges through 1 kOhm | dm_min_step_uv, cm_min_step_uv, dm_lsb_uv, cm_lsb_uv, dm_zero_uv, cm_zero_uv |
+| trim (a command bench, `python3 -m thamax.trim search`) | the whole circuit at x = 0 in one transient: hold_a, hold_b, then DM +63 and -63 and CM +63 and -63 with hold_b, each read at the end of its plateau and checked for settling; a residual run with the codes found; on the nominal die a fast-mode run at x = 0 with trim_env at 0, +63 and -63 (the filter held at vcm until 100 us, then 1.3 ms to settle), reading b = env - out, and a residual run with its code; at tt on the nominal die the residual run at -20 and 85 C | oa_mv, ob_mv, dm_step_uv, cm_step_uv, dm_range_mv, cm_range_mv, dm_code, cm_code, residual_c_mv, residual_d_mv, and on the nominal die b_mv, env_step_uv, env_range_mv, env_code, residual_b_mv; at tt residual_{c,d}_{cold,hot}_mv with their _scaled forms |
+| trim_rectify (a command bench, `python3 -m thamax.trim rectify`) | the search of the trim bench, then the rectify deck at 10 mV, 1 kHz with the codes found; with `--envelope` (make yield) b's search too, and env read | error_pct, lobe_mismatch_pct, split_mismatch_pct, dm_code, cm_code, and with `--envelope` env_error_pct, env_tracking_mv, env_code |
+| trim_dac | thamax_trim alone, its three DACs stepped through all 127 codes in sign-magnitude order, 2 us a code, from pins with 10 ns edges through 1 kOhm | {dm,cm,env}_min_step_uv, _lsb_uv and _zero_uv |
+| env_alone | thamax_envelope alone with its bias, out on an ideal source at vcm + 0.1 V: ac in both modes, dc in both modes, the trim pair's gain, current on and in pd | cutoff_hz, cutoff_fast_hz, offset_mv, leak_mv, trim_gain, supply_ua, pd_na |
+| env_loop | the envelope's buffer alone into 10 pF, Tian's probes at a break of its unity feedback | pm_deg, ugf_hz |
+| env_noise | thamax_envelope alone in the 10 Hz mode, .noise of env from 1 Hz to 1 kHz, with a linear copy of the filter for the poly bodies' noise, which the kit's model leaves out | noise_uv, model_uv, body_uv |
+| powerdown | the whole circuit from the state that a long pd leaves (set by .ic), pd high with the 5 uA source off until 20 us, then pd low, x = +50 mV | pd_current_ua, wakeup_us |
 
-error_pct is the mean of out - vcm over every whole period after the first two, against 2A/pi. Above about 18 kHz the window opens only 110 us into the record instead, which is the supply ramp and the start-up row's 100 us bound, so it never starts inside start-up. A period boundary that the record misses by less than one time step counts as reached. The lobes are split at the input's zero crossings, and lobe_mismatch_pct is their difference over their mean. split_mismatch_pct compares the fundamentals of outp and outn. recovery_us is the mean time from each crossing of outp and outn until out tracks their maximum again within 1 % of A.
+error_pct is the mean of out - vcm over every whole period after the first two, against 2A/pi. Above about 18 kHz the window opens only 110 us into the record instead, which is the supply ramp and the start-up row's 100 us bound, so it never starts inside start-up. A period boundary that the record misses by less than one time step counts as reached. The lobes are split at the input's zero crossings, and lobe_mismatch_pct is their difference over their mean. split_mismatch_pct compares the fundamentals of outp and outn. recovery_us is the mean time from each crossing of outp and outn until out tracks their maximum again within 1 % of A. env is read over the last three periods. The bench holds the filter capacitor at vcm + 2A/pi through a bench switch until 80 us, so what is left to settle is out's own error, a first-order decay whose share of each period's mean shrinks by the same ratio every period. env_error_pct is the settled mean (the last period's mean plus that geometric remainder, printed as env_settle_uv) against 2A/pi, and env_tracking_mv is the settled mean less out's mean over the last period.
