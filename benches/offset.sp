@@ -48,7 +48,7 @@ cenv env 0 10p
 
 .control
 set num_threads=1
-tran 20n 150u 0 100n uic
+tran 20n 150u 0 1u uic
 meas tran vcm_dc avg v(vcm) from=90u to=150u
 meas tran out_high avg v(out) from=90u to=100u
 meas tran out_low avg v(out) from=140u to=150u

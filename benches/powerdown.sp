@@ -61,7 +61,7 @@ cenv env 0 10p
 .control
 set num_threads=1
 let t_pd = 20u
-tran 10n 160u 0 100n
+tran 10n 160u 0 200n
 
 * pd current over the last 5 us before pd falls
 meas tran isup_pd avg i(vsup) from=15u to=19.9u

@@ -57,7 +57,7 @@ vprectl prectl 0 pwl(0 1 80u 1 80.01u 0)
 .control
 set num_threads=1
 let period = 1/freq
-let tstep = period/2000
+let tstep = period/1000
 * The window of thamax/measure.py opens after two periods and after START_UP there,
 * and four whole periods follow it. The envelope is read over the last three.
 let settle = 2*period

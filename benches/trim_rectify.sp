@@ -31,7 +31,7 @@ $PINS
 .control
 set num_threads=1
 let period = 1/freq
-let tstep = period/2000
+let tstep = period/1000
 let settle = 2*period
 if settle < 110u
   let settle = 110u

@@ -271,6 +271,62 @@ The range is the lesser of the two half spans from code 0, and the mean step is 
 
 The DAC's output is a unit current from the bias times a res_xhigh_po resistor, so the step follows the resistor's corner (it spreads by 1.35 over the corners, as the table shows) and, in silicon, its temperature coefficient, which ngspice drops. A trim made at 27 C then moves out by k x step x (R(T)/R(27 C) - 1) for a code k, which is +11.7 % of the correction at -20 C and -13.4 % at 85 C with the nominal sheet (tc1 = -2470 ppm/K, tc2 = 2.7e-6 from the kit's resbody card). A full-range correction of 3 mV therefore drifts by about +0.35 and -0.40 mV at the ends of the temperature range, and a typical one of 0.6 mV (one sigma of c) by about 0.08 mV. The trim bench prints this on the nominal die at tt, whose correction is two CM codes: +0.015 mV of c at -20 C and -0.017 mV at 85 C with the coefficient applied, against +0.003 and +0.041 mV as simulated. A trim made from a resistor ratio of vcm would not drift this way, and was not chosen.
 
+Envelope filter, fast mode and power-down
+-----------------------------------------
+
+env carries vcm plus out low-passed by a first-order passive section (R1 = 1.53 MOhm and R2 = 158 MOhm of res_xhigh_po into 106 pF of MIM) and copied by a unity-gain buffer. The section's dc gain is exactly one, so env's mean is out's mean plus the buffer's offset b, which the trim search nulls with trim_env. env_fast high closes a switch across R2 for the 1 kHz mode, used at test and for fast tracking. The figures below are of the nominal die, as simulated (ngspice drops the resistors' temperature coefficient), from the sign-off run named in the table of electrical characteristics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+     - slow_passives_low
+     - Limit
+   * - cut-off, 10 Hz mode (Hz)
+     - @CUT_SLOW@
+     - 6.5 to 15
+   * - cut-off, 1 kHz mode (Hz)
+     - @CUT_FAST@
+     - 650 to 1500
+   * - env's mean error, 100 mV, 10 kHz, fast mode (%)
+     - @ENV_ERROR@
+     - within 2
+   * - mean(env) - mean(out), untrimmed (mV)
+     - @ENV_TRACKING@
+     - within 0.3
+   * - b left after the trim search (mV)
+     - @ENV_RESIDUAL@
+     - within 0.1
+   * - env trim's range at env (mV)
+     - @ENV_RANGE@
+     - at least 3.4
+   * - env trim's mean step at env (uV)
+     - @ENV_STEP@
+     - at most 80
+   * - buffer loop margin into 10 pF (deg)
+     - @ENV_PM@
+     - at least 50
+   * - wake-up of out after pd (us)
+     - @WAKEUP@
+     - at most 100
+
+The noise of env from 1 Hz to 1 kHz in the 10 Hz mode is @NOISE@ uV rms at tt (limit 30 uV), and kT/C of the filter capacitor is most of it. The kit's res_xhigh_po body is noiseless in ngspice, so the env_noise bench adds the bodies' thermal noise from a linear copy of the filter.
+
+The cut-offs go as 1/R, and res_xhigh_po's temperature coefficient moves R by +12.9 % at slow_cold (-20 C, resistors high) and -12.5 % at fast_hot (85 C, resistors low) against the simulated figures above, with the kit's body coefficient at each corner's sheet resistance. The 10 Hz mode then spans @TC_SLOW@ Hz and the 1 kHz mode @TC_FAST@ Hz. The 1 kHz mode's lower end falls 4 Hz under its 650 Hz, which is listed as open.
+
+Leakage into the filter node moves env by 0.16 mV per pA in the 10 Hz mode. The switch across R2 is a T-switch whose middle node and wells follow env, so the simulated shift at 85 C is under 1 uV. That figure shows only that no junction sits across the 160 MOhm.
+
+In power-down every bias line is railed, both holds are asserted, the splitter's floating nodes are held and out and env are pulled weakly to vss. The supply current from the state that a long pd leaves, with the 5 uA reference stopped, is @PD_TT@ nA at tt (limit 1 uA) and @PD_HOT@ nA at fast_hot. The CM loop's lag capacitor keeps its charge through pd, so out settles within the wake-up above after pd falls. env then follows its own time constant from a drained filter. From the model (``make envelope-records``), env reaches 1 % of its final value @WAKE_ENV@.
+
+env's ripple at A = 100 mV and its wake-up after pd, from the model:
+
+.. include:: envelope_records.rst
+
+.. image:: envelope_records.png
+
 Typical performance
 -------------------
 
@@ -288,9 +344,9 @@ Path offset of the 30 mismatch samples at tt and slow_cold, with the extracted c
 
 .. image:: offset_spread.png
 
-A synthetic EMG record through the model at tt.
+A synthetic EMG record through the model at tt, untrimmed.
 
-``make emg`` ran once, with the model constants of commit b9c8100. The input is noise band-limited to 20 to 450 Hz (fixed seed 7) in four raised-cosine bursts of 0.25 s, peaking at 300, 30, 100 and 10 mV, fed through 10 kOhm. The lower panel compares 20 ms means of out - vcm and of the ideal \|x\|. The model's error is its common offset and common-mode error, -0.09 mV at tt, which is 0.1 % of the envelope in the 300 mV burst and 4.6 % in the 10 mV burst. The record was run on the model only.
+``make emg`` ran once, with the model constants of commit 6a162ad. The input is noise band-limited to 20 to 450 Hz (fixed seed 7) in four raised-cosine bursts of 0.25 s, peaking at 300, 30, 100 and 10 mV, fed through 10 kOhm. env in the 10 Hz mode is compared with \|x\| through an ideal first-order 10 Hz low pass. Untrimmed, env sits 0.20 to 0.24 mV under the ideal envelope in every burst, which is out's common offset at tt (-0.09 mV) plus the buffer's offset b (-0.11 mV): 0.4 % of the envelope in the 300 mV burst and 10.8 % in the 10 mV burst. The trim search takes both to within 0.1 mV on each die. The record was run on the model only.
 
 .. image:: emg.png
 

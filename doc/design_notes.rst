@@ -778,6 +778,8 @@ Numerical convergence
 
 The rectify bench was run once at tt and A = 100 mV with half its time step (period / 4000) and half its reltol (5e-6), by editing a copy of the sign-off run's deck and running ``thamax/measure.py`` on it. error_pct moved from -0.20606 % (the sign-off run in the README) to -0.20580 %, a change of 0.0003 %, well inside the 0.05 % that the numerics budget allows. lobe_mismatch_pct moved from 0.04802 % to 0.04803 %.
 
+With the envelope, the DAC for b and the power-down switches, every whole-circuit run grew by about a third in devices and run time, which took CI past its 25 min. The rectify and trimmed rectify decks now take a maximum step of period / 1000 instead of period / 2000. At tt and slow_cold, 100 mV, error_pct moved by 0.0016 and 0.0017 % (-0.74475 to -0.74635 %, -1.03998 to -1.0417 %), lobe_mismatch_pct by 0.00003 %, and env_error_pct by 0.001 %, against the 0.05 % that the numerics budget allows, and the runs took 30 % less time (development runs of ``signoff sim`` on commit b1379ee, both steps side by side). The offset bench's plateaus take a maximum step of 1 us instead of 100 ns, which moved common_offset_mv by 0.05 uV and took 20 % off each run.
+
 Envelope filter
 ---------------
 
@@ -786,7 +788,7 @@ thamax_envelope takes out = vcm + |x| through a first-order passive section and 
 Filter
 ~~~~~~
 
-The resistor is 100 strips of res_xhigh_po, each 0.35 um wide and 217 um long (1.6 MOhm, 7.4 kOhm/um at this width, where the kit's current-crowding term applies). R1 is one strip and R2 the other 99, with R1 on the out side. The netlist carries R2 as one device of the strips' summed length. The kit's model gives it the same body (it scales with length), one mismatch draw over the whole area, and heads worth 0.01 % of the body, and a string of 99 instances doubled the run time of every whole-circuit bench. The capacitor is 20 MIM plates of 50 um x 50 um, ten on the met3 level and ten stacked over them on the met4 level (the kit's second MIM, cap_mim_m3_2), about 106 pF in all. Nominal cut-offs are 9.8 Hz and 927 Hz.
+The resistor is 100 strips of res_xhigh_po, each 0.35 um wide and 217 um long (1.6 MOhm, 7.4 kOhm/um at this width, where the kit's current-crowding term applies). R2 is 99 strips, and R1 on the out side is one strip shortened to 207.5 um (1.53 MOhm, R/104), so that the 1 kHz mode sits in its window with the resistor coefficient (see below). The netlist carries R2 as one device of the strips' summed length. The kit's model gives it the same body (it scales with length), one mismatch draw over the whole area, and heads worth 0.01 % of the body, and a string of 99 instances doubled the run time of every whole-circuit bench. The capacitor is 20 MIM plates of 50 um x 50 um, ten on the met3 level and ten stacked over them on the met4 level (the kit's second MIM, cap_mim_m3_2), about 106 pF in all. Nominal cut-offs are 9.8 Hz and 970 Hz.
 
 A T-switch of three PMOS is placed across R2, with its gates driven from env_fast through a local inverter. In the 10 Hz mode the two series devices are off and the third holds their middle node on env, so the device on the filter node sees only b across it. Every well of the switch is tied to env for the same reason, and each junction is given its area. The leakage of the device on the tap side lands on the R1/R2 tap, where 1 pA moves env by 1.6 uV, not 160 uV.
 
@@ -894,6 +896,8 @@ With the trim DAC's mean step from the trim_dac bench (439, 491, 383 and 358 uV 
 
 The noise of env from 1 Hz to 1 kHz in the 10 Hz mode is 9.3 uV rms at tt: 7.0 uV from the buffer and the resistor heads, and 6.2 uV from the resistor bodies.
 
+ngspice drops res_xhigh_po's temperature coefficient, and every cut-off goes as 1/R. With the kit's body coefficient at each corner's sheet resistance, R is 12.9 % higher at slow_cold (-20 C, res high) and 12.5 % lower at fast_hot (85 C, res low) than simulated, so the 10 Hz mode's cut-off spans 6.74 Hz (slow_cold) to 14.86 Hz (fast_hot) and the 1 kHz mode's 646 Hz to 1485 Hz. The 10 Hz mode keeps its window of 6.5 to 15 Hz. The 1 kHz mode's spread, 2.30, fills its window's 2.31, and at slow_cold it reads 4 Hz under 650 Hz, which signoff/pending lists. R1 at a full strip (1.6 MOhm) gave 620 Hz there.
+
 The leakage estimate from the junctions was about 70 uV at 85 C. The simulated shift is under 1 uV, because BSIM4 gives the bootstrapped junctions almost no bias and the tap-side leakage sees only R1. The figure shows that no junction or channel of the switch sits across the 160 MOhm, not that silicon will read 1 uV.
 
 Design failures
@@ -905,6 +909,7 @@ Design failures
 - A fresh operating point at the slow corners put 1e200 V on the zero resistor, and a dc sweep's first point in signoff's compatibility mode fell into a state with env below vss. The deck takes nodesets from its first operating point, and the trim sweeps start from code 0.
 - The pull-downs at W = 0.42 um stopped the slow corners' power-down analysis. At that width the ss model card has a negative pclm, which ngspice refuses once the device conducts. They are now 0.55 um wide, as the trim DAC's load is.
 - The kit's res_xhigh_po body is a voltage-dependent expression that ngspice treats as noiseless, and only its heads make noise. env_noise adds the body's thermal noise from a linear twin of the filter, with R and C from the kit's own equations at the corner. The deck gives no figure unless the twin's cut-off is within 3 % of env's.
+- With R1 at R/100 (1.6 MOhm) the 1 kHz mode read 699 to 1244 Hz as simulated, and 620 to 1422 Hz with the resistor coefficient applied by hand, 30 Hz under its window at slow_cold. R1 at 1.53 MOhm moves both ends up by 4.3 % and leaves 646 to 1485 Hz, which the window's ratio cannot hold with any R1 (see above).
 - Doubling the mirror to 1120/0.5 um brought b's sigma to 0.42 mV (29 of 30 seeds) and kept the loop margin at 54 deg, but it moved the systematic part of b to -0.42 mV at the slow corners, beyond env_tracking's 0.3 mV untrimmed. Doubling the output device with it moved the spread to -0.22 to +0.32 mV, and 1.5 times the output device left a false operating point at fast_hot. The mirror stays at 560/0.5 um, and the trim's range is sized from b's spread instead (development runs of env_alone and env_loop at the four corners).
 - With R2 as 99 instances of 217 um, every whole-circuit run took about twice as long (182 s against 85 s for the rectify run at 1 kHz, tt), which would have pushed CI past its budget. R2 is one device in the netlist now, and the figures did not move (env_error_pct -0.8624 against -0.8623 % at tt).
 

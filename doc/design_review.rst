@@ -217,7 +217,7 @@ The same reader's findings on the envelope filter and power-down, with the third
      - pd_current at tt (every corner printed), from the powerdown bench.
    * - Nulling c at env puts the buffer's offset on out and beyond trim_cm's range, and leaves out with -b, 8.6 % sigma at 10 mV.
      - serious
-     - The buffer has its own trim pair (2/13 of its input pair) and a third DAC on trim_env. The search nulls c and d at out, and b = env - out in a fast-mode run of its own.
+     - The buffer has its own trim pair (2/12 of its input pair) and a third DAC on trim_env. The search nulls c and d at out, and b = env - out in a fast-mode run of its own.
      - env_trim_residual, trim_range_env and trim_step_env at every corner on the nominal die, trim_monotonic_env over 30 samples, and b's residual across 30 samples in ``make yield``.
    * - Power-down current rises to tens of uA as floating nodes drift. The folding nodes leak low, the kick detector then pulls kick up, and the first-stage nodes turn the output devices on.
      - serious

@@ -3,7 +3,7 @@ Model records
 
 Three records run the Verilog-A model with the committed cards of ``model/corners.sp``, and are too long for CI: ``make sweep`` (the amplitude sweep, with transistor points beside it), ``make emg`` (a synthetic EMG burst record) and ``make envelope-records`` (env's ripple and wake-up for the datasheet). None of them is part of ``make test``.
 
-The envelope constants in the committed cards (env_cutoff, env_cutoff_fast, env_offset and step_env) are fitted on the envelope cell by ``make model-fit`` (on the netlists of commit b1379ee, which commits them), and the env figures below come from those cards. Every record is of the nominal die with every code at 0, so it is untrimmed.
+The envelope constants in the committed cards (env_cutoff, env_cutoff_fast, env_offset and step_env) are fitted on the envelope cell by ``make model-fit`` (on the netlists of commit 6a162ad, which commits them), and the env figures below come from those cards. Every record is of the nominal die with every code at 0, so it is untrimmed.
 
 Amplitude sweep
 ---------------
@@ -92,21 +92,21 @@ The table gives env against the ideal envelope (``make emg`` on the committed ca
    * - 0.10 s
      - 300 mV
      - 96.15 mV
-     - -0.379 mV
+     - -0.375 mV
      - -0.44 %
-     - -1.31 %
+     - -1.29 %
    * - 0.45 s
      - 30 mV
      - 5.70 mV
      - -0.208 mV
      - -3.97 %
-     - -8.48 %
+     - -8.46 %
    * - 0.80 s
      - 100 mV
      - 20.29 mV
      - -0.235 mV
-     - -1.22 %
-     - -2.90 %
+     - -1.21 %
+     - -2.88 %
    * - 1.15 s
      - 10 mV
      - 2.05 mV
@@ -121,7 +121,7 @@ out's 20 ms mean reads -0.092 to -0.096 mV against the ideal mean in every burst
 Envelope records
 ----------------
 
-``make envelope-records`` (``thamax/envelope_records.py``, ``benches/model_envelope.sp``) runs the model alone and writes ``doc/envelope_records.rst`` and ``doc/envelope_records.png`` for the datasheet. The ripple of env is its peak-to-peak value over the last two periods at A = 100 mV, at tt, in each mode. A 10 Hz mode run starts in the fast mode until the mean has settled and then holds the 10 Hz mode for eight of its time constants, so that only the settled ripple is read. The wake-up is the time from pd falling until env stays within 1 % of its final value (as a voltage against vss), at x = 0, after pd has held out at vss long enough to drain the filter. It is given at every corner, in both modes. The 10 Hz mode's ripple falls from 20.1 mV at 20 Hz to 42 uV at 10 kHz. The wake-up takes ln(100) time constants, 74.7 ms in the 10 Hz mode and 0.79 ms in the fast mode at tt, and 96.1 ms and 1.05 ms at slow_cold, whose resistors are high (35 s on one core).
+``make envelope-records`` (``thamax/envelope_records.py``, ``benches/model_envelope.sp``) runs the model alone and writes ``doc/envelope_records.rst`` and ``doc/envelope_records.png`` for the datasheet. The ripple of env is its peak-to-peak value over the last two periods at A = 100 mV, at tt, in each mode. A 10 Hz mode run starts in the fast mode until the mean has settled and then holds the 10 Hz mode for eight of its time constants, so that only the settled ripple is read. The wake-up is the time from pd falling until env stays within 1 % of its final value (as a voltage against vss), at x = 0, after pd has held out at vss long enough to drain the filter. It is given at every corner, in both modes. The 10 Hz mode's ripple falls from 20.1 mV at 20 Hz to 42 uV at 10 kHz. The wake-up takes ln(100) time constants, 74.6 ms in the 10 Hz mode and 0.76 ms in the fast mode at tt, and 96.1 ms and 1.00 ms at slow_cold, whose resistors are high (35 s on one core).
 
 .. image:: envelope_records.png
 
