@@ -188,7 +188,7 @@ The fourth revision of the plan added the offset trim, the hold modes, the envel
    * - Binary-weighted units are not monotonic by construction: the carry at the top bit has a DNL sigma of about 8 units' mismatch.
      - moderate
      - Units of 40 um2 (DNL sigma near 0.13 LSB at the carry from 31 to 32), shown on the DAC alone. A bit 5 drawn at the weight of bit 4 is the planted fault.
-     - trim_monotonic_dm and trim_monotonic_cm over 30 samples at tt, and ``tests/faults/trim_weight.patch`` (caught by trim_monotonic_dm).
+     - trim_monotonic_dm, _cm and _env over 30 samples at tt and on the nominal die at every corner (the _corners rows), and ``tests/faults/trim_weight.patch`` (caught by trim_monotonic_dm_corners).
    * - The hold switch's off rule compared the wrong currents. Leakage into the first-stage node is an offset of I/gm1, and 1 nA is 45 uV of c at 85 C.
      - moderate
      - L is 0.5 um, the drain is the inner diffusion, and the off current at fast_hot is read at the VSD the switch sees in operation (1.3 pA).

@@ -64,7 +64,8 @@ def test_project_rows_and_their_netlists():
     limits = spec.read(ROOT / "signoff/thamax.limits.toml")
     assert [row.name for row in whole.rows] == [row.name for row in limits.rows] + \
         ["startup_vcm_late", "common_offset_sigma", "common_offset", "balance_spread", "model_constants",
-         "model_env_agreement", "trim_monotonic_dm", "trim_monotonic_cm", "trim_monotonic_env", "trim_residual_c", "trim_residual_d",
+         "model_env_agreement", "trim_monotonic_dm", "trim_monotonic_cm", "trim_monotonic_env", "trim_monotonic_dm_corners",
+         "trim_monotonic_cm_corners", "trim_monotonic_env_corners", "trim_residual_c", "trim_residual_d",
          "trim_range_dm", "trim_range_cm", "trim_step_dm", "trim_step_cm", "trimmed_small_signal", "env_error", "env_tracking",
          "env_cutoff", "env_cutoff_fast", "env_buffer_phase", "env_noise", "env_leakage", "env_trim_residual", "trim_range_env",
          "trim_step_env", "pd_current", "wakeup"]
@@ -74,6 +75,7 @@ def test_project_rows_and_their_netlists():
     assert simulated["model_agreement"] == simulated["model_constants"] == simulated["model_env_agreement"] == "model"
     assert {name for name, kind in simulated.items() if kind == "schematic"} == \
         {"splitter_balance", "splitter_dm_phase", "splitter_cm_phase", "trim_monotonic_dm", "trim_monotonic_cm", "trim_monotonic_env",
+         "trim_monotonic_dm_corners", "trim_monotonic_cm_corners", "trim_monotonic_env_corners",
          "env_cutoff", "env_cutoff_fast", "env_buffer_phase", "env_noise", "env_leakage"}
     assert simulated["path_offset"] == simulated["startup_vcm_late"] == "extracted core"
     assert simulated["common_offset_sigma"] == simulated["common_offset"] == simulated["balance_spread"] == "extracted core"

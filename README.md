@@ -68,7 +68,7 @@ Every figure below comes from one run of `signoff run signoff/thamax.toml` and o
 | trimmed_small_signal (the project's own row, A = 10 mV, 1 kHz after the search) | within 5 % | 0.23 % | 0.07 % | 0.20 % | -0.20 % | met |
 | follower_win_phase_drawn (thamax_core.toml, core alone, extracted) | at least 50 deg | 57.7 deg | 61.8 deg | 53.6 deg | | met |
 
-Blank cells are corners that the row does not ask for. slow_passives_low (ss, 1.62 V, -20 C, resistors and capacitors low) is a corner of the project's own, kept because the splitter's DM margin missed there once (see the design notes). The planted faults of the models configuration are caught at every corner they run: the fast CMFB's sense polarity swapped (startup reads 120 us), the Rf on the outn side drawn 5 % long (model_agreement reads -3.28 to -3.29 %), and bit 5 of the DM DAC drawn at the weight of bit 4 (trim_monotonic_dm reads -6.81 to -5.66 mV in all 30 samples). The core's configuration catches a finger of the input array wired to the wrong side (LVS). The plot below shows out against vcm + |x| at tt, from `make` (written by `thamax/plot.py`).
+Blank cells are corners that the row does not ask for. slow_passives_low (ss, 1.62 V, -20 C, resistors and capacitors low) is a corner of the project's own, kept because the splitter's DM margin missed there once (see the design notes). The planted faults of the models configuration are caught at every corner they run: the fast CMFB's sense polarity swapped (startup), the Rf on the outn side drawn 5 % long (model_agreement), bit 5 of the DM DAC drawn at the weight of bit 4 (trim_monotonic_dm_corners, on the nominal die at the four corners, where every die folds back), and the envelope's mode switch driven on the wrong polarity (env_cutoff, which reads the 1 kHz cut-off in the 10 Hz mode). The core's configuration catches a finger of the input array wired to the wrong side (LVS). The plot below shows out against vcm + |x| at tt, from `make` (written by `thamax/plot.py`).
 
 ![rectify at tt](doc/rectify_tt.png)
 
