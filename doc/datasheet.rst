@@ -176,15 +176,15 @@ Figures of the same run that no row reads:
      - fast_hot
      - slow_passives_low
    * - supply power at 100 mV (uW)
-     - 220.2
-     - 198.3
-     - 242.4
-     - 194.5
+     - 225.2
+     - 202.6
+     - 248.5
+     - 198.7
    * - supply power at 300 mV (uW)
-     - 222.1
-     - 200.0
-     - 244.7
-     - 196.2
+     - 227.2
+     - 204.3
+     - 250.9
+     - 200.4
    * - recovery after a zero crossing, 100 mV (us)
      - 2.56
      - 2.80
@@ -196,27 +196,32 @@ Figures of the same run that no row reads:
      - 1.49
      - 1.47
    * - start-up with vcm present from the start (us)
-     - 34.1
-     - 31.1
-     - 33.2
-     - 34.8
+     - 33.6
+     - 32.2
+     - 32.5
+     - 35.4
    * - splitter DM loop crossover (MHz) and dc loop gain (dB)
      - 1.45, 94.9
      - 1.77, 99.6
      - 1.12, 86.0
      - 1.37, 88.7
    * - splitter CM loop crossover (kHz)
-     - 528
-     - 540
-     - 437
-     - 441
-   * - follower loop crossover (MHz) and dc loop gain (dB), winning alone
-     - 1.14, 72.1
-     - 1.06, 73.9
-     - 1.16, 69.1
-     - 1.23, 73.9
+     - 530
+     - 542
+     - 438
+     - 443
+   * - follower a's loop crossover, winning alone (MHz)
+     - 1.14
+     - 1.06
+     - 1.16
+     - 1.23
+   * - envelope buffer's supply current (uA)
+     - 2.52
+     - 2.36
+     - 2.66
+     - 2.32
 
-Note that the supply power exceeds 240 uW at fast_hot (1.98 V, 85 C). The specification sets the power limit at typical only. The trim pairs and DACs add about 1.6 uA from vdd at every code, and the vcm pin sources 0.98 uA into the DACs. The startup row reads the later of two cases, vcm present from the start and vcm arriving after the supply, so it equals startup_vcm_late. The normal start-up is the shorter figure in the table above. The recovery time runs from each crossing of outp and outn until out tracks their maximum within 1 % of A.
+Note that the supply power exceeds 240 uW at fast_hot (1.98 V, 85 C). The specification sets the power limit at typical only. The trim pairs and DACs draw from vdd at every code, and the envelope's buffer takes the current in the last line of the table. The startup row reads the later of two cases, vcm present from the start and vcm arriving after the supply, so it equals startup_vcm_late. The normal start-up is the shorter figure in the table above. The recovery time runs from each crossing of outp and outn until out tracks their maximum within 1 % of A.
 
 Offset trim
 -----------
@@ -263,11 +268,11 @@ clipped to +/-63, and a second reading checks the residual. The trim bench of th
    * - error at 10 mV, 1 kHz after the search, nominal die (%)
      - +0.23
      - +0.07
-     - +0.20
+     - +0.19
      - -0.20
      - within 5
 
-The range is the lesser of the two half spans from code 0, and the mean step is the span from -63 to +63 over 126 codes. A code moves out by that step times the DAC's gate difference over its mean, and the pair's compression makes the steps near code 0 a few percent larger than the mean. Both DACs are monotonic over all 127 codes in every one of 30 mismatch samples at tt, on the DAC alone, with a least step of 303 uV (DM) and 320 uV (CM) of gate difference against a mean near 430 uV. Over the same 30 samples the search leaves c within -0.044 to +0.055 mV and d within -0.045 to +0.048 mV (limit 0.1 mV). Code 0 leaves both trim pairs' gates on vcm, so an untrimmed die is the circuit of the rows above.
+The range is the lesser of the two half spans from code 0, and the mean step is the span from -63 to +63 over 126 codes. A code moves out by that step times the DAC's gate difference over its mean, and the pair's compression makes the steps near code 0 a few percent larger than the mean. The three DACs are monotonic over all 127 codes in every one of 30 mismatch samples at tt, on thamax_trim alone, with a least step of 314 uV (DM), 324 uV (CM) and 298 uV (env) of gate difference against a mean near 440 uV, and on the nominal die at every corner. Over the same 30 samples the search leaves c within -0.041 to +0.047 mV and d within -0.027 to +0.044 mV (limit 0.1 mV). Code 0 leaves both trim pairs' gates on vcm, so an untrimmed die is the circuit of the rows above.
 
 The DAC's output is a unit current from the bias times a res_xhigh_po resistor, so the step follows the resistor's corner (it spreads by 1.35 over the corners, as the table shows) and, in silicon, its temperature coefficient, which ngspice drops. A trim made at 27 C then moves out by k x step x (R(T)/R(27 C) - 1) for a code k, which is +11.7 % of the correction at -20 C and -13.4 % at 85 C with the nominal sheet (tc1 = -2470 ppm/K, tc2 = 2.7e-6 from the kit's resbody card). A full-range correction of 3 mV therefore drifts by about +0.35 and -0.40 mV at the ends of the temperature range, and a typical one of 0.6 mV (one sigma of c) by about 0.08 mV. The trim bench prints this on the nominal die at tt, whose correction is two CM codes: +0.015 mV of c at -20 C and -0.017 mV at 85 C with the coefficient applied, against +0.003 and +0.041 mV as simulated. A trim made from a resistor ratio of vcm would not drift this way, and was not chosen.
 
@@ -286,40 +291,67 @@ env carries vcm plus out low-passed by a first-order passive section (R1 = 1.53 
      - slow_passives_low
      - Limit
    * - cut-off, 10 Hz mode (Hz)
-     - @CUT_SLOW@
+     - 9.80
+     - 7.61
+     - 13.00
+     - 12.99
      - 6.5 to 15
    * - cut-off, 1 kHz mode (Hz)
-     - @CUT_FAST@
+     - 967
+     - 729
+     - 1299
+     - 1211
      - 650 to 1500
    * - env's mean error, 100 mV, 10 kHz, fast mode (%)
-     - @ENV_ERROR@
+     - -0.87
+     - -1.36
+     - -0.16
+     - -1.49
      - within 2
    * - mean(env) - mean(out), untrimmed (mV)
-     - @ENV_TRACKING@
+     - -0.080
+     - -0.204
+     - +0.205
+     - -0.141
      - within 0.3
    * - b left after the trim search (mV)
-     - @ENV_RESIDUAL@
+     - -0.022
+     - +0.040
+     - -0.035
+     - +0.003
      - within 0.1
    * - env trim's range at env (mV)
-     - @ENV_RANGE@
+     - 4.46
+     - 4.79
+     - 4.03
+     - 3.58
      - at least 3.4
    * - env trim's mean step at env (uV)
-     - @ENV_STEP@
+     - 70.8
+     - 76.1
+     - 64.0
+     - 56.9
      - at most 80
    * - buffer loop margin into 10 pF (deg)
-     - @ENV_PM@
+     - 67.1
+     - 71.6
+     - 63.0
+     - 59.1
      - at least 50
    * - wake-up of out after pd (us)
-     - @WAKEUP@
+     - 44.3
+     - 41.5
+     - 41.5
+     - 42.4
      - at most 100
 
-The noise of env from 1 Hz to 1 kHz in the 10 Hz mode is @NOISE@ uV rms at tt (limit 30 uV), and kT/C of the filter capacitor is most of it. The kit's res_xhigh_po body is noiseless in ngspice, so the env_noise bench adds the bodies' thermal noise from a linear copy of the filter.
+The noise of env from 1 Hz to 1 kHz in the 10 Hz mode is 9.4 uV rms at tt (limit 30 uV), and kT/C of the filter capacitor is most of it. The kit's res_xhigh_po body is noiseless in ngspice, so the env_noise bench adds the bodies' thermal noise from a linear copy of the filter.
 
-The cut-offs go as 1/R, and res_xhigh_po's temperature coefficient moves R by +12.9 % at slow_cold (-20 C, resistors high) and -12.5 % at fast_hot (85 C, resistors low) against the simulated figures above, with the kit's body coefficient at each corner's sheet resistance. The 10 Hz mode then spans @TC_SLOW@ Hz and the 1 kHz mode @TC_FAST@ Hz. The 1 kHz mode's lower end falls 4 Hz under its 650 Hz, which is listed as open.
+The cut-offs go as 1/R, and res_xhigh_po's temperature coefficient moves R by +12.9 % at slow_cold (-20 C, resistors high) and -12.5 % at fast_hot (85 C, resistors low) against the simulated figures above, with the kit's body coefficient at each corner's sheet resistance. The 10 Hz mode then spans 6.74 to 14.86 Hz and the 1 kHz mode 646 to 1485 Hz. The 1 kHz mode's lower end falls 4 Hz under its 650 Hz, which is listed as open.
 
 Leakage into the filter node moves env by 0.16 mV per pA in the 10 Hz mode. The switch across R2 is a T-switch whose middle node and wells follow env, so the simulated shift at 85 C is under 1 uV. That figure shows only that no junction sits across the 160 MOhm.
 
-In power-down every bias line is railed, both holds are asserted, the splitter's floating nodes are held and out and env are pulled weakly to vss. The supply current from the state that a long pd leaves, with the 5 uA reference stopped, is @PD_TT@ nA at tt (limit 1 uA) and @PD_HOT@ nA at fast_hot. The CM loop's lag capacitor keeps its charge through pd, so out settles within the wake-up above after pd falls. env then follows its own time constant from a drained filter. From the model (``make envelope-records``), env reaches 1 % of its final value @WAKE_ENV@.
+In power-down every bias line is railed, both holds are asserted, the splitter's floating nodes are held and out and env are pulled weakly to vss. The supply current from the state that a long pd leaves, with the 5 uA reference stopped, is 4.7 nA at tt (limit 1 uA) and 271 nA at fast_hot. The CM loop's lag capacitor keeps its charge through pd, so out settles within the wake-up above after pd falls. env then follows its own time constant from a drained filter. From the model (``make envelope-records``), env reaches 1 % of its final value 0.76 ms after pd falls in the fast mode and 74.6 ms in the 10 Hz mode at tt, and 1.00 ms and 96.1 ms at slow_cold, whose resistors are high.
 
 env's ripple at A = 100 mV and its wake-up after pd, from the model:
 
@@ -330,7 +362,7 @@ env's ripple at A = 100 mV and its wake-up after pd, from the model:
 Typical performance
 -------------------
 
-out against vcm + \|x\| at tt, for 100 mV and 300 mV at 10 kHz, from the rectify runs of the sign-off run of commit b9c8100 (drawn by ``thamax/plot.py`` through ``make datasheet``). The dip after each zero crossing is the crossover loss, while the new winner's first stage travels from its clamp to turn-on.
+out against vcm + \|x\| at tt, for 100 mV and 300 mV at 10 kHz, from the rectify runs of the run named in the table of electrical characteristics (drawn by ``thamax/plot.py`` through ``make datasheet``). The dip after each zero crossing is the crossover loss, while the new winner's first stage travels from its clamp to turn-on.
 
 .. image:: rectify_100_300.png
 
@@ -400,34 +432,40 @@ Behavioural model
    openvaf model/thamax.va -o thamax.osdi
 
    .include model/corners.sp
-   nrect vdd vss in vcm ibias out trim_dm6 trim_dm5 trim_dm4 trim_dm3 trim_dm2 trim_dm1 trim_dm0
-   + trim_cm6 trim_cm5 trim_cm4 trim_cm3 trim_cm2 trim_cm1 trim_cm0 hold_a hold_b thamax_tt
+   nrect vdd vss in vcm ibias out env trim_dm6 trim_dm5 trim_dm4 trim_dm3 trim_dm2 trim_dm1 trim_dm0
+   + trim_cm6 trim_cm5 trim_cm4 trim_cm3 trim_cm2 trim_cm1 trim_cm0
+   + trim_env6 trim_env5 trim_env4 trim_env3 trim_env2 trim_env1 trim_env0 hold_a hold_b env_fast pd thamax_tt
    .control
    pre_osdi thamax.osdi
    ...
 
-The model follows the circuit's equations. The in pin loads the source with the input resistance r_in. The splitter is vcm + vcm_error +/- gain x behind one pole. Each path adds its own offset. Each follower's first-stage node is a clamped integrator, moving at slew tanh(Vid rate / slew) against out between its clamp and its output device's turn-on (travel), and out follows the larger path whose node has turned on, at most at the measured slew rate. Each trim and hold pin is a smooth threshold against vdd/2, each code shifts the paths' offsets by the fitted steps (step_dm, step_cm), and a held path is removed. The supply pin draws the measured supply current. The design notes describe the equations and the fit in full.
+The model follows the circuit's equations. The in pin loads the source with the input resistance r_in. The splitter is vcm + vcm_error +/- gain x behind one pole. Each path adds its own offset. Each follower's first-stage node is a clamped integrator, moving at slew tanh(Vid rate / slew) against out between its clamp and its output device's turn-on (travel), and out follows the larger path whose node has turned on, at most at the measured slew rate. Each trim and hold pin is a smooth threshold against vdd/2, each code shifts the paths' offsets by the fitted steps (step_dm, step_cm), and a held path is removed. env is a first-order low pass of out at the fitted cut-off of the mode that env_fast selects, plus the buffer's offset and trim_env's steps. pd removes the supply current, asserts both holds and pulls out and env to vss. The supply pin draws the measured supply current. The design notes describe the equations and the fit in full.
 
-.. list-table:: Model against transistors, mean output at A = 100 mV, 10 kHz
+.. list-table:: Model against transistors, mean output and env (fast mode) at A = 100 mV, 10 kHz
    :header-rows: 1
 
    * - Corner
      - agreement_pct (%)
+     - env_agreement_pct (%)
      - Largest constant gap (%)
    * - tt
      - -0.022
-     - 0.00023
+     - -0.066
+     - 0.00024
    * - slow_cold
-     - -0.027
+     - -0.026
+     - -0.185
      - 0.00036
    * - fast_hot
      - -0.010
+     - -0.045
      - 0.00047
    * - slow_passives_low
-     - -0.013
+     - -0.011
+     - -0.262
      - 0.00047
 
-The figures come from the model bench of the sign-off run of commit 16f8049, with the constants committed in ``model/corners.sp``. The limit on agreement_pct is 0.5 % of 2A/pi. A 5 % long Rf on the outn side, planted as a fault, moved the transistors' mean by about 3.3 % and failed the agreement at every corner (-3.28 to -3.29 % in the sign-off run of commit 16f8049), while the model's fitted gain moved by the same share.
+The figures come from the model and model_fit benches of the run named in the table of electrical characteristics, with the constants committed in ``model/corners.sp``. The limit on agreement_pct and env_agreement_pct is 0.5 % of 2A/pi. A 5 % long Rf on the outn side, planted as a fault, moved the transistors' mean by about 3.3 % and failed the agreement at every corner (-3.28 to -3.29 % in the sign-off run of commit 16f8049).
 
 The model does not include the supply's effect on the output, noise, the output's limits near the rails, or the input range of the splitter beyond 300 mV. It holds one supply current, taken at dc.
 

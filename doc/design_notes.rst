@@ -836,7 +836,7 @@ The cell takes 2.57 uA at tt. In power-down the tails and the sink are opened by
 Results
 ~~~~~~~
 
-From ``signoff sim signoff/thamax.toml env_alone``, ``env_loop`` (at every corner) and ``env_noise`` (at tt), on the schematic.
+From env_alone, env_loop (at every corner) and env_noise (at tt) in the clean-clone CI run of commit e4c5678, on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -848,53 +848,53 @@ From ``signoff sim signoff/thamax.toml env_alone``, ``env_loop`` (at every corne
      - slow_passives_low
    * - cut-off, 10 Hz mode
      - 9.80 Hz
-     - 7.62 Hz
-     - 13.01 Hz
+     - 7.61 Hz
      - 13.00 Hz
+     - 12.99 Hz
    * - cut-off, 1 kHz mode
-     - 927 Hz
-     - 699 Hz
-     - 1244 Hz
-     - 1163 Hz
+     - 967 Hz
+     - 729 Hz
+     - 1299 Hz
+     - 1211 Hz
    * - b at code 0, out = 1.1 V
-     - -0.09 mV
-     - -0.29 mV
-     - 0.20 mV
-     - -0.28 mV
+     - -0.11 mV
+     - -0.30 mV
+     - +0.19 mV
+     - -0.30 mV
    * - env shift from leakage, 10 Hz mode
-     - 0.01 uV
+     - -0.02 uV
      - -0.05 uV
-     - 0.28 uV
+     - 0.27 uV
      - -0.04 uV
    * - trim gain d(env)/d(envp - envn)
-     - 0.147
-     - 0.143
-     - 0.151
-     - 0.143
-   * - loop margin at env = 1.3 V (1.0 V)
-     - 66.2 deg (65.5)
-     - 71.0 deg (70.4)
-     - 61.9 deg (61.4)
-     - 58.0 deg (57.5)
+     - 0.160
+     - 0.155
+     - 0.164
+     - 0.155
+   * - loop margin at env = 1.3 V
+     - 67.1 deg
+     - 71.6 deg
+     - 63.0 deg
+     - 59.1 deg
    * - unity-gain frequency at 1.3 V
-     - 175 kHz
-     - 186 kHz
-     - 161 kHz
-     - 220 kHz
+     - 163 kHz
+     - 174 kHz
+     - 151 kHz
+     - 206 kHz
    * - supply current
-     - 2.57 uA
-     - 2.41 uA
-     - 2.70 uA
-     - 2.37 uA
+     - 2.52 uA
+     - 2.36 uA
+     - 2.66 uA
+     - 2.32 uA
    * - current in power-down, bias lines up
      - 21 pA
      - 14 pA
-     - 3.1 nA
+     - 3124 pA
      - 14 pA
 
-With the trim DAC's mean step from the trim_dac bench (439, 491, 383 and 358 uV at the four corners), the trim's range at env is 4.08, 4.44, 3.65 and 3.23 mV, and its step 64.7, 70.4, 57.9 and 51.3 uV.
+The trim bench of the same run reads the env trim's range at env as 4.46, 4.79, 4.03, 3.58 mV and its mean step as 70.8, 76.1, 64.0, 56.9 uV at the four corners.
 
-The noise of env from 1 Hz to 1 kHz in the 10 Hz mode is 9.3 uV rms at tt: 7.0 uV from the buffer and the resistor heads, and 6.2 uV from the resistor bodies.
+The noise of env from 1 Hz to 1 kHz in the 10 Hz mode is 9.4 uV rms at tt: 7.1 uV from the buffer and the resistor heads, and 6.2 uV from the resistor bodies.
 
 ngspice drops res_xhigh_po's temperature coefficient, and every cut-off goes as 1/R. With the kit's body coefficient at each corner's sheet resistance, R is 12.9 % higher at slow_cold (-20 C, res high) and 12.5 % lower at fast_hot (85 C, res low) than simulated, so the 10 Hz mode's cut-off spans 6.74 Hz (slow_cold) to 14.86 Hz (fast_hot) and the 1 kHz mode's 646 Hz to 1485 Hz. The 10 Hz mode keeps its window of 6.5 to 15 Hz. The 1 kHz mode's spread, 2.30, fills its window's 2.31, and at slow_cold it reads 4 Hz under 650 Hz, which signoff/pending lists. R1 at a full strip (1.6 MOhm) gave 620 Hz there.
 

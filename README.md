@@ -22,7 +22,9 @@ The whole circuit is built at transistor level, and the follower core is drawn, 
 
 Write the two paths' offsets at out as oa and ob. The output is c + |x - d|, with the common offset c = (oa + ob)/2 and the difference d = (ob - oa)/2, so the mean follows c and the lobes follow d. The DM trim moves outp up and outn down, which moves d. The CM trim moves both, which moves c. Each trim is an auxiliary NMOS pair beside the pair it trims (the splitter's input pair, and the slow CM correction's preamplifier), whose gate difference is set by a DAC of a sign and a 6-bit magnitude in thamax_trim. A DAC's output is a unit current times a res_xhigh_po resistor, so its step follows the resistor's corner and, in silicon, its temperature coefficient. Code 0 leaves both gates on vcm, so the untrimmed rows are unchanged.
 
-hold_b high turns follower b's output device off, so out - vcm = oa at x = 0, and hold_a high gives ob. The trim bench is the test program: one transient at x = 0 reads ob, oa and codes +63 and -63 of each trim, computes the codes that null c and d, and a second run reads the residual. The chip's register file holds the codes.
+The envelope's buffer has a trim pair of the same kind, on a third DAC (trim_env), which moves env alone.
+
+hold_b high turns follower b's output device off, so out - vcm = oa at x = 0, and hold_a high gives ob. The trim bench is the test program: one transient at x = 0 reads ob, oa and codes +63 and -63 of each trim, computes the codes that null c and d, and a second run reads the residual. On the nominal die a fast-mode run then reads b = env - out at trim_env 0, +63 and -63, and a last run reads b's residual with its code. The chip's register file holds the codes.
 
 ## Envelope, fast mode and power-down
 
@@ -32,41 +34,58 @@ pd asserts both holds, rails every bias line, holds the splitter's folding and f
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/thamax.toml` and one of `signoff run signoff/thamax_core.toml` (signoff 1.6c, through `make signoff`) on 2026-12-25, of commit 16f8049. Both runs end with SIGNOFF PASS. They took 26 min on 8 cores with `make tc-crossings` running beside them. A run of commit 41c5238, before the slow CM path's last resize, took 16 min 27 s alone. Later commits changed documents only, and `bash .ci/run` on a clean clone of commit ec61f01, with HOME empty, gave every value of signoff's table again to the printed digit, ended with SIGNOFF PASS on both configurations and 248 passed tests, and took 22 min 1 s on 8 cores. The splitter, the bias and the trim DACs are simulated as schematics with estimated wire loads, and the core as extracted by Magic from its GDS (capacitance only). The core's own configuration passes DRC (KLayout's deck and Magic's rules), LVS, extraction, its planted fault and its row. The offset rows are simulated with the extracted core too, where each drawn finger takes its own mismatch draw. The specification asks for path_offset on the schematic. signoff's own table labels every row of the models configuration "on the schematic", including the rows that simulate the extracted core.
+Every figure below comes from the clean-clone CI run of commit e4c5678 on 2026-12-26 (`bash .ci/run` with HOME empty, which runs `make test`: `signoff run` on signoff/thamax.toml and signoff/thamax_core.toml, signoff 1.6c, then pytest). Both configurations end with SIGNOFF PASS, and the run took 21 min 31 s on 8 cores. The splitter, the bias, the trim DACs and the envelope are simulated as schematics with estimated wire loads, and the core as extracted by Magic from its GDS (capacitance only). The core's own configuration passes DRC (KLayout's deck and Magic's rules), LVS, extraction, its planted fault and its row. The offset rows are simulated with the extracted core too, where each drawn finger takes its own mismatch draw. The specification asks for path_offset on the schematic. signoff's own table labels every row of the models configuration "on the schematic", including the rows that simulate the extracted core. The envelope rows env_cutoff, env_cutoff_fast, env_buffer_phase, env_noise and env_leakage come from benches of the envelope alone.
 
 | row | limit | tt | slow_cold | fast_hot | slow_passives_low | status |
 |---|---|---|---|---|---|---|
-| mean_error (A = 100 mV, 10 kHz, extracted core) | within 2 % | -0.74 % | -1.04 % | -0.48 % | -1.27 % | met |
+| mean_error (A = 100 mV, 10 kHz, extracted core) | within 2 % | -0.746 % | -1.04 % | -0.480 % | -1.27 % | met |
 | lobe_balance (extracted core) | within 1 % | -0.093 % | -0.146 % | -0.067 % | -0.100 % | met |
-| path_offset (sigma, 30 seeds) | at most 1.5 mV | 1.07 mV | 1.00 mV |  |  | met |
+| path_offset (sigma, 30 seeds) | at most 1.5 mV | 0.925 mV | 0.870 mV |  |  | met |
 | splitter_balance | within 0.5 % | -0.104 % | -0.162 % | -0.076 % | -0.110 % | met |
 | splitter_dm_phase | at least 50 deg | 72.1 deg | 79.5 deg | 61.5 deg | 58.0 deg | met |
-| splitter_cm_phase | at least 50 deg | 60.3 deg | 61.2 deg | 57.6 deg | 56.4 deg | met |
+| splitter_cm_phase | at least 50 deg | 60.2 deg | 61.1 deg | 57.6 deg | 56.4 deg | met |
 | follower_a_win_phase (extracted core) | at least 50 deg | 56.2 deg | 60.3 deg | 51.9 deg | 53.2 deg | met |
 | follower_b_win_phase (extracted core) | at least 50 deg | 56.1 deg | 60.3 deg | 51.9 deg | 53.2 deg | met |
 | follower_a_cross_phase (extracted core) | at least 50 deg | 57.4 deg | 60.9 deg | 54.2 deg | 55.6 deg | met |
 | follower_b_cross_phase (extracted core) | at least 50 deg | 57.4 deg | 60.9 deg | 54.2 deg | 55.6 deg | met |
-| startup | at most 100 us | 45.7 us | 45.7 us | 43.7 us | 47.3 us | met |
-| startup_vcm_late (the project's own row) | at most 100 us | 45.7 us | 45.7 us | 43.7 us | 47.3 us | met |
-| supply_power | at most 240 uW | 220.2 uW |  |  |  | met |
-| function_typical (A = 300 mV) | within 2 % | -0.326 % |  |  |  | met |
-| function_corners (A = 300 mV) | within 2 % | -0.326 % | -0.421 % | -0.385 % | -0.718 % | met |
+| startup | at most 100 us | 45.5 us | 45.2 us | 43.8 us | 47.1 us | met |
+| startup_vcm_late (the project's own row) | at most 100 us | 45.5 us | 45.2 us | 43.8 us | 47.1 us | met |
+| supply_power | at most 240 uW | 225.2 uW |  |  |  | met |
+| function_typical (A = 300 mV) | within 2 % | -0.327 % |  |  |  | met |
+| function_corners (A = 300 mV) | within 2 % | -0.327 % | -0.422 % | -0.386 % | -0.719 % | met |
 | small_signal_error (A = 10 mV, 1 kHz, untrimmed, stretch) | within 5 % | -1.60 % |  |  |  | met (stretch) |
-| model_agreement (Verilog-A model against transistors) | within 0.5 % | -0.022 % | -0.027 % | -0.010 % | -0.013 % | met |
-| common_offset_sigma (the project's own row, sigma of c, 30 seeds, untrimmed) | at most 0.7 mV | 0.57 mV | 0.54 mV |  |  | met |
-| common_offset (the project's own row, c on the nominal die, untrimmed) | within 0.3 mV | -0.084 mV | -0.281 mV | 0.192 mV | -0.275 mV | met |
-| balance_spread (the project's own row, dc balance in every one of 30 seeds) | within 0.5 % | -0.169 to 0.234 % | -0.167 to 0.233 % |  |  | met |
-| model_constants (the project's own row, largest fitted-to-committed gap) | at most 1 % | 0.0002 % | 0.0004 % | 0.0005 % | 0.0005 % | met |
-| trim_monotonic_dm (the project's own row, least DAC step, every one of 30 seeds) | above 0 | 303 uV at the least |  |  |  | met |
-| trim_monotonic_cm (the project's own row, as above) | above 0 | 320 uV at the least |  |  |  | met |
-| trim_residual_c (the project's own row, c after the search, every one of 30 seeds) | within 0.1 mV | -0.044 to 0.055 mV |  |  |  | met |
-| trim_residual_d (the project's own row, d after the search, every one of 30 seeds) | within 0.1 mV | -0.045 to 0.048 mV |  |  |  | met |
+| model_agreement (Verilog-A model against transistors) | within 0.5 % | -0.022 % | -0.026 % | -0.010 % | -0.011 % | met |
+| common_offset_sigma (the project's own row, sigma of c, 30 seeds, untrimmed) | at most 0.7 mV | 0.515 mV | 0.483 mV |  |  | met |
+| common_offset (the project's own row, c on the nominal die, untrimmed) | within 0.3 mV | -0.085 mV | -0.281 mV | 0.190 mV | -0.275 mV | met |
+| balance_spread (the project's own row, dc balance in every one of 30 seeds) | within 0.5 % | -0.160 to 0.229 % | -0.161 to 0.230 % |  |  | met |
+| model_constants (the project's own row, largest fitted-to-committed gap) | at most 1 % | 0.00024 % | 0.00036 % | 0.00047 % | 0.00047 % | met |
+| trim_monotonic_dm (the project's own row, least DAC step, every one of 30 seeds) | above 0 | 314 uV at the least |  |  |  | met |
+| trim_monotonic_cm (the project's own row, as above) | above 0 | 324 uV at the least |  |  |  | met |
+| trim_residual_c (the project's own row, c after the search, every one of 30 seeds) | within 0.1 mV | -0.041 to 0.047 mV |  |  |  | met |
+| trim_residual_d (the project's own row, d after the search, every one of 30 seeds) | within 0.1 mV | -0.027 to 0.044 mV |  |  |  | met |
 | trim_range_dm (the project's own row, at out) | at least 3 mV | 4.22 mV | 4.27 mV | 4.04 mV | 3.18 mV | met |
 | trim_range_cm (the project's own row, at out) | at least 3 mV | 3.95 mV | 4.44 mV | 3.37 mV | 3.22 mV | met |
 | trim_step_dm (the project's own row, mean step at out) | at most 80 uV | 66.9 uV | 67.8 uV | 64.1 uV | 50.5 uV | met |
 | trim_step_cm (the project's own row, mean step at out) | at most 80 uV | 62.7 uV | 70.6 uV | 53.5 uV | 51.2 uV | met |
-| trimmed_small_signal (the project's own row, A = 10 mV, 1 kHz after the search) | within 5 % | 0.23 % | 0.07 % | 0.20 % | -0.20 % | met |
-| follower_win_phase_drawn (thamax_core.toml, core alone, extracted) | at least 50 deg | 57.7 deg | 61.8 deg | 53.6 deg | | met |
+| trimmed_small_signal (the project's own row, A = 10 mV, 1 kHz after the search) | within 5 % | 0.227 % | 0.071 % | 0.195 % | -0.198 % | met |
+| env_error (the project's own row, A = 100 mV, 10 kHz, fast mode) | within 2 % | -0.873 % | -1.36 % | -0.157 % | -1.49 % | met |
+| env_tracking (the project's own row, mean(env) - mean(out), untrimmed) | within 0.3 mV | -0.080 mV | -0.204 mV | 0.205 mV | -0.141 mV | met |
+| env_cutoff (the project's own row, 10 Hz mode, envelope alone) | 6.5 to 15 Hz | 9.8 Hz | 7.6 Hz | 13.0 Hz | 13.0 Hz | met |
+| env_cutoff_fast (the project's own row, 1 kHz mode, envelope alone) | 650 to 1500 Hz | 967.3 Hz | 729.0 Hz | 1299 Hz | 1211 Hz | met |
+| env_buffer_phase (the project's own row, buffer alone into 10 pF) | at least 50 deg | 67.1 deg | 71.6 deg | 63.0 deg | 59.1 deg | met |
+| env_noise (the project's own row, 1 Hz to 1 kHz, 10 Hz mode) | at most 30 uV | 9.38 uV |  |  |  | met |
+| env_leakage (the project's own row, 10 Hz mode's shift from leakage) | within 0.3 mV | -1.7e-05 mV | -5.4e-05 mV | 0.00027 mV | -3.9e-05 mV | met |
+| env_trim_residual (the project's own row, b after the search, nominal die) | within 0.1 mV | -0.022 mV | 0.040 mV | -0.035 mV | 0.0026 mV | met |
+| trim_range_env (the project's own row, at env) | at least 3.4 mV | 4.46 mV | 4.79 mV | 4.03 mV | 3.58 mV | met |
+| trim_step_env (the project's own row, mean step at env) | at most 80 uV | 70.8 uV | 76.1 uV | 64.0 uV | 56.9 uV | met |
+| trim_monotonic_env (the project's own row, least DAC step, every one of 30 seeds) | above 0 | 298 uV at the least |  |  |  | met |
+| trim_monotonic_dm_corners (the project's own row, least DAC step on the nominal die) | above 0 | 343 uV | 355 uV | 294 uV | 258 uV | met |
+| trim_monotonic_cm_corners (the project's own row, least DAC step on the nominal die) | above 0 | 342 uV | 355 uV | 294 uV | 258 uV | met |
+| trim_monotonic_env_corners (the project's own row, least DAC step on the nominal die) | above 0 | 343 uV | 355 uV | 294 uV | 258 uV | met |
+| model_env_agreement (the project's own row, model's env against transistors', fast mode) | within 0.5 % | -0.066 % | -0.185 % | -0.045 % | -0.262 % | met |
+| pd_current (the project's own row, from the drifted state, 5 uA source off) | at most 1 uA | 0.0047 uA |  |  |  | met |
+| wakeup (the project's own row, out within 2 mV after pd falls) | at most 100 us | 44.3 us | 41.5 us | 41.5 us | 42.4 us | met |
+| follower_win_phase_drawn (thamax_core.toml, core alone, extracted) | at least 50 deg | 57.7 deg | 61.8 deg | 53.6 deg |  | met |
 
 Blank cells are corners that the row does not ask for. slow_passives_low (ss, 1.62 V, -20 C, resistors and capacitors low) is a corner of the project's own, kept because the splitter's DM margin missed there once (see the design notes). The planted faults of the models configuration are caught at every corner they run: the fast CMFB's sense polarity swapped (startup), the Rf on the outn side drawn 5 % long (model_agreement), bit 5 of the DM DAC drawn at the weight of bit 4 (trim_monotonic_dm_corners, on the nominal die at the four corners, where every die folds back), and the envelope's mode switch driven on the wrong polarity (env_cutoff, which reads the 1 kHz cut-off in the 10 Hz mode). The core's configuration catches a finger of the input array wired to the wrong side (LVS). The plot below shows out against vcm + |x| at tt, from `make` (written by `thamax/plot.py`).
 
@@ -84,7 +103,7 @@ The core is drawn by `layout/thamax_core.py` (klayout.db) from the sizes in its 
 
 ## Open items
 
-`signoff/pending` lists the envelope filter, which the specification names as later work and which is not built, and one miss found outside CI. Every row of the specification and of the project is met as ngspice simulates it. With res_xhigh_po's temperature coefficient applied to the netlists (`make tc-crossings`), the CM trim's range at fast_hot reads 2.88 mV against its 3 mV, because an I R step spreads by 1.75 over the extremes, and the DAC needs a resistor-ratio output to hold its window there. The trim is made at 27 C, and its correction follows res_xhigh_po's temperature coefficient, about -13 % of the correction at 85 C, so a full-range trim of 3 mV drifts by about 0.4 mV over temperature (datasheet). The supply power reaches 246 uW at the fast crossing with the passives high (development run of `make crossings` on commit b9c8100), where the specification sets no power limit.
+Every row of the specification and of the project is met as ngspice simulates it. `signoff/pending` lists two misses that appear once res_xhigh_po's temperature coefficient, which ngspice drops, is applied by hand. The CM trim's range at fast_hot reads 2.88 mV against its 3 mV (`make tc-crossings` on commit 16f8049), because an I R step spreads by 1.75 over the extremes, and the DACs need a resistor-ratio output to hold their window there. The envelope's 1 kHz cut-off reads 646 Hz at slow_cold against 650 Hz, because its spread with the coefficient (2.30) fills its window (2.31). The trim is made at 27 C, and its correction follows the coefficient, about -13 % of the correction at 85 C, so a full-range trim of 3 mV drifts by about 0.4 mV over temperature (datasheet). The supply power reaches 246 uW at the fast crossing with the passives high (development run of `make crossings` on commit b9c8100), where the specification sets no power limit. `make yield`, `make sweep` and `make tc-crossings` were not rerun on this revision, so the spread tables, the sweep and the crossing figures are of the commits they name, before the envelope; the trimmed spread now also reads env at 100 mV, with b trimmed on each sample.
 
 ## Setting up and running
 
@@ -168,7 +187,7 @@ While designing, one bench at one corner is run with `signoff sim signoff/thamax
 | core_alone (thamax_core.toml) | the extracted core with its bias, each input through a model of the splitter's output impedance, 10 pF | win_pm_deg |
 | splitter_zout (run with `signoff sim`, no row reads it) | the splitter with its loops closed, current injected into outp | zout_dc_ohm, zout_100k_ohm, zout_1meg_ohm, zout_1meg_deg, zout_10meg_ohm |
 | hold (thamax_core.toml, run with `signoff sim`, no row reads it) | the core with its bias as in model_core at x = 0, +20 and -20 mV, with no hold, holdb_n low and holda_n low in turn, and bench copies of the output devices and of the switches | oa_mv, ob_mv, hold_a_match_uv, hold_b_match_uv, hold_a_drop_mv, hold_b_drop_mv, held_a_na, held_b_na, switch_vsd_v, loser_ua, off_leak_na |
-| startup | the whole circuit with a 10 us supply ramp at x = +50 mV, once with vcm and in present and once with both rising after vdd | vcm_first_us, vcm_late_us, settle_us |
+| startup | the whole circuit with a 10 us supply ramp at x = +50 mV, once with vcm and in present and once with both rising after vdd | 45.5 us | 45.2 us | 43.8 us | 47.1 us | vcm_first_us, vcm_late_us, settle_us |
 | model (a command bench, `python3 -m thamax.model agreement`) | benches/rectify.sp and the committed model on benches/model_rectify.sp at 100 mV, 10 kHz, env_fast high, and the trim search on the model | agreement_pct, env_agreement_pct, transistor_error_pct, model_error_pct and their env forms, model_dm_step_uV, model_cm_step_uV |
 | model_fit (a command bench, `python3 -m thamax.model fit`) | the block decks benches/model_dc.sp (whole circuit at x = +20 and -20 mV and a 50 kHz tone), benches/model_core.sp (the core alone: steps and a 50 mV crossing sine) and benches/model_env.sp (the envelope alone: ac in both modes and dc), the trim search, and the model on benches/model_crossing.sp to fit travel | each constant fitted and committed with its gap, largest_gap_pct, refit_error_pct |
 | trim (a command bench, `python3 -m thamax.trim search`) | the whole circuit at x = 0 in one transient: hold_a, hold_b, then DM +63 and -63 and CM +63 and -63 with hold_b, each read at the end of its plateau and checked for settling; a residual run with the codes found; on the nominal die a fast-mode run at x = 0 with trim_env at 0, +63 and -63 (the filter held at vcm until 100 us, then 1.3 ms to settle), reading b = env - out, and a residual run with its code; at tt on the nominal die the residual run at -20 and 85 C | oa_mv, ob_mv, dm_step_uv, cm_step_uv, dm_range_mv, cm_range_mv, dm_code, cm_code, residual_c_mv, residual_d_mv, and on the nominal die b_mv, env_step_uv, env_range_mv, env_code, residual_b_mv; at tt residual_{c,d}_{cold,hot}_mv with their _scaled forms |
@@ -176,7 +195,7 @@ While designing, one bench at one corner is run with `signoff sim signoff/thamax
 | trim_dac | thamax_trim alone, its three DACs stepped through all 127 codes in sign-magnitude order, 2 us a code, from pins with 10 ns edges through 1 kOhm | {dm,cm,env}_min_step_uv, _lsb_uv and _zero_uv |
 | env_alone | thamax_envelope alone with its bias, out on an ideal source at vcm + 0.1 V: ac in both modes, dc in both modes, the trim pair's gain, current on and in pd | cutoff_hz, cutoff_fast_hz, offset_mv, leak_mv, trim_gain, supply_ua, pd_na |
 | env_loop | the envelope's buffer alone into 10 pF, Tian's probes at a break of its unity feedback | pm_deg, ugf_hz |
-| env_noise | thamax_envelope alone in the 10 Hz mode, .noise of env from 1 Hz to 1 kHz, with a linear copy of the filter for the poly bodies' noise, which the kit's model leaves out | noise_uv, model_uv, body_uv |
+| env_noise | thamax_envelope alone in the 10 Hz mode, .noise of env from 1 Hz to 1 kHz, with a linear copy of the filter for the poly bodies' noise, which the kit's model leaves out | 9.38 uV |  |  |  | noise_uv, model_uv, body_uv |
 | powerdown | the whole circuit from the state that a long pd leaves (set by .ic), pd high with the 5 uA source off until 20 us, then pd low, x = +50 mV | pd_current_ua, wakeup_us |
 
 error_pct is the mean of out - vcm over every whole period after the first two, against 2A/pi. Above about 18 kHz the window opens only 110 us into the record instead, which is the supply ramp and the start-up row's 100 us bound, so it never starts inside start-up. A period boundary that the record misses by less than one time step counts as reached. The lobes are split at the input's zero crossings, and lobe_mismatch_pct is their difference over their mean. split_mismatch_pct compares the fundamentals of outp and outn. recovery_us is the mean time from each crossing of outp and outn until out tracks their maximum again within 1 % of A. env is read over the last three periods. The bench holds the filter capacitor at vcm + 2A/pi through a bench switch until 80 us, so what is left to settle is out's own error, a first-order decay whose share of each period's mean shrinks by the same ratio every period. env_error_pct is the settled mean (the last period's mean plus that geometric remainder, printed as env_settle_uv) against 2A/pi, and env_tracking_mv is the settled mean less out's mean over the last period.
