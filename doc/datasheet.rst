@@ -368,7 +368,7 @@ out against vcm + \|x\| at tt, for 100 mV and 300 mV at 10 kHz, from the rectify
 
 Error of the mean output against amplitude, at 1 kHz and 10 kHz, on the model at every corner, with transistor points at 10, 100 and 300 mV.
 
-``make sweep`` ran once, on the circuits and model constants of commit b9c8100 (the model at ten amplitudes, both frequencies and every corner, and 24 transistor runs). At 100 and 300 mV the model lies within 0.1 % of 2A/pi of the transistors at every corner and both frequencies. At 10 mV it reads low by 0.22 to 0.48 % of 2A/pi (at most 30 uV), most at fast_hot and 10 kHz. The error at small amplitude is mostly the crossover loss at 10 kHz, and at 1 kHz the nominal die's common offset (within 0.3 mV at every corner). The full table is in ``model_records.rst``.
+``make sweep`` ran on commit e4c5678's circuits and model constants (the model at ten amplitudes, both frequencies and every corner, and 24 transistor runs, each with env in the fast mode). At 100 and 300 mV out's model lies within 0.1 % of 2A/pi of the transistors at every corner and both frequencies, and at 10 mV within 0.5 %. env's model lies within 0.27 % at 100 mV and within 1.1 % at 10 mV. The error at small amplitude is mostly the crossover loss at 10 kHz, and at 1 kHz the nominal die's common offset (within 0.3 mV at every corner). The full table is in ``sweep.csv``.
 
 .. image:: sweep.png
 

@@ -128,4 +128,4 @@ Envelope records
 What was not run
 ----------------
 
-The EMG record was run on the model at tt only, and not on the transistors. The sweep's transistor points are single runs without mismatch samples. The sweep now reads env's mean error beside out's (columns error_pct and env_error_pct, fast mode) and fails any point whose record has no env. It has not been rerun since, because the transistor records of this revision carry no env column, so ``doc/sweep.csv`` and the table above still hold out alone.
+The EMG record was run on the model at tt only, and not on the transistors. The sweep's transistor points are single runs without mismatch samples. The sweep reads env's mean error beside out's (columns error_pct and env_error_pct, fast mode) and fails any point whose record has no env. ``make sweep JOBS=8`` was rerun on commit 1f1e36a (the netlists and cards of e4c5678), with its reader mended so that it takes the env column of the transistor records. out's model lies within 0.03 % of 2A/pi of the transistors at 100 mV at every corner and frequency and within 0.5 % at 10 mV, and env's within 0.27 % at 100 mV and 1.1 % at 10 mV (fast_hot, 10 kHz). ``doc/sweep.csv`` holds every point, and the table above is of commit b9c8100.

@@ -40,7 +40,8 @@ def measured(folder, amp, freq, periods=BENCH_PERIODS):
     found_amp, found_freq = measure.read_parameters(folder / "rectify.par")
     if not (math.isclose(found_amp, amp, rel_tol=1e-6) and math.isclose(found_freq, freq, rel_tol=1e-6)):
         raise MeasureError(f"{folder}: holds amp = {found_amp:g}, freq = {found_freq:g}, not {amp:g}, {freq:g}")
-    columns = measure.read_table(folder / "rectify.dat")
+    names = measure.COLUMNS + (("env",) if "env" in measure.read_header(folder / "rectify.dat") else ())
+    columns = measure.read_table(folder / "rectify.dat", names)
     if columns["time"][-1] < periods / freq * (1 - 1e-6):
         raise MeasureError(f"{folder}: the record stops at {1e6 * columns['time'][-1]:.4g} us, "
                            f"before the bench's {periods} periods")
