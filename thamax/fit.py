@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from thamax.measure import MeasureError, integrate
+from thamax.measure import MeasureError, integrate, read_values
 
 # Windows of the model_dc deck (s)
 DC_HIGH = (90e-6, 100e-6)
@@ -200,25 +200,6 @@ def read_ac(path):
     if table.ndim != 2 or table.shape[1] != 2 or len(table) < 2:
         raise MeasureError(f"{path}: fewer than two rows of two fields")
     return {"frequency": table[:, 0], "gain": table[:, 1]}
-
-
-def read_values(path, names):
-    """name = number lines, as the deck's echo writes them."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-    found = {}
-    for line in path.read_text(errors="replace").splitlines():
-        name, _, value = line.partition("=")
-        if value.strip():
-            try:
-                found[name.strip()] = float(value)
-            except ValueError:
-                raise MeasureError(f"{path}: '{line.strip()}' is not a number") from None
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise MeasureError(f"{path}: no {', '.join(missing)}")
-    return {name: found[name] for name in names}
 
 
 # The buffer's offset in either mode; beyond this the block has not reached its operating point.

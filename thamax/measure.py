@@ -70,21 +70,30 @@ def read_header(path):
     raise MeasureError(f"{path}: empty")
 
 
-def read_parameters(path):
-    """amp and freq as the deck's `print amp freq > rectify.par` wrote them."""
+def read_values(path, names):
+    """name = number lines, as a deck's print or echo writes them."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
     found = {}
     for line in path.read_text(errors="replace").splitlines():
         name, _, value = line.partition("=")
-        if value:
+        if value.strip():
             try:
                 found[name.strip()] = float(value)
             except ValueError:
                 raise MeasureError(f"{path}: '{line.strip()}' is not a number") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"{path}: no {', '.join(missing)}")
+    return {name: found[name] for name in names}
+
+
+def read_parameters(path):
+    """amp and freq as the deck's `print amp freq > rectify.par` wrote them."""
+    found = read_values(path, ("amp", "freq"))
     for name in ("amp", "freq"):
-        if not found.get(name, 0) > 0:
+        if not found[name] > 0:
             raise MeasureError(f"{path}: no positive {name}")
     return found["amp"], found["freq"]
 
