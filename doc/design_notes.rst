@@ -778,7 +778,9 @@ Numerical convergence
 
 The rectify bench was run once at tt and A = 100 mV with half its time step (period / 4000) and half its reltol (5e-6), by editing a copy of the sign-off run's deck and running ``thamax/measure.py`` on it. error_pct moved from -0.20606 % (the sign-off run in the README) to -0.20580 %, a change of 0.0003 %, well inside the 0.05 % that the numerics budget allows. lobe_mismatch_pct moved from 0.04802 % to 0.04803 %.
 
-With the envelope, the DAC for b and the power-down switches, every whole-circuit run grew by about a third in devices and run time, which took CI past its 25 min. The rectify and trimmed rectify decks now take a maximum step of period / 1000 instead of period / 2000. At tt and slow_cold, 100 mV, error_pct moved by 0.0016 and 0.0017 % (-0.74475 to -0.74635 %, -1.03998 to -1.0417 %), lobe_mismatch_pct by 0.00003 %, and env_error_pct by 0.001 %, against the 0.05 % that the numerics budget allows, and the runs took 30 % less time (development runs of ``signoff sim`` on commit b1379ee, both steps side by side). The offset bench's plateaus take a maximum step of 1 us instead of 100 ns, which moved common_offset_mv by 0.05 uV and took 20 % off each run.
+With the envelope, the DAC for b and the power-down switches, every whole-circuit run grew by about a third in devices and run time, which took CI past its 25 min. The rectify and trimmed rectify decks now take a maximum step of period / 1000 instead of period / 2000. At tt and slow_cold, 100 mV, error_pct moved by 0.0016 and 0.0017 % (-0.74475 to -0.74635 %, -1.03998 to -1.0417 %), lobe_mismatch_pct by 0.00003 %, and env_error_pct by 0.001 %, against the 0.05 % that the numerics budget allows, and the runs took 30 % less time (development runs of ``signoff sim`` on commit b1379ee, both steps side by side). The offset bench's plateaus take a maximum step of 1 us instead of 100 ns, which moved common_offset_mv by 0.05 uV and took 20 % off each run. The trim DAC bench now steps its codes every 1 us instead of 2 us, which moved the least steps by under 0.2 uV. At 0.5 us the CM DAC, with 2 pF of trim-pair gates on its outputs, had not settled after the sign swap (its least step read 20 uV low), so 1 us stays. Even so, the DAC fault's rerun of thirty samples, two at a time, set the fault stage at 409 s, so the fault now aims at the nominal die's monotonicity at the four corners (trim_monotonic_dm_corners), which every die with that slip fails too. With these changes the clean-clone CI took 21 min 31 s (commit e4c5678), against 27 min 2 s before them (commit 6a162ad).
+
+``make sweep`` read each transistor record with the rectify columns alone, so the env column that the sweep asks for was dropped and every point failed. Its reader now takes env when the record has it.
 
 Envelope filter
 ---------------

@@ -218,7 +218,7 @@ The same reader's findings on the envelope filter and power-down, with the third
    * - Nulling c at env puts the buffer's offset on out and beyond trim_cm's range, and leaves out with -b, 8.6 % sigma at 10 mV.
      - serious
      - The buffer has its own trim pair (2/12 of its input pair) and a third DAC on trim_env. The search nulls c and d at out, and b = env - out in a fast-mode run of its own.
-     - env_trim_residual, trim_range_env and trim_step_env at every corner on the nominal die, trim_monotonic_env over 30 samples, and b's residual across 30 samples in ``make yield``.
+     - env_trim_residual, trim_range_env and trim_step_env at every corner on the nominal die, trim_monotonic_env over 30 samples, and b's residual across 30 samples in ``make yield`` (built, not yet run on this revision).
    * - Power-down current rises to tens of uA as floating nodes drift. The folding nodes leak low, the kick detector then pulls kick up, and the first-stage nodes turn the output devices on.
      - serious
      - pd pulls the folding nodes to vdd and the first-stage nodes to vss, and holds each trim DAC's start-up kick off. The bench starts from the drifted state, set by .ic.

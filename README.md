@@ -30,7 +30,7 @@ hold_b high turns follower b's output device off, so out - vcm = oa at x = 0, an
 
 out drives R1 (1.53 MOhm) and R2 (158 MOhm) of res_xhigh_po into 106 pF of MIM, and a two-stage NMOS-input buffer of the core's form (2.5 uA) copies that node to env. A passive section has a dc gain of exactly one, so env's mean is out's mean plus the buffer's offset b. The cut-off is near 10 Hz, and env_fast closes a T-switch across R2 for about 1 kHz. The switch's middle node and wells follow env, so no junction sits across the 160 MOhm in the 10 Hz mode, where every pA into the filter would move env by 0.16 mV. b has its own trim pair and a third DAC (trim_env), and the trim search nulls b = env - out in the fast mode after it nulls c and d at out, so both outputs end trimmed.
 
-pd asserts both holds, rails every bias line, holds the splitter's folding and first-stage nodes and each DAC's start-up kick, floats the CM loop's lag capacitor so that it keeps its charge, opens the buffer's tail and sink, and pulls out and env weakly to vss. The chip's 5 uA reference is expected to stop with pd. Leaving pd, out settles within 45 us. env then follows its own time constant, which the datasheet gives from the model.
+pd asserts both holds, rails every bias line, holds the splitter's folding and first-stage nodes and each DAC's start-up kick, floats the CM loop's lag capacitor so that it keeps its charge, opens the buffer's tail and sink, and pulls out and env weakly to vss. The chip's 5 uA reference is expected to stop with pd. Leaving pd, out settles within 45 us (wakeup row, CI run of e4c5678). env then follows its own time constant, which the datasheet gives from the model.
 
 ## Results
 
