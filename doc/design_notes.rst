@@ -918,7 +918,7 @@ Design failures
 Offset across mismatch
 ~~~~~~~~~~~~~~~~~~~~~~
 
-``signoff sim signoff/thamax.toml env_alone --corner tt --samples 30 --seed 1`` on the 2/12 trim pair gives b a sigma of 0.570 mV over all 30 seeds (mean -0.29 mV, -1.17 to +0.97 mV), near the 0.55 mV that the plan assumed. The mirror's 280 um2 is the largest share. With the first cut's 100-instance string, one seed of 30 (sample 10014) found no first operating point, because a false state of the poly string stopped it. With R2 as one device every seed runs.
+``signoff sim signoff/thamax.toml env_alone --corner tt --samples 30 --seed 1`` on the 2/12 trim pair gives b a sigma of 0.570 mV over all 30 seeds (mean -0.29 mV, -1.17 to +0.97 mV), near the 0.55 mV that the plan assumed. The mirror's 280 um2 is the largest share. With the first cut's 100-instance string, one seed of 30 (sample 10014) found no first operating point, because a false state of the poly string stopped it. With R2 as one device every seed runs. A second draw (``--seed 2``, all 30 seeds ran) reads a sigma of 0.636 mV (mean -0.02 mV, -1.38 to +1.38 mV). For it, 5.5 sigma plus the systematic 0.30 mV asks 3.8 mV of range, above the 3.58 mV that the trim gives at slow_passives_low, so the range's margin over b's spread is listed as open in signoff/pending.
 
 Power-down
 ----------
