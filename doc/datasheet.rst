@@ -161,7 +161,7 @@ Every figure below is simulated in ngspice on the kit's device models, at the fo
      - -20 C
      - low
 
-"extracted core" means that the bias and the splitter are simulated as schematics with estimated wire loads and the core as extracted by Magic from its GDS (capacitance only). "schematic" marks the splitter's own rows, because the splitter is not drawn. "model" marks the rows of the Verilog-A model's bench. The path offset is the sigma over 30 fixed mismatch seeds, and every drawn finger of the core takes its own draw. The specification asks for this row on the schematic, so the extracted figure is the stricter one. supply_power is the mean supply power with the 5 uA bias included, and is asked at tt only.
+"extracted core" means that the bias and the splitter are simulated as schematics with estimated wire loads and the core as extracted by Magic from its GDS (capacitance only). "schematic" marks the splitter's own rows, because the splitter is not drawn. "model" marks the rows of the Verilog-A model's bench. The path offset is the sigma over 30 fixed mismatch seeds of the extracted core, where every drawn finger takes its own draw. The specification names the schematic, whose run is a different draw of the same spread, and this figure does not bound it. supply_power is the mean supply power with the 5 uA bias included, and is asked at tt only.
 
 .. include:: characteristics.rst
 

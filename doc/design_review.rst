@@ -147,6 +147,10 @@ With the specification met on the nominal die, the circuit was run across mismat
      - moderate
      - The notes now say what that spread cost the mean.
      - the common-mode section of the design notes.
+   * - The datasheet called the extracted path_offset stricter than the schematic's, but each is a draw of one spread.
+     - moderate
+     - The datasheet labels the figure extracted and says it does not bound the schematic's.
+     - the datasheet's Electrical characteristics.
 
 Fourth round: the trim and the hold modes
 -----------------------------------------

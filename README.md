@@ -40,7 +40,7 @@ Every figure below comes from the clean-clone CI run of commit e4c5678 on 2026-1
 |---|---|---|---|---|---|---|
 | mean_error (A = 100 mV, 10 kHz, extracted core) | within 2 % | -0.746 % | -1.04 % | -0.480 % | -1.27 % | met |
 | lobe_balance (extracted core) | within 1 % | -0.093 % | -0.146 % | -0.067 % | -0.100 % | met |
-| path_offset (sigma, 30 seeds) | at most 1.5 mV | 0.925 mV | 0.870 mV |  |  | met |
+| path_offset (sigma, 30 seeds, extracted core) | at most 1.5 mV | 0.925 mV | 0.870 mV |  |  | met |
 | splitter_balance | within 0.5 % | -0.104 % | -0.162 % | -0.076 % | -0.110 % | met |
 | splitter_dm_phase | at least 50 deg | 72.1 deg | 79.5 deg | 61.5 deg | 58.0 deg | met |
 | splitter_cm_phase | at least 50 deg | 60.2 deg | 61.1 deg | 57.6 deg | 56.4 deg | met |
